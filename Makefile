@@ -1,0 +1,30 @@
+# Phorvo build and checks
+
+PYTHON ?= python3
+CONFIG := signoff/phorvo.toml
+SEQ_SOURCES := rtl/seq.sv rtl/seq_cosim.sv
+
+.PHONY: all seq test sweep signoff clean
+
+all: seq
+
+seq: build/seq/seq_cosim.so
+
+# vlnggen names its library after the first .v file; with .sv sources it writes ".so"
+build/seq/seq_cosim.so: $(SEQ_SOURCES)
+	rm -rf build/seq && mkdir -p build/seq
+	cd build/seq && ngspice vlnggen -- --top-module seq_cosim $(addprefix ../../,$(SEQ_SOURCES)) > vlnggen.log 2>&1
+	test -f build/seq/.so || { tail -20 build/seq/vlnggen.log; exit 1; }
+	mv build/seq/.so $@
+
+test: seq
+	$(PYTHON) -m pytest -q tests
+
+sweep: seq
+	signoff sim $(CONFIG) sweep --corner tt
+
+signoff: seq
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+* Phorvo off-unit leakage into the sum node, every bit off
+VDDA vdda 0 {vdd}
+VPD pd 0 0
+* bits off until 6 us, then all on to give the LSB
+VB b_source 0 pwl(0 0 6u 0 6.0001u {vddd})
+RB0 b_source b0 1k
+RB1 b_source b1 1k
+RB2 b_source b2 1k
+RB3 b_source b3 1k
+RB4 b_source b4 1k
+RB5 b_source b5 1k
+RB6 b_source b6 1k
+RB7 b_source b7 1k
+RB8 b_source b8 1k
+Xptat vdda 0 pd dref sum ib ptat
+Xctat vdda 0 pd dref ctat
+Xarray vdda gref dref g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 dac_array
+Xswitch vdda 0 pd gref dref b0 b1 b2 b3 b4 b5 b6 b7 b8 g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 out dac_switch
+* DAC output held at the lowest sum-node level, where the off units see most V_SD
+VOUT out 0 0.4
+Xcmp vdda 0 pd 0 ib sum cmp comparator
+CCMP cmp 0 3f
+.option method=gear reltol=1e-4
+.control
+save i(VOUT)
+tran 10n 9u
+meas tran off avg i(VOUT) from=5u to=6u
+meas tran full avg i(VOUT) from=8u to=9u
+let lsb = full / 511
+let off_lsb = off / lsb
+let lsb_na = lsb * 1e9
+echo "off_lsb = $&off_lsb"
+echo "lsb_na = $&lsb_na"
+.endc
+.end

@@ -1,0 +1,77 @@
+"""Whole converter across temperature: one deck a temperature, four at a time, then the two-point fit."""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPS_C = list(range(-20, 111, 10))
+WORKERS = 4
+DECK_TIMEOUT_S = 3600
+
+
+def spiceinit():
+    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {pdk / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(header, netlist, body, temp_c):
+    header = re.sub(r"(?im)^\s*\.temp\b.*$", "", header)
+    harness = (ROOT / "benches" / "converter.inc").read_text().replace("$ROOT", str(ROOT))
+    return (f"* phorvo conversion at {temp_c} C\n{header}\n.temp {temp_c}\n.include {netlist}\n.include {ROOT / 'cells' / 'phorvo.sp'}\n"
+            f"{harness}\n{body}\n.end\n")
+
+
+def run_deck(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                timeout=DECK_TIMEOUT_S)
+    output = (folder / "run.log").read_text()
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {folder}")
+    return output
+
+
+def convert_all(body_file, names, run_dir):
+    library = ROOT / "build" / "seq" / "seq_cosim.so"
+    if not library.exists():
+        raise FileNotFoundError(f"{library} is missing: run make seq")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    body = (ROOT / "benches" / body_file).read_text()
+
+    def one(temp_c):
+        text = deck_text(header, netlist, body, temp_c)
+        return measure.read_figures(run_deck(run_dir / f"t{temp_c}", text), names)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(one, TEMPS_C))
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    results = convert_all("conversion.cir", ["code", "t_done_us"], run_dir)
+    codes = [figures["code"] for figures in results]
+    for temp_c, code in zip(TEMPS_C, codes):
+        label = f"m{-temp_c}" if temp_c < 0 else str(temp_c)
+        print(f"code_{label} = {int(code)}")
+    errors = measure.two_point_errors(TEMPS_C, codes)
+    print(f"err_c = {measure.worst(errors):.4f}")
+    print(f"code_falls = {measure.code_falls(TEMPS_C, codes)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification, the plan and the locked
+limits. Each finding below is a concrete case worked through the plan. The fixes are in the
+circuits and logic as built, and the last column names the run that covers each case. Runs
+named ``signoff`` are rows of ``signoff/phorvo.toml``. State is as of the first whole
+converter on transistors (schematic, no layout yet).
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R1
+     - tt, 50 C, code 381, units 0.3/10 um with a 256-unit bank: the bit-7 trial is still
+       3 to 9 LSB low at the decision edge, so the code reads 384.
+     - Blocks temp_error, conversion_tt, model_agreement
+     - Bank of 512 units, units 0.3/6 um, switch with a complementary GREF side sized for
+       each bit's gate load, short cascodes and a decoupled cascode bias, so that the cascode
+       gates do not kick the bias.
+     - ``dac_step`` (row ``dac_settling``, every corner).
+   * - R2
+     - tt, 0 C, code 320.7: trial 384 drives a class-A input to a rail, and the -0.7 LSB
+       trial after it needs 0.7 to 6 us to pull the node back.
+     - Blocks the same rows
+     - Class-AB input that holds the sum node, output node preset while the clock is high
+       (the clock now enters the top as ``CLK``), output low in power-down.
+     - ``cmp_step`` (row ``comparator_decision``, every corner).
+   * - R3
+     - Codes 313.94, 337.01 and 451.83 read as 313, 337 and 451, which puts -20 C at
+       -21.05 C.
+     - Costs margin
+     - Budget re-split; the code stays the ratio of scaled PTAT to full scale.
+     - ``sweep`` (temp_error) and ``tests/test_measure.py`` (the quantised case).
+   * - R4
+     - A serial 14-temperature transient deck takes 20 to 75 minutes a corner.
+     - Blocks CI
+     - ``sweep`` is a command bench with one deck a temperature, four workers, each deck
+       from the operating point.
+     - Bench CPU times in the README.
+   * - R5
+     - PD rises 0.3 us before the bit-1 edge and DONE is set on a code from a dead
+       comparator; DONE stays high across release.
+     - Wrong codes in duty-cycled use
+     - PD reaches the search through two flops and stops it synchronously; the analog
+       blocks stay on until then (see S3). CODE keeps the last whole result, DONE falls on
+       the synchronised release and rises with the new code.
+     - ``wake`` (wake from sleep, row ``wake_from_sleep``); the sequencer's own bench is
+       not built yet and is on the pending list.
+   * - R6
+     - ff_hot, PD high after code 451: long NMOS sinks at V_GS = 0 and the held code leak
+       100 to 280 nA into the sum node.
+     - Blocks powerdown_current
+     - In power-down every G_k goes to VDDA whatever B holds, the bank link opens and GREF
+       goes to VDDA, every sink is cut by a short NMOS or an off PMOS.
+     - ``sleep`` with every bit high (powerdown_current).
+   * - R7
+     - ff_hot: a 10 um PTAT pair has V_GS of 22 to 48 mV, so I_P rises 13 to 35% at 110 C.
+     - Blocks temp_error at ff_hot
+     - Pair at L = 0.5 um, start-up senses the PMOS side, injector switched off.
+     - ``sweep`` at ff_hot; ``wake`` (ptat_startup).
+   * - R8
+     - tt with M = 512: a CTAT core at V_BE / R_P alone carries 7.6 uA, total 46 uA.
+     - Blocks active_current
+     - CTAT core near 1 uA a branch with an output copy gain.
+     - ``active`` (active_current).
+   * - R9
+     - 511 off units at I_u/2000 each give 0.256 LSB before any junction leakage.
+     - Costs margin
+     - Off bits turn their cascodes off too, so every off unit is a stack of two off PMOS.
+     - ``leak`` (dac_off_leakage, every corner).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - S1
+     - The units at about 28 nA sit in moderate inversion, yet the specification puts the
+       ratio devices in strong inversion. No row checks the inversion level.
+     - Misses a requirement
+     - Not fixed. Measured here, the 0.3/6 um unit at 28 nA has gm/Id of 15.6 /V at tt
+       (inversion coefficient near 2). An inversion coefficient of 10 at the same current
+       needs W/L near 1/120 (0.3/36 um), six times the gate load, which only a regulated
+       class-AB GREF diode could settle in a bit.
+     - Open, on the pending list.
+   * - S2
+     - The comparator needs a preset at each bit, yet no port carried the clock to it.
+     - Blocks conversion at 1 MHz
+     - ``CLK`` is a port of the top; the comparator presets while it is high and decides
+       while it is low (50% duty). ``cmp_step`` drives the preset the same way.
+     - ``cmp_step`` and every whole-converter run.
+   * - S3
+     - PD rising about 1 ns before the loading edge clears the search asynchronously while
+       CODE loads, so CODE can hold a blend such as 511 or 256.
+     - Wrong held code
+     - PD stops the search only through two flops, so CODE always loads one whole result.
+       The analog blocks sleep on ``sleep = pd & stopped`` and wake as soon as PD falls.
+     - Logic change in ``rtl/seq.sv``; its self-checking bench is on the pending list.
+   * - S4
+     - VDDA at 1.32 V and VDDD at 1.08 V at 110 C: PD and B reach VDDA gates at 1.08 V and
+       each such PMOS passes about 30 nA x W/L.
+     - Blocks powerdown_current
+     - VDDA and VDDD must be one supply, joined at the macro. Every bench ties them, and the
+       README states the rule.
+     - Condition of use; no split-supply case is run.
