@@ -4,9 +4,12 @@ PYTHON ?= python3
 CONFIG := signoff/phorvo.toml
 SEQ_SOURCES := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all seq test sweep signoff clean
+.PHONY: all setup seq test sweep signoff clean
 
 all: seq
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 seq: build/seq/seq_cosim.so
 
@@ -17,13 +20,13 @@ build/seq/seq_cosim.so: $(SEQ_SOURCES)
 	test -f build/seq/.so || { tail -20 build/seq/vlnggen.log; exit 1; }
 	mv build/seq/.so $@
 
-test: seq
+test: setup seq
 	$(PYTHON) -m pytest -q tests
 
-sweep: seq
+sweep: setup seq
 	signoff sim $(CONFIG) sweep --corner tt
 
-signoff: seq
+signoff: setup seq
 	signoff run $(CONFIG)
 
 clean:

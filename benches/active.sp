@@ -2,11 +2,11 @@
 .include $ROOT/cells/phorvo.sp
 .include $ROOT/benches/converter.inc
 VDDA vdda_source 0 {vdd}
-VPD pd_source 0 0
-.option method=gear reltol=1e-4
+VPD pd_source 0 pwl(0 {vddd} 0.1u {vddd} 0.102u 0)
+.option method=gear
 .control
 save v(done) i(VDDA)
-tran 5n 24u
+tran 20n 24u uic
 meas tran t_first when v(done)=0.5 rise=1
 * conversions run back to back, nine cycles each
 let t_next = t_first + 9e-6

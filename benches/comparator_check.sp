@@ -33,7 +33,7 @@ Vdd5 vdd5 0 {vdd}
 Vin5 in5 0 {vdd}
 X5 vdd5 0 high low ib5 in5 out5 comparator
 
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 save v(in1) v(out1) v(out2) v(out3) v(out4) v(out5) i(vdd1) i(vdd3) i(vdd4) i(vdd5) i(vin3) i(vin4) i(vin5) v(high)
 

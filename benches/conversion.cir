@@ -1,10 +1,11 @@
-* one conversion from the operating point, PD low
+* one conversion after release from power-down, started from a cold supply (uic), because
+* the VBIC bipolar of the CTAT stalls the operating point when cold
 VDDA vdda_source 0 {vdd}
-VPD pd_source 0 0
-.option method=gear reltol=1e-4
+VPD pd_source 0 pwl(0 {vddd} 0.1u {vddd} 0.102u 0)
+.option method=gear
 .control
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)
-tran 5n 15.9u
+tran 20n 15.9u uic
 meas tran t_done when v(done)=0.5 rise=1
 let code = 0
 foreach k 0 1 2 3 4 5 6 7 8

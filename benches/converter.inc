@@ -33,3 +33,4 @@ RB8 b8_out b8 1k
 CCMP cmp 0 3f
 
 Xtop vdda vdda 0 sleep clk b0 b1 b2 b3 b4 b5 b6 b7 b8 cmp phorvo
+

@@ -1,6 +1,7 @@
 * Phorvo off-unit leakage into the sum node, every bit off
 VDDA vdda 0 {vdd}
-VPD pd 0 0
+* start from a cold supply (uic) in power-down; the VBIC bipolar stalls the operating point when cold
+VPD pd 0 pwl(0 {vddd} 0.1u {vddd} 0.102u 0)
 * bits off until 6 us, then all on to give the LSB
 VB b_source 0 pwl(0 0 6u 0 6.0001u {vddd})
 RB0 b_source b0 1k
@@ -20,10 +21,10 @@ Xswitch vdda 0 pd gref dref b0 b1 b2 b3 b4 b5 b6 b7 b8 g0 g1 g2 g3 g4 g5 g6 g7 g
 VOUT out 0 0.4
 Xcmp vdda 0 pd 0 ib sum cmp comparator
 CCMP cmp 0 3f
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 save i(VOUT)
-tran 10n 9u
+tran 10n 9u uic
 meas tran off avg i(VOUT) from=5u to=6u
 meas tran full avg i(VOUT) from=8u to=9u
 let lsb = full / 511

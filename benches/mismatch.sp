@@ -1,69 +1,43 @@
-* Phorvo DC currents across temperature: bits, numerator and comparator trip
+* Phorvo DC currents across temperature: bits, numerator, full scale and comparator trip
 VDDA vdda 0 {vdd}
 VPD pd 0 0
-VB0 b0 0 0
-VB1 b1 0 0
-VB2 b2 0 0
-VB3 b3 0 0
-VB4 b4 0 0
-VB5 b5 0 0
-VB6 b6 0 0
-VB7 b7 0 0
-VB8 b8 0 0
-Xptat vdda 0 pd dref numerator ib ptat
+* every bit on, so one solution gives every bit's current in the same state of the sources
+VB b 0 {vdd}
+Xptat vdda 0 pd ptat_fs numerator ib ptat
+VPFS ptat_fs dref 0
+Xctat vdda 0 pd ctat_fs ctat
+VCFS ctat_fs dref 0
+Xarray vdda gref dref g0 g1 g2 g3 g4 g5 g6 g7 g8 a0 a1 a2 a3 a4 a5 a6 a7 a8 dac_array
+VM0 a0 d0 0
+VM1 a1 d1 0
+VM2 a2 d2 0
+VM3 a3 d3 0
+VM4 a4 d4 0
+VM5 a5 d5 0
+VM6 a6 d6 0
+VM7 a7 d7 0
+VM8 a8 d8 0
+Xswitch vdda 0 pd gref dref b b b b b b b b b g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 out dac_switch
 * numerator and DAC output held near the sum-node level
-VNUM numerator 0 0.5
-Xctat vdda 0 pd dref ctat
-Xarray vdda gref dref g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 dac_array
-Xswitch vdda 0 pd gref dref b0 b1 b2 b3 b4 b5 b6 b7 b8 g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 out dac_switch
 VOUT out 0 0.5
+VNUM numerator 0 0.5
 * comparator deciding, fed by a swept current for its trip point
 Xcmp vdda 0 pd 0 ib sum cmp comparator
 ITRIP 0 sum 0
 CCMP cmp 0 3f
+* the self-biased cores are bistable in DC and the VBIC bipolar stalls when cold, so the operating point is guided to the running state
+.nodeset v(xctat.base)=0.68 v(xctat.coll)=0.58 v(xctat.pgate)=0.66 v(xctat.pmir)=0.66 v(xctat.comp)=0.68 v(xctat.outgate)=0.58
+.nodeset v(xptat.gn)=0.29 v(xptat.vgp)=0.67 v(xptat.vgp1)=0.67 v(xptat.vcn)=0.69 v(xptat.gnr)=0.30 v(xptat.s)=1.18 v(xptat.vcp)=0.6
+.option method=gear
 .control
-op
-let vhigh = v(vdda)
-dc temp -20 110 10
-wrdata dac_base.txt i(VOUT) i(VNUM)
-alter VB0 dc = $&vhigh
-dc temp -20 110 10
-wrdata dac_bit0.txt i(VOUT)
-alter VB0 dc = 0
-alter VB1 dc = $&vhigh
-dc temp -20 110 10
-wrdata dac_bit1.txt i(VOUT)
-alter VB1 dc = 0
-alter VB2 dc = $&vhigh
-dc temp -20 110 10
-wrdata dac_bit2.txt i(VOUT)
-alter VB2 dc = 0
-alter VB3 dc = $&vhigh
-dc temp -20 110 10
-wrdata dac_bit3.txt i(VOUT)
-alter VB3 dc = 0
-alter VB4 dc = $&vhigh
-dc temp -20 110 10
-wrdata dac_bit4.txt i(VOUT)
-alter VB4 dc = 0
-alter VB5 dc = $&vhigh
-dc temp -20 110 10
-wrdata dac_bit5.txt i(VOUT)
-alter VB5 dc = 0
-alter VB6 dc = $&vhigh
-dc temp -20 110 10
-wrdata dac_bit6.txt i(VOUT)
-alter VB6 dc = 0
-alter VB7 dc = $&vhigh
-dc temp -20 110 10
-wrdata dac_bit7.txt i(VOUT)
-alter VB7 dc = 0
-alter VB8 dc = $&vhigh
-dc temp -20 110 10
-wrdata dac_bit8.txt i(VOUT)
-alter VB8 dc = 0
-dc ITRIP -200n 200n 1n temp -20 110 10
+* down from the hot end, where the operating point converges without help
+dc temp 110 -20 -10
+wrdata dac_on.txt i(VM0) i(VM1) i(VM2) i(VM3) i(VM4) i(VM5) i(VM6) i(VM7) i(VM8) i(VNUM) i(VPFS) i(VCFS)
+alter VB dc = 0
+dc temp 110 -20 -10
+wrdata dac_off.txt i(VOUT)
+dc ITRIP -40n 40n 2n temp 110 -20 -10
 wrdata comparator_trip.txt v(cmp)
-echo "vhigh = $&vhigh"
+echo "mismatch_points = 14"
 .endc
 .end

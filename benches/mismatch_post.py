@@ -9,7 +9,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-TEMPS_C = np.arange(-20, 111, 10, dtype=float)
+# the deck sweeps temperature from 110 C down to -20 C
+DECK_TEMPS_C = np.arange(110, -21, -10, dtype=float)
+TEMPS_C = DECK_TEMPS_C[::-1]
+# the deck's trip sweep: dc ITRIP -40n 40n 2n
+TRIP_SWEEP = np.linspace(-40e-9, 40e-9, 41)
+# bits against full scale: a solution off this by more is a failed operating point
+FULL_SCALE_TOLERANCE = 0.02
 
 
 def read_columns(path, columns):
@@ -21,9 +27,9 @@ def read_columns(path, columns):
 
 
 def trip_currents(sweep, levels, supply):
-    """Input current at which the comparator output first crosses half the supply, per temperature."""
+    """Input current at which the comparator output first crosses half the supply, per deck temperature."""
     sweep = np.asarray(sweep, dtype=float)
-    rows = np.asarray(levels, dtype=float).reshape(len(TEMPS_C), len(sweep))
+    rows = np.asarray(levels, dtype=float).reshape(len(DECK_TEMPS_C), len(sweep))
     trips = []
     for row in rows:
         above = row > supply / 2
@@ -36,29 +42,38 @@ def trip_currents(sweep, levels, supply):
     return np.array(trips)
 
 
-def codes_from_currents(base, bits, numerator, trips):
-    """SAR codes: each bit's current is its on current less the all-off leakage already in base."""
+def check_full_scale(bits, full_scale):
+    """The 511 units must carry 511/512 of the bank's current, or the solution is not the running one."""
+    total = np.sum(bits, axis=0)
+    ratio = total / (np.asarray(full_scale) * 511 / 512)
+    if np.any(np.abs(ratio - 1) > FULL_SCALE_TOLERANCE):
+        raise ValueError(f"bits against full scale off by up to {np.max(np.abs(ratio - 1)):.3f}")
+
+
+def codes_from_currents(bits, numerator, leakage, trips):
+    """SAR codes per temperature; off-unit leakage adds to the DAC side of every trial."""
     codes = []
-    for index in range(len(TEMPS_C)):
-        bit_currents = [bits[k][index] - base[index] for k in range(measure.CODE_BITS)]
-        codes.append(measure.sar_code(bit_currents, numerator[index] - base[index], trips[index]))
+    for index in range(len(numerator)):
+        bit_currents = [bits[k][index] for k in range(measure.CODE_BITS)]
+        codes.append(measure.sar_code(bit_currents, numerator[index] - leakage[index], trips[index]))
     return np.array(codes, dtype=float)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    base_columns = read_columns(folder / "dac_base.txt", 2)
-    # the numerator sink draws current out of its holding source
-    base, numerator = base_columns[:, 0], -base_columns[:, 1]
-    bits = [read_columns(folder / f"dac_bit{k}.txt", 1)[:, 0] for k in range(measure.CODE_BITS)]
-    sweep = np.arange(-200e-9, 200.5e-9, 1e-9)
+    on = read_columns(folder / "dac_on.txt", measure.CODE_BITS + 3)
+    bits = [on[:, k] for k in range(measure.CODE_BITS)]
+    # sinks draw current out of their holding sources and ammeters
+    numerator = -on[:, 9]
+    full_scale = -(on[:, 10] + on[:, 11])
+    leakage = read_columns(folder / "dac_off.txt", 1)[:, 0]
     levels = read_columns(folder / "comparator_trip.txt", 1)[:, 0]
-    supply = float(os.environ["SIGNOFF_VDD"])
-    trips = trip_currents(sweep, levels, supply)
-    codes = codes_from_currents(base, bits, numerator, trips)
+    trips = trip_currents(TRIP_SWEEP, levels, float(os.environ["SIGNOFF_VDD"]))
+    check_full_scale(bits, full_scale)
+    codes = codes_from_currents(bits, numerator, leakage, trips)[::-1]
     errors = measure.two_point_errors(TEMPS_C, codes)
     print(f"err_c = {measure.worst(errors):.4f}")
-    print(f"code_27_span = {int(codes[-1] - codes[0])}")
+    print(f"code_span = {int(codes[-1] - codes[0])}")
 
 
 if __name__ == "__main__":

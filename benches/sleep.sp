@@ -18,10 +18,10 @@ RB7 b_source b7 1k
 RB8 b_source b8 1k
 CCMP cmp 0 3f
 Xtop vdda vddd 0 pd clk b0 b1 b2 b3 b4 b5 b6 b7 b8 cmp phorvo
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 save i(VDDA) v(cmp)
-tran 10n 8u
+tran 10n 8u uic
 meas tran ipd avg i(VDDA) from=4u to=8u
 meas tran cmp_level max v(cmp) from=4u to=8u
 let ipd_na = -ipd * 1e9

@@ -19,10 +19,10 @@ XLC ctat_load ctat_load vdda vdda sg13_lv_pmos w=153.6u l=6u ng=32
 XLN ptat_in ptat_in vdda vdda sg13_lv_pmos w=28.8u l=6u ng=8
 XLB ptat_ib ptat_ib vdda vdda sg13_lv_pmos w=2.4u l=6u
 
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(VAP) i(VAC)
-tran 5n 43u
+tran 20n 43u uic
 
 * codes: first after release, settled (the next conversion), first after the wake from sleep
 meas tran t_first when v(done)=0.5 rise=1

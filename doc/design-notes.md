@@ -12,3 +12,91 @@ time constant was about 1 us, and the units' V_SD followed it. The cascodes were
 L = 0.13 um (a quarter of the gate charge), the bias branch was raised to eight units' current,
 and a 800 um2 PMOS reservoir was put on VCP. The same trial then settled to 0.03 LSB (tt),
 0.06 LSB (ss_cold) and 0.02 LSB (ff_hot) at 600 ns.
+
+## PTAT
+
+**Start-up latch.** The start-up sense sink was first gated from GN, the node the injector
+drives, so the injector held itself on (I_P 3.1 uA, 25 uA supply). The sense sink now hangs on
+the output reference gate GNR, which is fed from the PMOS side.
+
+**Cascode deadlock.** With the VCP bias sink on GNR, VCP stayed at VDDA in the zero state and
+the core could not start. That sink now hangs on GN.
+
+**I_P 9% high from DIBL.** With the drain of M2 at VGP, 0.3 to 0.5 V above the gate of M1,
+I_P came out 0.934 uA at tt against 0.859 uA once the drains were matched. Both branches now
+have matched NMOS cascodes on VCN, which needs its own injector because the cascodes must be on
+before the core can run.
+
+**Start-up on a supply ramp at ss_cold.** The start-up sense node followed VDDA by coupling, so
+the injector released before the core ran. A 4 x 4 um gate capacitor and an off device now hold
+that node low during the ramp.
+
+**Pair too weak when hot.** A 10/1 um M1 had V_GS of only 65 mV at ff_hot. The pair is now
+0.75/0.5 um units at I_P/2 a branch (about 0.2 V at ff_hot), and R_P grew to about 155 kohm.
+
+**Power-down leakage.** An L = 0.5 um M2 cascode leaked 44 nA through the VGP clamp at ff_hot,
+so it went back to L = 0.13 um. The output cascodes (L = 0.13 um, 21 um in all) still leak
+3.5 to 4.5 nA/um at ff_hot with V_GS = 0, so the block alone draws about 106 nA into held
+outputs at ff_hot. This is open (see the pending list).
+
+## CTAT
+
+**Operating point at -20 C.** It failed and ngspice fell back to a transient operating point,
+which left the bipolar badly linearised (loop gain about 2) and its self-heating node gave NaN
+warnings. Q1 has `selft=0` (0.3 uW, self-heating negligible), the loop bench retries with
+other gmin, and the whole-converter decks guide the operating point with `.nodeset`.
+
+**False loop gain.** Voltage injection alone at the loop probe gave a loop gain that returned
+to about 2 at high frequency. The loop is measured by Tian's method.
+
+**Stuck low state.** Moving the cascode gates to the base node with L = 0.13 um to cut leakage
+created a stuck low-current state and a relaxation oscillation. It was reverted.
+
+**Power-down leakage.** An L = 0.5 um injector leaked 30 nA at ff_hot; it is now two stacked
+L = 0.13 um devices. Output units at L = 8 um leaked 40 nA at IFS; at L = 16 um they leak 25 nA,
+still over the block's share.
+
+**Slow start at ff_hot.** The L = 0.5 um release NMOS conducted with only 0.1 V on the base at
+110 C. It is now L = 0.13 um.
+
+## Comparator
+
+**Slow decisions at ss_cold (500 ns).** With both followers driven from one gate node the dead
+band was about 0.7 V at ss_cold. A class-AB level shift now sits between the two follower gates.
+
+**Wrong decisions at ff_hot.** The sense mirror diodes ran below 4 kT/q at nanoamp currents, so
+their copies gained 1.3 to 10 times. They are now small with L = 0.3 um, so their threshold
+stays high.
+
+**Offset of -47 nA.** The short main and sense NMOS followers had different V_DS and DIBL
+starved the sense device. The sense device is now equal to the main one and the standing
+current is lower.
+
+**Ringing on 1 uA steps.** The PMOS follower gate was driven only through the 15 nA shift
+current (8 crossings). An 8 x 8 um MOS bypass capacitor fixed it down to one overshoot and one
+undershoot.
+
+**Power-down leakage.** The diode-connected shift pair leaked 64 to 97 nA at ff_hot between two
+forced gate levels. The NMOS diode became a follower with its drain on VDDA and long NMOS logic
+devices became short ones. About 11 nA remains with IN mid-rail, and 40 to 45 nA with IN at
+0 V, where the NMOS followers sit at V_GS = 0.
+
+## Simulation time
+
+**Whole-converter deck too slow.** One conversion deck took 11 minutes with `reltol=1e-4`. The
+same 4 us of conversion took 36 s at the default reltol with gear integration and a 20 ns step
+limit, so the benches now use those.
+
+## Converter
+
+**Curved code.** With the plan's K = 12 and 17 CTAT output units (I_C = 7.8 uA at 27 C), the
+DC currents at tt put the ideal code 1.9 C off a straight line at 40 C after the two-point fit.
+From the same currents, fewer CTAT units straighten the code (13 units: 0.85 C) but push it
+to 515 at 110 C, so the numerator went from 12 to 11 units of I_P. The code then spans about
+318 to 472 at tt.
+
+**Operating point of the whole converter.** The CTAT loop needs a `.nodeset` to converge at
+-20 C, and the same nodeset stops convergence at 40 C. Every transient bench now starts in
+power-down, whose operating point always converges, and releases PD at 0.1 us. That is also
+the real wake-and-convert sequence: the sequencer's two sync and three wait cycles cover the
+sources' start-up before the MSB trial.
