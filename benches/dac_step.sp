@@ -4,10 +4,11 @@ VDDA vdda 0 {vdd}
 VPD pd 0 pwl(0 {vddd} 0.1u {vddd} 0.102u 0)
 VCLK clk_source 0 pulse(0 {vddd} 0 100p 100p 0.4999u 1u)
 RCLK clk_source pre 500
-* codes: 256 until 4 us, 384, 448 from 6 us, 0 from 8 us, 256 from 10 us
-VB8 b8_source 0 pwl(0 {vddd} 8u {vddd} 8.0001u 0 10u 0 10.0001u {vddd})
-VB7 b7_source 0 pwl(0 0 4u 0 4.0001u {vddd} 8u {vddd} 8.0001u 0)
-VB6 b6_source 0 pwl(0 0 6u 0 6.0001u {vddd} 8u {vddd} 8.0001u 0)
+* codes: 256 until 8 us, 384, 448 from 10 us, 0 from 12 us, 256 from 14 us; the CTAT needs
+* the first 8 us to settle to a small fraction of an LSB when cold
+VB8 b8_source 0 pwl(0 {vddd} 12u {vddd} 12.0001u 0 14u 0 14.0001u {vddd})
+VB7 b7_source 0 pwl(0 0 8u 0 8.0001u {vddd} 12u {vddd} 12.0001u 0)
+VB6 b6_source 0 pwl(0 0 10u 0 10.0001u {vddd} 12u {vddd} 12.0001u 0)
 VBZ bz_source 0 0
 RB6 b6_source b6 1k
 RB7 b7_source b7 1k
@@ -29,14 +30,14 @@ CCMP cmp 0 3f
 .option method=gear
 .control
 save i(VAMM)
-tran 5n 12u uic
+tran 5n 16u uic
 let iout = i(VAMM)
-meas tran i_384 avg iout from=5.6u to=6u
-meas tran i_448 avg iout from=7.6u to=8u
-meas tran i_256 avg iout from=11.6u to=12u
-meas tran s_384 find iout at=4.6u
-meas tran s_448 find iout at=6.6u
-meas tran s_256 find iout at=10.6u
+meas tran i_384 avg iout from=9.6u to=10u
+meas tran i_448 avg iout from=11.6u to=12u
+meas tran i_256 avg iout from=15.6u to=16u
+meas tran s_384 find iout at=8.6u
+meas tran s_448 find iout at=10.6u
+meas tran s_256 find iout at=14.6u
 let lsb = i_448 / 448
 let e_384 = (s_384 - i_384) / lsb
 let e_448 = (s_448 - i_448) / lsb
