@@ -1,7 +1,8 @@
 * one conversion after release from power-down, started from a cold supply (uic), because
-* the VBIC bipolar of the CTAT stalls the operating point when cold
-VDDA vdda_source 0 {vdd}
-VPD pd_source 0 pwl(0 {vddd} 0.1u {vddd} 0.102u 0)
+* the VBIC bipolar of the CTAT stalls the operating point when cold; the supply ramps in
+* 0.5 us, since an instant step stalled the same bipolar at ff_hot
+VDDA vdda_source 0 pwl(0 0 0.5u {vdd})
+VPD pd_source 0 pwl(0 {vddd} 0.6u {vddd} 0.602u 0)
 .option method=gear
 .control
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)

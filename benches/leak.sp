@@ -21,16 +21,23 @@ Xswitch vdda 0 pd gref dref b0 b1 b2 b3 b4 b5 b6 b7 b8 g0 g1 g2 g3 g4 g5 g6 g7 g
 VOUT out 0 0.4
 Xcmp vdda 0 pd 0 ib sum cmp comparator
 CCMP cmp 0 3f
+* a lone unit, diode-connected, stepped about the plan's 28 nA for its gm/Id
+XUNIT unit_d unit_d vdda vdda sg13_lv_pmos w=0.3u l=6u
+IUNIT unit_d 0 pwl(0 27n 7u 27n 7.1u 29n)
 .option method=gear
 .control
-save i(VOUT)
+save i(VOUT) v(unit_d) v(vdda)
 tran 10n 9u uic
 meas tran off avg i(VOUT) from=5u to=6u
 meas tran full avg i(VOUT) from=8u to=9u
 let lsb = full / 511
 let off_lsb = off / lsb
 let lsb_na = lsb * 1e9
+meas tran vg_low find v(unit_d) at=6.9u
+meas tran vg_high find v(unit_d) at=8.9u
+let unit_gm_id = ln(29 / 27) / (vg_low - vg_high)
 echo "off_lsb = $&off_lsb"
+echo "unit_gm_id = $&unit_gm_id"
 echo "lsb_na = $&lsb_na"
 .endc
 .end

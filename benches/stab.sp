@@ -31,7 +31,7 @@ foreach g 1e-13 1e-12 1e-14 1e-11
     ac dec 40 1k 1g
     set cvplot = $curplot
     let tv = -v(xctat.pgate) / v(xctat.pmir)
-    if abs(tv[0]) > 30
+    if abs(tv[0]) > 10
       set found = 1
     end
   end

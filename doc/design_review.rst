@@ -98,7 +98,8 @@ Second review of the plan
        (inversion coefficient near 2). An inversion coefficient of 10 at the same current
        needs W/L near 1/120 (0.3/36 um), six times the gate load, which only a regulated
        class-AB GREF diode could settle in a bit.
-     - Open, on the pending list.
+     - ``leak`` (row ``dac_unit_inversion``, gm/Id at most 8 /V), missed and on the pending
+       list.
    * - S2
      - The comparator needs a preset at each bit, yet no port carried the clock to it.
      - Blocks conversion at 1 MHz

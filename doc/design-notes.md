@@ -100,3 +100,8 @@ to 515 at 110 C, so the numerator went from 12 to 11 units of I_P. The code then
 power-down, whose operating point always converges, and releases PD at 0.1 us. That is also
 the real wake-and-convert sequence: the sequencer's two sync and three wait cycles cover the
 sources' start-up before the MSB trial.
+
+**Bipolar stalls at ff_hot.** With the supply stepped on through 2 ohm, four of the fourteen
+ff_hot conversion decks (-20, -10, 10 and 20 C) stopped with "timestep too small" in the CTAT's
+npn13G2 about 90 ns in, still in power-down. A smaller gmin or a 5 ns step limit mended some
+temperatures but not all. A 0.5 us supply ramp, with PD released at 0.6 us, ran at every one.
