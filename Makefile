@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/phorvo.toml
 SEQ_SOURCES := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all setup seq test sweep signoff clean
+.PHONY: all setup seq test sweep signoff crossings clean
 
 all: seq
 
@@ -28,6 +28,13 @@ sweep: setup seq
 
 signoff: setup seq
 	signoff run $(CONFIG)
+
+# each block's own bench where the corners cross: slow and cold, fast and hot at low supply
+crossings: setup seq
+	for bench in ptat_check ctat_check comparator_check; do \
+	    signoff sim $(CONFIG) $$bench --corner ss_cold --out build/crossings/$$bench.ss_cold || exit 1; \
+	    signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.08 --out build/crossings/$$bench.ff_low || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -26,14 +26,17 @@ First review of the plan
      - Bank of 512 units, units 0.3/6 um, switch with a complementary GREF side sized for
        each bit's gate load, short cascodes and a decoupled cascode bias, so that the cascode
        gates do not kick the bias.
-     - ``dac_step`` (row ``dac_settling``, every corner).
+     - ``dac_step`` (row ``dac_settling``, every corner). Met at ss_cold (0.22 LSB) and
+       ff_hot (0.04 LSB); 0.28 LSB at tt, where the full-scale current still drifts. Open.
    * - R2
      - tt, 0 C, code 320.7: trial 384 drives a class-A input to a rail, and the -0.7 LSB
        trial after it needs 0.7 to 6 us to pull the node back.
      - Blocks the same rows
      - Class-AB input that holds the sum node, output node preset while the clock is high
        (the clock now enters the top as ``CLK``), output low in power-down.
-     - ``cmp_step`` (row ``comparator_decision``, every corner).
+     - ``cmp_step`` (row ``comparator_decision``, every corner). Met at tt (6.7 ns) and
+       ss_cold (220 ns); at ff_hot the DAC's off leakage (0.84 LSB) outweighs the half-LSB
+       input. Open.
    * - R3
      - Codes 313.94, 337.01 and 451.83 read as 313, 337 and 451, which puts -20 C at
        -21.05 C.
@@ -53,30 +56,33 @@ First review of the plan
      - PD reaches the search through two flops and stops it synchronously; the analog
        blocks stay on until then (see S3). CODE keeps the last whole result, DONE falls on
        the synchronised release and rises with the new code.
-     - ``wake`` (wake from sleep, row ``wake_from_sleep``); the sequencer's own bench is
-       not built yet and is on the pending list.
+     - ``wake`` (wake from sleep, row ``wake_from_sleep``): met at ss_cold (13.5 us), missed
+       at tt and ff_hot. The sequencer's own bench is not built yet and is on the pending
+       list.
    * - R6
      - ff_hot, PD high after code 451: long NMOS sinks at V_GS = 0 and the held code leak
        100 to 280 nA into the sum node.
      - Blocks powerdown_current
      - In power-down every G_k goes to VDDA whatever B holds, the bank link opens and GREF
        goes to VDDA, every sink is cut by a short NMOS or an off PMOS.
-     - ``sleep`` with every bit high (powerdown_current).
+     - ``sleep`` with every bit high (powerdown_current). 323 nA at ff_hot: the source
+       sinks and comparator followers still leak when hot. Open.
    * - R7
      - ff_hot: a 10 um PTAT pair has V_GS of 22 to 48 mV, so I_P rises 13 to 35% at 110 C.
      - Blocks temp_error at ff_hot
      - Pair at L = 0.5 um, start-up senses the PMOS side, injector switched off.
-     - ``sweep`` at ff_hot; ``wake`` (ptat_startup).
+     - ``sweep`` at ff_hot; ``wake`` (ptat_startup, met: 0.5 to 0.8 us).
    * - R8
      - tt with M = 512: a CTAT core at V_BE / R_P alone carries 7.6 uA, total 46 uA.
      - Blocks active_current
      - CTAT core near 1 uA a branch with an output copy gain.
-     - ``active`` (active_current).
+     - ``active`` (active_current), met: 28.6 uA at tt.
    * - R9
      - 511 off units at I_u/2000 each give 0.256 LSB before any junction leakage.
      - Costs margin
      - Off bits turn their cascodes off too, so every off unit is a stack of two off PMOS.
-     - ``leak`` (dac_off_leakage, every corner).
+     - ``leak`` (dac_off_leakage, every corner). Met at tt and ss_cold; 0.84 LSB at ff_hot.
+       Open.
 
 Second review of the plan
 -------------------------

@@ -40,7 +40,30 @@ PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
 Figures of the schematic (no layout is drawn yet), from `signoff sim` or `signoff run` on
 `signoff/phorvo.toml`. A figure marked "not met" stands in `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| conversion_tt: error after the two-point fit | +-2.5 C | -1.42 C | | | met |
+| temp_error: the same at every corner | +-2.5 C | -1.42 C | -1.79 C | -3.80 C | not met (ff_hot) |
+| monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | met |
+| mismatch_error: 3 sigma of 30 seeded DC samples | +-4 C | one sample did not converge | | | not measured |
+| wake_time: release to the first code within 1 LSB | 15 us | 14.0 us | first code 2 LSB off | 14.0 us | not met (ss_cold) |
+| wake_from_sleep (own row): after a 4 us sleep | 15 us | code 2 LSB off | 13.5 us | code 189 against 486 | not met |
+| ptat_startup: to 1% of the final current | 3 us | 0.80 us | 0.50 us | 0.71 us | met |
+| ctat_startup: to 1% of the final current | 3 us | 12.0 us | 12.0 us | 12.0 us | not met |
+| ptat_stability: return-ratio peak below 0 dB | 6 dB | 8.9 dB | void run (10.5 dB printed) | 8.6 dB | not met (ss_cold) |
+| ctat_stability: phase margin | 45 deg | 70.1 deg | void run (86.5 deg printed) | 58.8 deg | not met (ss_cold) |
+| active_current | 45 uA | 28.6 uA | | | met |
+| powerdown_current | 100 nA | | | 323 nA | not met |
+| dac_off_leakage | 0.25 LSB | 0.036 LSB | 0.0005 LSB | 0.84 LSB | not met (ff_hot) |
+| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.28 LSB | 0.22 LSB | 0.04 LSB | not met (tt) |
+| comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 13 ns | 220 ns | 498 ns | not met (ff_hot) |
+| dac_unit_inversion (own row): unit gm/Id at 28 nA | 8 /V | 15.6 /V | 17.3 /V | 13.1 /V | not met |
+| model_agreement, seq_bench, seq_reset, flow rows | | | | | not built |
+
+All figures are schematic, from CI runs of `signoff run` on `signoff/phorvo.toml`. At ss_cold
+the stab deck prints both margins, but a failed operating point on the way (the CTAT's VBIC
+bipolar, cold) voids the run, so signoff takes no figure there. The stretch row (mismatch
+within +-2 C) is not measured yet.
 
 ## Use
 
@@ -83,7 +106,26 @@ on the rising edge.
 
 ## Benches
 
-BENCH_TABLE
+Each bench is a plain ngspice deck in `benches/`, except `sweep` (a command that runs one deck a
+temperature, four at a time, then the two-point fit in `benches/measure.py`) and `mismatch` (a
+DC deck whose currents `benches/mismatch_post.py` puts through the conversion equation). Every
+transient deck starts from a cold supply in power-down, because the CTAT's VBIC bipolar stalls
+the operating point when cold. CPU times are from the CI run on 8 cores, summed over corners.
+
+| bench | what it runs | corners | CPU time |
+|---|---|---|---|
+| `sweep` | whole converter, one conversion at each of 14 temperatures, two-point fit at 0 and 100 C | all three | about 32 min a corner |
+| `wake` | supply ramp with PD high, release, first code against the next (settled) one, a 4 us sleep and wake, and each source alone on a bank-sized load | all three | 11 min |
+| `active` | whole converter, supply current over one whole conversion | tt | 2 min |
+| `sleep` | top with PD high and every bit high, supply current of the analog blocks | ff_hot | 0.4 min |
+| `leak` | DAC with every bit off into a held sum node, then all on for the LSB; a lone unit for gm/Id | all three | 1.3 min |
+| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator | all three | 3.6 min |
+| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | 4.7 min |
+| `stab` | PTAT return ratio (Middlebrook) and CTAT return ratio (Tian) at the operating point | all three | 0.9 min |
+| `mismatch` | DC bit, numerator, full-scale and comparator-trip currents at 14 temperatures, 30 seeded samples | tt | 102 min |
+| `ptat_check`, `ctat_check`, `comparator_check` | each block alone on stand-in loads | on request | 1 to 2 min |
+
+A whole CI run took 23 minutes of wall time on 8 cores.
 
 ## Files
 

@@ -105,3 +105,8 @@ sources' start-up before the MSB trial.
 ff_hot conversion decks (-20, -10, 10 and 20 C) stopped with "timestep too small" in the CTAT's
 npn13G2 about 90 ns in, still in power-down. A smaller gmin or a 5 ns step limit mended some
 temperatures but not all. A 0.5 us supply ramp, with PD released at 0.6 us, ran at every one.
+
+**No start suits every deck.** With the 0.5 us ramp, the tt deck at -10 C stalled in the same
+bipolar, where the supply step had run. Which start stalls changes with temperature and corner,
+so `sweep` runs a stalled deck again from the next start (ramped supply, supply step, then
+trapezoidal integration) and prints how many decks needed it. The circuit is the same in each.
