@@ -42,7 +42,8 @@ First review of the plan
        -21.05 C.
      - Costs margin
      - Budget re-split; the code stays the ratio of scaled PTAT to full scale.
-     - ``sweep`` (temp_error) and ``tests/test_measure.py`` (the quantised case).
+     - ``sweep`` (temp_error: -1.42 C at tt, -1.79 C at ss_cold, -3.80 C at ff_hot) and
+       ``tests/test_measure.py`` (the quantised case).
    * - R4
      - A serial 14-temperature transient deck takes 20 to 75 minutes a corner.
      - Blocks CI
@@ -71,7 +72,8 @@ First review of the plan
      - ff_hot: a 10 um PTAT pair has V_GS of 22 to 48 mV, so I_P rises 13 to 35% at 110 C.
      - Blocks temp_error at ff_hot
      - Pair at L = 0.5 um, start-up senses the PMOS side, injector switched off.
-     - ``sweep`` at ff_hot; ``wake`` (ptat_startup, met: 0.5 to 0.8 us).
+     - ``sweep`` at ff_hot (temp_error -3.80 C there, open); ``wake`` (ptat_startup,
+       met: 0.5 to 0.8 us).
    * - R8
      - tt with M = 512: a CTAT core at V_BE / R_P alone carries 7.6 uA, total 46 uA.
      - Blocks active_current

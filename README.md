@@ -114,7 +114,7 @@ the operating point when cold. CPU times are from the CI run on 8 cores, summed 
 
 | bench | what it runs | corners | CPU time |
 |---|---|---|---|
-| `sweep` | whole converter, one conversion at each of 14 temperatures, two-point fit at 0 and 100 C | all three | about 32 min a corner |
+| `sweep` | whole converter, one conversion at each of 14 temperatures, two-point fit at 0 and 100 C | all three | about 32 min a corner, more when a deck restarts |
 | `wake` | supply ramp with PD high, release, first code against the next (settled) one, a 4 us sleep and wake, and each source alone on a bank-sized load | all three | 11 min |
 | `active` | whole converter, supply current over one whole conversion | tt | 2 min |
 | `sleep` | top with PD high and every bit high, supply current of the analog blocks | ff_hot | 0.4 min |
@@ -125,7 +125,7 @@ the operating point when cold. CPU times are from the CI run on 8 cores, summed 
 | `mismatch` | DC bit, numerator, full-scale and comparator-trip currents at 14 temperatures, 30 seeded samples | tt | 102 min |
 | `ptat_check`, `ctat_check`, `comparator_check` | each block alone on stand-in loads | on request | 1 to 2 min |
 
-A whole CI run took 23 minutes of wall time on 8 cores.
+A whole CI run took 25 minutes of wall time on 8 cores; the sweep restarts a few stalled decks (three at tt in that run).
 
 ## Files
 
