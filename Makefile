@@ -29,12 +29,9 @@ sweep: setup seq
 signoff: setup seq
 	signoff run $(CONFIG)
 
-# each block's own bench where the corners cross: slow and cold, fast and hot at low supply
+# each block's own benches where the corners cross, recorded in doc/crossings.md
 crossings: setup seq
-	for bench in ptat_check ctat_check comparator_check; do \
-	    signoff sim $(CONFIG) $$bench --corner ss_cold --out build/crossings/$$bench.ss_cold || exit 1; \
-	    signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.08 --out build/crossings/$$bench.ff_low || exit 1; \
-	done
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

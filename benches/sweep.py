@@ -1,35 +1,17 @@
 """Whole converter across temperature: one deck a temperature, four at a time, then the two-point fit."""
 
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS_C = list(range(-20, 111, 10))
 WORKERS = 4
-DECK_TIMEOUT_S = 3600
-
-
-def spiceinit():
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {pdk / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    return "\n".join(lines) + "\n"
-
-
-def deck_text(header, netlist, body, temp_c):
-    header = re.sub(r"(?im)^\s*\.temp\b.*$", "", header)
-    harness = (ROOT / "benches" / "converter.inc").read_text().replace("$ROOT", str(ROOT))
-    return (f"* phorvo conversion at {temp_c} C\n{header}\n.temp {temp_c}\n.include {netlist}\n.include {ROOT / 'cells' / 'phorvo.sp'}\n"
-            f"{harness}\n{body}\n.end\n")
 
 
 # The CTAT's VBIC bipolar stalls ngspice at some starts ("timestep too small"), and which start
@@ -45,36 +27,24 @@ STARTS = [
 ]
 
 
-def run_deck(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=DECK_TIMEOUT_S)
-    output = (folder / "run.log").read_text()
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder}")
-    return output
-
-
 def convert_all(body_file, names, run_dir):
     library = ROOT / "build" / "seq" / "seq_cosim.so"
     if not library.exists():
         raise FileNotFoundError(f"{library} is missing: run make seq")
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    header, netlist = decks.signoff_inputs()
+    harness = (ROOT / "benches" / "converter.inc").read_text()
     body = (ROOT / "benches" / body_file).read_text()
 
     if RAMPED_SUPPLY not in body or RAMPED_RELEASE not in body:
         raise ValueError(f"{body_file} no longer has the ramped start that the retries rewrite")
 
     def one(temp_c):
-        text = deck_text(header, netlist, body, temp_c)
+        text = decks.compose(f"phorvo conversion at {temp_c} C", header, netlist, harness + "\n" + body, temp_c,
+                             includes=[ROOT / "cells" / "phorvo.sp"])
         failures = []
         for attempt, (start, rewrite) in enumerate(STARTS):
             try:
-                figures = measure.read_figures(run_deck(run_dir / f"t{temp_c}_{attempt}", rewrite(text)), names)
+                figures = measure.read_figures(decks.run(run_dir / f"t{temp_c}_{attempt}", rewrite(text)), names)
             except (RuntimeError, ValueError) as error:
                 failures.append(f"{start}: {error}")
                 continue

@@ -1,12 +1,12 @@
-* Phorvo DC currents across temperature: bits, numerator, full scale and comparator trip
+* every bit on, so one solution gives every bit's current in the same state of the sources
 VDDA vdda 0 {vdd}
 VPD pd 0 0
-* every bit on, so one solution gives every bit's current in the same state of the sources
 VB b 0 {vdd}
 Xptat vdda 0 pd ptat_fs numerator ib ptat
 VPFS ptat_fs dref 0
 Xctat vdda 0 pd ctat_fs ctat
 VCFS ctat_fs dref 0
+Xref vdda 0 pd gref dref dac_ref
 Xarray vdda gref dref g0 g1 g2 g3 g4 g5 g6 g7 g8 a0 a1 a2 a3 a4 a5 a6 a7 a8 dac_array
 VM0 a0 d0 0
 VM1 a1 d1 0
@@ -18,16 +18,12 @@ VM6 a6 d6 0
 VM7 a7 d7 0
 VM8 a8 d8 0
 Xswitch vdda 0 pd gref dref b b b b b b b b b g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 out dac_switch
+
 * numerator and DAC output held near the sum-node level
 VOUT out 0 0.5
 VNUM numerator 0 0.5
-* comparator deciding, fed by a swept current for its trip point
-Xcmp vdda 0 pd 0 ib sum cmp comparator
-ITRIP 0 sum 0
-CCMP cmp 0 3f
-* the self-biased cores are bistable in DC and the VBIC bipolar stalls when cold, so the operating point is guided to the running state
-.nodeset v(xctat.base)=0.68 v(xctat.coll)=0.58 v(xctat.pgate)=0.66 v(xctat.pmir)=0.66 v(xctat.comp)=0.68 v(xctat.outgate)=0.58
-.nodeset v(xptat.gn)=0.29 v(xptat.vgp)=0.67 v(xptat.vgp1)=0.67 v(xptat.vcn)=0.69 v(xptat.gnr)=0.30 v(xptat.s)=1.18 v(xptat.vcp)=0.6
+XIBL ib ib vdda vdda sg13_lv_pmos w=2u l=2u
+
 .option method=gear
 .control
 * down from the hot end, where the operating point converges without help
@@ -36,8 +32,4 @@ wrdata dac_on.txt i(VM0) i(VM1) i(VM2) i(VM3) i(VM4) i(VM5) i(VM6) i(VM7) i(VM8)
 alter VB dc = 0
 dc temp 110 -20 -10
 wrdata dac_off.txt i(VOUT)
-dc ITRIP -40n 40n 2n temp 110 -20 -10
-wrdata comparator_trip.txt v(cmp)
-echo "mismatch_points = 14"
 .endc
-.end

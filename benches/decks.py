@@ -1,0 +1,54 @@
+"""Plain ngspice decks around signoff's header and netlist, each run in a folder of its own."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# ngspice's last resort when gmin and source stepping fail: the solution it finds is a
+# transient's end point, which can leave the self-biased cores or a latch unsettled
+FALLBACK_OP = re.compile(r"transient op", re.IGNORECASE)
+
+
+def spiceinit():
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI_MODELS]
+    return "\n".join(lines) + "\n"
+
+
+def compose(title, header, netlist, body, temp_c=None, includes=()):
+    """A deck: title, the corner's header (its .temp replaced when temp_c is given), the cells, the body."""
+    lines = [f"* {title}"]
+    if temp_c is not None:
+        header = re.sub(r"(?im)^\s*\.temp\b.*$", "", header)
+    lines.append(header)
+    if temp_c is not None:
+        lines.append(f".temp {temp_c}")
+    lines.append(f".include {netlist}")
+    lines += [f".include {path}" for path in includes]
+    lines += [body.replace("$ROOT", str(ROOT)), ".end", ""]
+    return "\n".join(lines)
+
+
+def run(folder, text, name="run"):
+    """Run one deck in folder; its log is returned, and a failed run raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{name}.sp").write_text(text)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = log_path.read_text()
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {folder / name}.sp")
+    return output
+
+
+def signoff_inputs():
+    """The corner's header text and the netlist path that signoff gives a command bench."""
+    return Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"]
