@@ -52,3 +52,40 @@ def run(folder, text, name="run"):
 def signoff_inputs():
     """The corner's header text and the netlist path that signoff gives a command bench."""
     return Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"]
+
+
+def read_ascii_raw(path):
+    """Vector names and a points-by-vectors array from an ngspice raw file written with filetype=ascii."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise ValueError(f"{path}: not an ascii raw file") from error
+    names = [lines[start + k].split()[1] for k in range(count)]
+    numbers = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if len(numbers) != count * points:
+        raise ValueError(f"{path}: {len(numbers)} values for {count} vectors at {points} points")
+    data = [[float(numbers[p * count + k]) for k in range(count)] for p in range(points)]
+    return names, data
+
+
+def nodesets_at(names, data, time):
+    """.nodeset lines holding every circuit node at its value at the last point not after time."""
+    if names[0] != "time":
+        raise ValueError("the first vector must be time")
+    rows = [row for row in data if row[0] <= time * (1 + 1e-9)]
+    if not rows:
+        raise ValueError(f"no point at or before {time}")
+    row = rows[-1]
+    lines = []
+    for name, value in zip(names[1:], row[1:]):
+        if "#" in name or name.startswith("i("):
+            continue
+        node = name[2:-1] if name.startswith("v(") else name
+        lines.append(f".nodeset v({node})={value:.9g}")
+    if not lines:
+        raise ValueError("no node voltages in the raw file")
+    return "\n".join(lines) + "\n"

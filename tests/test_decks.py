@@ -32,3 +32,56 @@ def test_run_refuses_a_failed_deck(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(RuntimeError):
         decks.run(tmp_path / "run", "* broken\nR1 a\n.end\n")
+
+
+RAW = """Title: * settle
+Date: Wed Dec 23 03:40:00  2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+	0	time	time
+	1	xtop.sum	voltage
+	2	v(gref)	voltage
+	3	vdda#branch	current
+Values:
+ 0	1e-06
+	0.50
+	0.62
+	-1e-05
+ 1	2e-06
+	0.55
+	0.60
+	-2e-05
+"""
+
+
+def test_nodesets_take_the_last_point_before_the_time(tmp_path):
+    path = tmp_path / "settle.raw"
+    path.write_text(RAW)
+    names, data = decks.read_ascii_raw(path)
+    assert names == ["time", "xtop.sum", "v(gref)", "vdda#branch"]
+    early = decks.nodesets_at(names, data, 1.5e-6)
+    late = decks.nodesets_at(names, data, 2e-6)
+    assert ".nodeset v(xtop.sum)=0.5\n" in early and ".nodeset v(gref)=0.62" in early
+    assert ".nodeset v(xtop.sum)=0.55\n" in late and ".nodeset v(gref)=0.6" in late
+    assert "branch" not in late
+
+
+def test_nodesets_refuse_a_time_before_the_first_point(tmp_path):
+    path = tmp_path / "settle.raw"
+    path.write_text(RAW)
+    names, data = decks.read_ascii_raw(path)
+    with pytest.raises(ValueError):
+        decks.nodesets_at(names, data, 0.5e-6)
+
+
+def test_raw_reader_refuses_a_short_file(tmp_path):
+    path = tmp_path / "short.raw"
+    path.write_text(RAW.rsplit("\t0.55", 1)[0])
+    with pytest.raises(ValueError):
+        decks.read_ascii_raw(path)
+    path.write_text("not a raw file\n")
+    with pytest.raises(ValueError):
+        decks.read_ascii_raw(path)
