@@ -55,13 +55,18 @@ echo "t_start_ramp_us = $&x"
 * dc over temperature and supply, each from a short start-up
 alter @vdd[pwl] = [ 0 $&vsup 1 $&vsup ]
 alter @vpd[pwl] = [ 0 $&vsup 0.1u $&vsup 0.11u 0 ]
-foreach t -20 0 27 50 80 100 110
+foreach t -20 -10 0 10 20 27 30 40 50 60 70 80 90 100 110
   option temp=$t
   tran 5n 4u
   meas tran ic_t avg i(vifs) from=3.7u to=4u
   set name = $t
-  if $t < 0
+  strcmp neg $t "-20"
+  if $neg = 0
     set name = m20
+  end
+  strcmp neg $t "-10"
+  if $neg = 0
+    set name = m10
   end
   let x = ic_t * 1e6
   echo "ic_t{$name}_ua = $&x"

@@ -1,12 +1,21 @@
-* Phorvo power-down current, PD high with every bit high
-.include $ROOT/cells/phorvo.sp
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
-VCLK clk_source 0 pulse(0 {vddd} 0.5u 100p 100p 0.4999u 1u)
+* Phorvo power-down current, PD high with every bit high, each analog block on its own supply
+
+* supplies ramp up from a cold start, one source a block
+* A 0.5 us ramp instead of a step, because the CTAT's bipolar stalls the solver on a cold step.
+.param t_ramp=0.5u
+VPTAT vdda_ptat 0 pwl(0 0 {t_ramp} {vdd})
+VCTAT vdda_ctat 0 pwl(0 0 {t_ramp} {vdd})
+VCMP vdda_cmp 0 pwl(0 0 {t_ramp} {vdd})
+VDAC vdda_dac 0 pwl(0 0 {t_ramp} {vdd})
+VREF vdda_ref 0 pwl(0 0 {t_ramp} {vdd})
+VDDD vddd 0 pwl(0 0 {t_ramp} {vddd})
+
+* sequencer outputs in power-down: sleep high, bits as held
+VCLK clk_source 0 pulse(0 {vddd} 1u 100p 100p 0.4999u 1u)
 RCLK clk_source clk 500
-VPD pd_source 0 {vddd}
+VPD pd_source 0 pwl(0 0 {t_ramp} {vddd})
 RPD pd_source pd 1k
-VB b_source 0 {vddd}
+VB b_source 0 pwl(0 0 {t_ramp} {vddd})
 RB0 b_source b0 1k
 RB1 b_source b1 1k
 RB2 b_source b2 1k
@@ -17,16 +26,76 @@ RB6 b_source b6 1k
 RB7 b_source b7 1k
 RB8 b_source b8 1k
 CCMP cmp 0 3f
-Xtop vdda vddd 0 pd clk b0 b1 b2 b3 b4 b5 b6 b7 b8 cmp phorvo
+
+* blocks wired as in cells/phorvo.sp
+Xptat vdda_ptat 0 pd dref sum ib ptat
+Xctat vdda_ctat 0 pd dref ctat
+Xarray vdda_dac gref dref g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 dac_array
+Xswitch vdda_dac 0 pd gref dref b0 b1 b2 b3 b4 b5 b6 b7 b8 g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 sum dac_switch
+* dac_ref goes on its own branch here once its sizes are fixed in cells/dac_ref.sp
+* (it needs .include $ROOT/cells/dac_ref.sp until it joins the library):
+* Xref vdda_ref 0 pd gref dref dac_ref
+XCK1N clkb clk 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XCK1P clkb clk vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+XCK2N pre clkb 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XCK2P pre clkb vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+Xcmp vdda_cmp 0 pd pre ib sum cmp comparator
+
+* wire loads of the top
+Cw_gref gref 0 150f
+Cw_dref dref 0 80f
+Cw_sum sum 0 60f
+Cw_ib ib 0 20f
+Cw_g0 g0 0 20.1f
+Cw_g1 g1 0 20.2f
+Cw_g2 g2 0 20.4f
+Cw_g3 g3 0 20.8f
+Cw_g4 g4 0 21.6f
+Cw_g5 g5 0 23.2f
+Cw_g6 g6 0 26.4f
+Cw_g7 g7 0 32.8f
+Cw_g8 g8 0 45.6f
+Cw_d0 d0 0 20.1f
+Cw_d1 d1 0 20.2f
+Cw_d2 d2 0 20.4f
+Cw_d3 d3 0 20.8f
+Cw_d4 d4 0 21.6f
+Cw_d5 d5 0 23.2f
+Cw_d6 d6 0 26.4f
+Cw_d7 d7 0 32.8f
+Cw_d8 d8 0 45.6f
+
 .option method=gear
 .control
-save i(VDDA) v(cmp)
+save i(VPTAT) i(VCTAT) i(VCMP) i(VDAC) i(VREF) v(cmp) v(sum) v(dref) v(gref) v(ib)
 tran 10n 8u uic
-meas tran ipd avg i(VDDA) from=4u to=8u
+
+* each branch averaged over four whole clock periods, so edge charge cancels
+meas tran iptat avg i(VPTAT) from=4u to=8u
+meas tran ictat avg i(VCTAT) from=4u to=8u
+meas tran icmp avg i(VCMP) from=4u to=8u
+meas tran idac avg i(VDAC) from=4u to=8u
+meas tran iref avg i(VREF) from=4u to=8u
 meas tran cmp_level max v(cmp) from=4u to=8u
-let ipd_na = -ipd * 1e9
-let cmp_out_mv = cmp_level * 1e3
+meas tran v_sum find v(sum) at=8u
+meas tran v_dref find v(dref) at=8u
+meas tran v_ib find v(ib) at=8u
+let ipd_ptat_na = -iptat*1e9
+let ipd_ctat_na = -ictat*1e9
+let ipd_cmp_na = -icmp*1e9
+let ipd_dac_na = -idac*1e9
+let ipd_ref_na = -iref*1e9
+let ipd_na = ipd_ptat_na + ipd_ctat_na + ipd_cmp_na + ipd_dac_na + ipd_ref_na
+let cmp_out_mv = cmp_level*1e3
+echo "ipd_ptat_na = $&ipd_ptat_na"
+echo "ipd_ctat_na = $&ipd_ctat_na"
+echo "ipd_cmp_na = $&ipd_cmp_na"
+echo "ipd_dac_na = $&ipd_dac_na"
+echo "ipd_ref_na = $&ipd_ref_na"
 echo "ipd_na = $&ipd_na"
 echo "cmp_out_mv = $&cmp_out_mv"
+echo "sum_v = $&v_sum"
+echo "dref_v = $&v_dref"
+echo "ib_v = $&v_ib"
 .endc
 .end

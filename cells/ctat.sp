@@ -9,7 +9,7 @@ XINPD pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * diode, 2 units of w=1u l=4u at 0.45 uA each
 XMP0a pgate pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMP0b pgate pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
-* zero-volt probe for the return-ratio bench (benches/ctat_loop.sp)
+* zero-volt probe for the return-ratio bench (benches/stab.sp)
 Vprobe_loop pgate pmir 0
 * collector feed, 1 unit
 XMP1 coll pmir VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1

@@ -13,17 +13,27 @@ XMPC1 N1 VCP A1 VDDA sg13_lv_pmos w=4u l=0.5u ng=1
 XMP2 A2 VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMPC2 VGP VCP A2 VDDA sg13_lv_pmos w=4u l=0.5u ng=1
 
-* 1:8 pair of 0.75u/0.5u units in weak inversion, short L keeps V_GS of M1 above 0.15 V when hot
-XM1 GN GN VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-XM2_1 D2 GN RS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-XM2_2 D2 GN RS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-XM2_3 D2 GN RS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-XM2_4 D2 GN RS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-XM2_5 D2 GN RS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-XM2_6 D2 GN RS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-XM2_7 D2 GN RS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-XM2_8 D2 GN RS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-* matched cascodes hold the drain of M2 near the gate of M1 against DIBL, short L cuts VGP off in PD
+* 1:8 pair in weak inversion, 1.6u/0.2u units: W/L 16 keeps M1 at IC <= 0.05, and the short L keeps
+* its V_GS (its own V_DS) near 0.16 V at ff and 110 C, where long NMOS have almost no threshold
+XM1_1 GN GN VSS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM1_2 GN GN VSS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_1 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_2 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_3 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_4 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_5 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_6 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_7 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_8 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_9 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_10 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_11 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_12 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_13 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_14 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_15 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+XM2_16 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
+* matched cascodes hold V_DS of M2 equal to V_DS of M1 against DIBL, short L cuts VGP off in PD
 XMNC1 N1 VCN GN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMNC2 VGP VCN D2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
@@ -55,10 +65,28 @@ XMPC3 GNR VCP A3 VDDA sg13_lv_pmos w=4u l=0.5u ng=1
 XMNCR GNR VCN XR VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMNR XR GNR VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
-* NMOS cascode bias at I_P/8, replica wider than the cascodes to lower V_DS of the units
+* core cascode bias at I_P/8: a replica of M1, 4 R_P and a cascode diode slightly denser than MNC2
+* put D2 at GN + V(RS), so both halves of the pair see the same V_DS at every corner. The output
+* cascodes share VCN, which tracks GN and keeps the output units saturated at ff and 110 C.
 XMP4 VCN VGP VDDA VDDA sg13_lv_pmos w=1u l=16u ng=1
-XMBC VCN VCN XB VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMBU XB XB VSS VSS sg13_lv_nmos w=0.25u l=4u ng=1
+XMBC VCN VCN XB VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
+XRX1 XB XX1 VSS rppd w=0.5u l=80u b=0
+XRX2 XX1 XX2 VSS rppd w=0.5u l=80u b=0
+XRX3 XX2 XX3 VSS rppd w=0.5u l=80u b=0
+XRX4 XX3 XX4 VSS rppd w=0.5u l=80u b=0
+XRX5 XX4 XX5 VSS rppd w=0.5u l=80u b=0
+XRX6 XX5 XX6 VSS rppd w=0.5u l=80u b=0
+XRX7 XX6 XX7 VSS rppd w=0.5u l=80u b=0
+XRX8 XX7 XX8 VSS rppd w=0.5u l=80u b=0
+XRX9 XX8 XX9 VSS rppd w=0.5u l=80u b=0
+XRX10 XX9 XX10 VSS rppd w=0.5u l=80u b=0
+XRX11 XX10 XX11 VSS rppd w=0.5u l=80u b=0
+XRX12 XX11 XX12 VSS rppd w=0.5u l=80u b=0
+XRX13 XX12 XX13 VSS rppd w=0.5u l=80u b=0
+XRX14 XX13 XX14 VSS rppd w=0.5u l=80u b=0
+XRX15 XX14 XBR VSS rppd w=0.5u l=80u b=0
+XMBU XBR XBR VSS VSS sg13_lv_nmos w=0.8u l=0.2u ng=1
+
 
 * power-down clamps, short devices so they stay off when hot
 XMOFFP VGP PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -85,7 +113,8 @@ XMINVN INJB NOR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMINJ GN INJB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMINJC VCN INJB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
 
-* IFS sink, 16 units of I_P/2, cascode 8u in weak inversion, switched at the mirror gate
+* IFS sink, 16 units of I_P/2, switched at the mirror gate
+* Output cascodes in weak inversion; narrower ones starve the units' V_DS at ff and 110 C.
 * The on side of each switch is a transmission gate, because GNR is too low to turn a lone PMOS on.
 XMSFSP GFS PD GNR VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSFST GFS PDB GNR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -108,7 +137,7 @@ XMFS_14 XFS GFS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMFS_15 XFS GFS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMFS_16 XFS GFS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
-* IN sink, 22 units of I_P/2 (K = 11), cascode 12u in weak inversion, switched at the mirror gate
+* IN sink, 22 units of I_P/2 (K = 11), switched at the mirror gate
 XMSINP GIN PD GNR VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSINT GIN PDB GNR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSINN GIN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -136,7 +165,7 @@ XMIN_20 XIN GIN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMIN_21 XIN GIN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMIN_22 XIN GIN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
-* IB sink, 2 units of I_P/2, cascode 1u in weak inversion, switched at the mirror gate
+* IB sink, 2 units of I_P/2, switched at the mirror gate
 XMSIBP GIB PD GNR VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSIBT GIB PDB GNR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSIBN GIB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
