@@ -39,6 +39,31 @@ so it went back to L = 0.13 um. The output cascodes (L = 0.13 um, 21 um in all) 
 3.5 to 4.5 nA/um at ff_hot with V_GS = 0, so the block alone draws about 106 nA into held
 outputs at ff_hot. This is open (see the pending list).
 
+**Pair in moderate inversion.** The 0.75/0.5 um pair put M1 near an inversion coefficient of
+0.5, so I_P bent 2.5% off a straight line at ff and 110 C, and the block currents alone gave
+-2.66 C at 50 C after the fit. The pair is now 1.6/0.2 um units (M1 two, M2 sixteen), with M1 at
+an inversion coefficient of 0.02 to 0.03 (ptat_check, tt and ss_cold). I_P now stays within
+0.21% of a line at every corner, and the ideal-DAC code error from the block currents is
+within +-0.7 C.
+
+**Core cascode starved with the weak-inversion pair.** With M1 at W/L 16 the old long-diode
+VCN no longer tracked GN. MNC1 lacked gate drive, N1 ran to the rail and I_P fell 5.8% at
+-20 C (ss). VCN now comes from a copy of M1, 4 R_P and a cascode diode, so M2's drain sits at
+GN + V(RS) and both halves of the pair see the same V_DS.
+
+**Output units out of saturation at ff and 110 C.** The old bias left the output units only
+about 0.17 V of V_DS at ff and 110 C, so I_FS/8 bowed 1.7% and the output ratio was up to 7.8%
+off at the edge of the node range. The output cascodes now share the tracking VCN, at the cost
+of about 0.1 V more headroom at ss_cold (2.9% ratio error with IN at 0.4 V).
+
+**Narrow output cascodes.** Cutting the output cascodes to a quarter of their width to lower
+their power-down leakage dropped the IFS units' drain (XFS) to 56 mV at ff_hot, so that change
+was reverted.
+
+**Stale ratio in ptat_check.** The bench compared IN/IFS with 1.5 (K = 12) while the cell has
+K = 11, so it printed 9 to 10% for a ratio that holds 1.3767 to 1.3779. It now compares with
+11/8.
+
 ## CTAT
 
 **Operating point at -20 C.** It failed and ngspice fell back to a transient operating point,
