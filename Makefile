@@ -33,5 +33,10 @@ signoff: setup seq
 crossings: setup seq
 	$(PYTHON) benches/crossings.py
 
+# the DAC unit array's layout; the script takes a second, so it always runs
+.PHONY: layout
+layout:
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/dac_array.py --out build/layout/dac_array.gds
+
 clean:
 	rm -rf build
