@@ -1,10 +1,11 @@
 comparator check: decisions, trip point, supply, power-down
 .param tr=20n
 
-* shared drive
-Vpre pre 0 PWL(0 0 1u 0 1.002u {vdd} 1.5u {vdd} 1.502u 0 2u 0) r=1u
+* shared drive, PRE and PD from the logic supply
+Vpre pre 0 PWL(0 0 1u 0 1.002u {vddd} 1.5u {vddd} 1.502u 0 2u 0) r=1u
 Vlow low 0 0
-Vhigh high 0 {vdd}
+Vhigh high 0 {vddd}
+Vana ana 0 {vdd}
 
 * decisions after large and small previous bits, then input steps
 Vdd1 vdd1 0 {vdd}
@@ -35,16 +36,16 @@ X5 vdd5 0 high low ib5 in5 out5 comparator
 
 .option method=gear
 .control
-save v(in1) v(out1) v(out2) v(out3) v(out4) v(out5) i(vdd1) i(vdd3) i(vdd4) i(vdd5) i(vin3) i(vin4) i(vin5) v(high)
+save v(ana) v(in1) v(out1) v(out2) v(out3) v(out4) v(out5) i(vdd1) i(vdd3) i(vdd4) i(vdd5) i(vin3) i(vin4) i(vin5) v(high)
 
 dc Iin2 -100n 100n 0.25n
-let half = v(high)[0]/2
+let half = v(ana)[0]/2
 meas dc trip when v(out2)=half cross=1
 let trip_na = trip*1e9
 echo "trip_offset_na = $&trip_na"
 
 tran 0.5n 12u
-let half = v(high)[0]/2
+let half = v(ana)[0]/2
 
 * decision time: last time OUT was on the wrong side after the preset release
 let release = vector(4)

@@ -9,7 +9,7 @@ XINPD pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * diode, 2 units of w=1u l=4u at 0.45 uA each
 XMP0a pgate pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMP0b pgate pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
-* zero-volt probe for the return-ratio bench (benches/stab.sp)
+* zero-volt probe for the return-ratio bench (benches/stab.py)
 Vprobe_loop pgate pmir 0
 * collector feed, 1 unit
 XMP1 coll pmir VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
@@ -66,8 +66,9 @@ XMO13 outmid outgate VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
 XMOC IFS outgate outmid VSS sg13_lv_nmos w=20u l=0.5u ng=4
 
 * start-up
-* long pull-up, about 60 nA
-XSUP kick PD VDDA VDDA sg13_lv_pmos w=0.15u l=100u ng=1
+* long pull-up, about 240 nA; at 60 nA the injector gate rose so slowly that the start
+* took 2 us after release at ss_cold
+XSUP kick PD VDDA VDDA sg13_lv_pmos w=0.15u l=25u ng=1
 * short for a high threshold, so the injector stays on until the base is up
 XSUN kick base VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * injector from the mirror gate into the collector node. It is stacked so that

@@ -1,8 +1,8 @@
 * PTAT current source, weak-inversion beta multiplier with switched NMOS sinks
 .subckt ptat VDDA VSS PD IFS IN IB
 
-* power-down inverter, minimum devices
-XMPDBP PDB PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+* power-down inverter, long PMOS so it leaks little while PD is high
+XMPDBP PDB PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1
 XMPDBN PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * core PMOS mirror 1:1, unit 1u/4u in strong inversion for matching, cascode 4u/0.5u in weak inversion
@@ -33,9 +33,13 @@ XM2_13 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_14 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_15 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_16 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
-* matched cascodes hold V_DS of M2 equal to V_DS of M1 against DIBL, short L cuts VGP off in PD
-XMNC1 N1 VCN GN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMNC2 VGP VCN D2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+* matched cascodes hold V_DS of M2 equal to V_DS of M1 against DIBL
+* Each is two stacked short devices: in power-down the VGP clamp puts the whole supply across
+* the M2 cascode, and a lone 1.5u/0.13u device passed 6.5 nA there at ff and 110 C.
+XMNC1A N1 VCN NC1 VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XMNC1B NC1 VCN GN VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XMNC2A VGP VCN NC2 VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XMNC2B NC2 VCN D2 VSS sg13_lv_nmos w=3u l=0.13u ng=1
 
 * R_P, 15 rppd stripes of 0.5u x 20u in series (about 155 kohm), width shared with the CTAT
 XRP1 RS R1 VSS rppd w=0.5u l=20u b=0
@@ -59,17 +63,22 @@ XMBP VCP VCP VDDA VDDA sg13_lv_pmos w=0.15u l=8u ng=1
 XMBPN1 VCP GN BP VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMBPN2 BP GN VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 
-* output reference, low-voltage cascode, unit 1u/4u at I_P/2 like every output unit
-XMP3 A3 VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
-XMPC3 GNR VCP A3 VDDA sg13_lv_pmos w=4u l=0.5u ng=1
-XMNCR GNR VCN XR VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNR XR GNR VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+* output reference, low-voltage cascode, two units of 1u/4u at I_P/2 like every output unit
+* It runs at I_P rather than I_P/2 because GNR carries about 1.3 pF of output gates, and at
+* I_P/2 its settling alone took 1 us after a restart.
+XMP3_1 A3 VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMP3_2 A3 VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMPC3 GNR VCP A3 VDDA sg13_lv_pmos w=8u l=0.5u ng=1
+XMNCR GNR VCN XR VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMNR_1 XR GNR VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMNR_2 XR GNR VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
-* core cascode bias at I_P/8: a replica of M1, 4 R_P and a cascode diode slightly denser than MNC2
+* core cascode bias at I_P/8: a replica of M1, 4 R_P and a stacked cascode diode like MNC2
 * put D2 at GN + V(RS), so both halves of the pair see the same V_DS at every corner. The output
 * cascodes share VCN, which tracks GN and keeps the output units saturated at ff and 110 C.
 XMP4 VCN VGP VDDA VDDA sg13_lv_pmos w=1u l=16u ng=1
-XMBC VCN VCN XB VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
+XMBCA VCN VCN XBC VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMBCB XBC VCN XB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XRX1 XB XX1 VSS rppd w=0.5u l=80u b=0
 XRX2 XX1 XX2 VSS rppd w=0.5u l=80u b=0
 XRX3 XX2 XX3 VSS rppd w=0.5u l=80u b=0
@@ -102,16 +111,18 @@ XMSRST S PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * S must start low on a supply ramp: a gate capacitor holds it, an off device drains it
 XMSCAP VSS S VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XMSLK S VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* NOR of S and PD, then invert to the injector gate
-XMNORP1 NO1 PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+* NOR of S and PD, then invert to the injector gate; long PMOS on PD for leakage
+XMNORP1 NO1 PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1
 XMNORP2 NOR S NO1 VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMNORN1 NOR PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMNORN2 NOR S VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMINVP INJB NOR VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMINVN INJB NOR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * two injectors, since the M2 cascode needs VCN before the core can run
-XMINJ GN INJB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
-XMINJC VCN INJB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
+* About 1 uA each: stronger ones (20 uA) held GN 0.16 V above its running level, so their
+* release yanked the core, and ngspice lost the step there after a 50 us sleep.
+XMINJ GN INJB VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
+XMINJC VCN INJB VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
 
 * IFS sink, 16 units of I_P/2, switched at the mirror gate
 * Output cascodes in weak inversion; narrower ones starve the units' V_DS at ff and 110 C.
