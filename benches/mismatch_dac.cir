@@ -24,7 +24,8 @@ VOUT out 0 0.5
 VNUM numerator 0 0.5
 XIBL ib ib vdda vdda sg13_lv_pmos w=2u l=2u
 
-.option method=gear
+* straight to Newton from the guided start: gmin stepping fails here and costs most of the run
+.option method=gear gminsteps=0
 .control
 * down from the hot end, where the operating point converges without help
 dc temp 110 -20 -10

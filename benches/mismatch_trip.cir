@@ -10,7 +10,8 @@ Xcmp vdda 0 pd 0 ib sum cmp comparator
 ITRIP 0 sum 0
 CCMP cmp 0 3f
 
-.option method=gear
+* straight to Newton from the guided start: gmin stepping fails here and costs most of the run
+.option method=gear gminsteps=0
 .control
 dc ITRIP -40n 40n 2n temp 110 -20 -10
 wrdata comparator_trip.txt v(cmp)

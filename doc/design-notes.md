@@ -64,6 +64,24 @@ was reverted.
 K = 11, so it printed 9 to 10% for a ratio that holds 1.3767 to 1.3779. It now compares with
 11/8.
 
+**No restart after a 50 us sleep.** The 0.3/0.5 um injectors pushed about 20 uA into GN, which
+sat 0.16 V above its running level. When the NOR flipped, the injectors cut off within a
+nanosecond, and at tt ngspice lost the step there ("timestep too small" at 90.15 us in
+ptat_check). The injectors are now 0.15/2 um (about 1 uA), so their release is a small step,
+and the start-up re-arms as soon as PD falls.
+
+**Slow output after a restart.** With the small injectors the core settled in 0.5 us but IFS
+took 1 us, because GNR (about 1.3 pF of output gates) charged through a reference diode at
+I_P/2. The reference branch now runs at I_P, and the restart takes 0.5 to 1.0 us at every
+corner and crossing.
+
+**Power-down through the VGP clamp.** The clamp put the whole supply across the 1.5/0.13 um M2
+cascode, which passed 6.5 nA at ff_hot. The M1 and M2 cascodes and the VCN diode are now each
+two stacked short devices at twice the width, so V_GS and the tracking of D2 hold while the
+leak drops to 3.3 nA. Long PMOS in the PD inverter and the NOR save 4 nA more, and the block
+went from 21.3 to 12.0 nA at ff_hot (sleep bench, own branch). Stacking the VCP bias sink
+(4.9 nA) either deadlocked the start-up or starved MP1 into triode, so it is left as it was.
+
 ## CTAT
 
 **Operating point at -20 C.** It failed and ngspice fell back to a transient operating point,
@@ -83,6 +101,11 @@ still over the block's share.
 
 **Slow start at ff_hot.** The L = 0.5 um release NMOS conducted with only 0.1 V on the base at
 110 C. It is now L = 0.13 um.
+
+**Slow start.** The 0.15/100 um kick pull-up (60 nA) raised the injector gate at about
+1 V/us, so the collector node took 1.3 us to charge at ss_cold and the start from a cold ramp
+took 3.05 us. At 0.15/25 um the start from release takes 1.2 to 1.6 us and from a cold ramp
+1.7 to 2.2 us (ctat_check, every corner and crossing).
 
 ## Comparator
 
@@ -106,7 +129,24 @@ forced gate levels. The NMOS diode became a follower with its drain on VDDA and 
 devices became short ones. About 11 nA remains with IN mid-rail, and 40 to 45 nA with IN at
 0 V, where the NMOS followers sit at V_GS = 0.
 
+**Power-down leakage through the followers, open.** At ff_hot the NMOS followers (XMfn and
+XMfn_sense) pass 7.1 nA each at V_GS of about -0.03 V with 1.29 V across them, into the sum
+node, which the PTAT's IN sink holds near ground in power-down. They can't be made narrower,
+because at ss_cold IN already moves 129 mV with -10 uA held, against the 50 mV wanted. The
+follower drive and the power-down level of the sum node have to be designed together.
+
 ## Simulation time
+
+**Void stab run at ss_cold.** The operating point failed with a singular matrix in the PTAT's
+VCN resistor string and fell back to ngspice's transient operating point, which the run then
+rejected. `stab` now lets a transient from a cold supply settle, sets every node as a
+`.nodeset` from its last point, and solves each loop's operating point from there by Newton,
+at every corner and crossing. `cmp_loop` works the same way.
+
+**Mismatch decks slow in gmin stepping.** The DAC deck's first operating point spent about a
+minute in dynamic and true gmin stepping, both of which failed before source stepping found
+the solution. From the guided start with gmin stepping off (`gminsteps=0`), Newton converges at
+once to the same currents (identical to ten digits), and the deck takes 30 s in place of 83 s.
 
 **Whole-converter deck too slow.** One conversion deck took 11 minutes with `reltol=1e-4`. The
 same 4 us of conversion took 36 s at the default reltol with gear integration and a 20 ns step
