@@ -12,8 +12,8 @@ import measure  # noqa: E402
 # the deck sweeps temperature from 110 C down to -20 C
 DECK_TEMPS_C = np.arange(110, -21, -10, dtype=float)
 TEMPS_C = DECK_TEMPS_C[::-1]
-# the deck's trip sweep: dc ITRIP -40n 40n 2n
-TRIP_SWEEP = np.linspace(-40e-9, 40e-9, 41)
+# the trip deck's sweep: dc ITRIP -24n 24n 2n
+TRIP_SWEEP = np.linspace(-24e-9, 24e-9, 25)
 # bits against full scale: a solution off this by more is a failed operating point
 FULL_SCALE_TOLERANCE = 0.02
 

@@ -13,6 +13,6 @@ CCMP cmp 0 3f
 * straight to Newton from the guided start: gmin stepping fails here and costs most of the run
 .option method=gear gminsteps=0
 .control
-dc ITRIP -40n 40n 2n temp 110 -20 -10
+dc ITRIP -24n 24n 2n temp 110 -20 -10
 wrdata comparator_trip.txt v(cmp)
 .endc

@@ -22,9 +22,15 @@ def ideal_bits(scale=1.0):
 
 
 def test_trip_found_on_both_sides():
-    trips = np.linspace(-30e-9, 20e-9, len(TEMPS))
+    trips = np.linspace(-20e-9, 15e-9, len(TEMPS))
     found = mismatch_post.trip_currents(SWEEP, comparator_levels(trips), 1.2)
     assert np.allclose(found, trips, atol=0.2e-9)
+
+
+def test_trip_outside_the_sweep_is_refused():
+    trips = np.full(len(TEMPS), 40e-9)
+    with pytest.raises(ValueError):
+        mismatch_post.trip_currents(SWEEP, comparator_levels(trips), 1.2)
 
 
 def test_trip_refuses_output_that_never_rises():
