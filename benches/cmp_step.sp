@@ -18,6 +18,7 @@ RCLK clk_source pre 500
 Xptat vdda 0 pd dref nsink ib ptat
 VNS nsink 0 0.5
 Xctat vdda 0 pd dref ctat
+Xref vdda 0 pd gref dref dac_ref
 Xarray vdda gref dref g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 dac_array
 Xswitch vdda 0 pd gref dref b0 b1 b2 b3 b4 b5 b6 b7 b8 g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 sum dac_switch
 * net current into the sum node, 20 ns edges; 1 LSB taken as 28 nA

@@ -1,4 +1,4 @@
-* Phorvo off-unit leakage into the sum node, every bit off
+* Phorvo off-unit leakage into the sum node, every bit off; inversion coefficient of a lone unit
 VDDA vdda 0 {vdd}
 * start from a cold supply (uic) in power-down; the VBIC bipolar stalls the operating point when cold
 VPD pd 0 pwl(0 {vddd} 0.1u {vddd} 0.102u 0)
@@ -13,31 +13,65 @@ RB5 b_source b5 1k
 RB6 b_source b6 1k
 RB7 b_source b7 1k
 RB8 b_source b8 1k
-Xptat vdda 0 pd dref sum ib ptat
-Xctat vdda 0 pd dref ctat
+Xptat vdda 0 pd ptat_fs sum ib ptat
+Xctat vdda 0 pd ctat_fs ctat
+VFSP ptat_fs dref 0
+VFSC ctat_fs dref 0
+Xref vdda 0 pd gref dref dac_ref
 Xarray vdda gref dref g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 dac_array
 Xswitch vdda 0 pd gref dref b0 b1 b2 b3 b4 b5 b6 b7 b8 g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 out dac_switch
 * DAC output held at the lowest sum-node level, where the off units see most V_SD
 VOUT out 0 0.4
 Xcmp vdda 0 pd 0 ib sum cmp comparator
 CCMP cmp 0 3f
-* a lone unit, diode-connected, stepped about the plan's 28 nA for its gm/Id
-XUNIT unit_d unit_d vdda vdda sg13_lv_pmos w=0.3u l=6u
-IUNIT unit_d 0 pwl(0 27n 7u 27n 7.1u 29n)
+
+* a lone unit, diode-connected, fed at the bank's mean unit current and at a thousandth of it
+XUNIT unit_d unit_d vdda dac_unit
+IUNIT unit_d 0 0
+
 .option method=gear
 .control
-save i(VOUT) v(unit_d) v(vdda)
+save i(VOUT) i(VFSP) i(VFSC) v(unit_d)
 tran 10n 9u uic
 meas tran off avg i(VOUT) from=5u to=6u
 meas tran full avg i(VOUT) from=8u to=9u
+meas tran ifs avg i(VFSP) from=8u to=9u
+meas tran ifsc avg i(VFSC) from=8u to=9u
 let lsb = full / 511
 let off_lsb = off / lsb
 let lsb_na = lsb * 1e9
-meas tran vg_low find v(unit_d) at=6.9u
-meas tran vg_high find v(unit_d) at=8.9u
-let unit_gm_id = ln(29 / 27) / (vg_low - vg_high)
+let iu = -(ifs + ifsc) / 512
+let iu_na = iu * 1e9
+
+* gm/Id of the lone unit from 5% steps, with the rest of the circuit in its power-down
+* operating point, which always converges
+let level = vector(4)
+let scale = vector(4)
+let scale[0] = 1
+let scale[1] = 1.05
+let scale[2] = 0.001
+let scale[3] = 0.00105
+set tranplot = $curplot
+let k = 0
+while k < 4
+  let ik = iu * scale[k]
+  alter iunit dc = $&ik
+  op
+  let vx = v(unit_d)
+  set vunit = $&vx
+  setplot $tranplot
+  let level[k] = $vunit
+  let k = k + 1
+end
+let gm_id_high = ln(1.05) / (level[0] - level[1])
+let gm_id_low = ln(1.05) / (level[2] - level[3])
+let r = gm_id_low / gm_id_high
+let unit_ic = r * (r - 1)
 echo "off_lsb = $&off_lsb"
-echo "unit_gm_id = $&unit_gm_id"
 echo "lsb_na = $&lsb_na"
+echo "iu_na = $&iu_na"
+echo "unit_gm_id_high = $&gm_id_high"
+echo "unit_gm_id_low = $&gm_id_low"
+echo "unit_ic = $&unit_ic"
 .endc
 .end

@@ -6,14 +6,13 @@
 XPDI pdn PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPDP pdn PD VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 
-* bank link, carries gate current only
-XLN DREF pdn GREF VSS sg13_lv_nmos w=2u l=0.13u
-XLP DREF PD GREF VDDA sg13_lv_pmos w=4u l=0.13u
 * GREF to VDDA in power-down, so the bank and every unit are off
+* dac_ref drives GREF and holds DREF, so there is no bank link here.
 XGUP GREF pdn VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
-* cascode bias from an eight-unit bank copy
-XBC bn1 GREF VDDA VDDA sg13_lv_pmos w=2.4u l=6u
+* cascode bias from an eight-unit bank copy, segmented like the units
+XBCA bn1 GREF bcs VDDA sg13_lv_pmos w=1.2u l=9u
+XBCB bcs GREF VDDA VDDA sg13_lv_pmos w=1.2u l=9u
 * short NMOS pair, so it is off at V_GS = 0 when hot
 XBN1 bn1 bn1 VSS VSS sg13_lv_nmos w=1.2u l=0.5u
 XBN2 VCP bn1 VSS VSS sg13_lv_nmos w=1.2u l=0.5u

@@ -7,6 +7,7 @@ Xptat VDDA VSS PD dref sum ib ptat
 Xctat VDDA VSS PD dref ctat
 
 * DAC
+Xref VDDA VSS PD gref dref dac_ref
 Xarray VDDA gref dref g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 dac_array
 Xswitch VDDA VSS PD gref dref B0 B1 B2 B3 B4 B5 B6 B7 B8 g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 sum dac_switch
 

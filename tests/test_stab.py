@@ -13,7 +13,8 @@ def test_settle_ramps_the_supply_and_releases_power_down():
     text = stab.settle_text(CIRCUIT)
     assert "VDDA vdda 0 pwl(0 0 0.5u {vdd})" in text
     assert "VPD pd 0 pwl(0 {vddd} 0.6u {vddd} 0.602u 0)" in text
-    assert "{supply}" not in text and "{release}" not in text
+    assert "VB b 0 pwl(0 0 8u 0 8.002u {vddd})" in text
+    assert "{supply}" not in text and "{release}" not in text and "{bits}" not in text
     assert "write settle.raw" in text and text.index("tran") < text.index("write settle.raw")
 
 
@@ -24,15 +25,17 @@ def test_settle_refuses_a_circuit_without_its_sources():
 
 def test_loop_deck_holds_the_settled_nodes_before_its_analysis():
     nodesets = ".nodeset v(xptat.gn)=0.284\n"
-    text = stab.loop_text(CIRCUIT, nodesets, "op\n")
-    assert text.startswith(".param supply={vdd} release=0")
+    text = stab.loop_text(CIRCUIT, nodesets, "op\n", False)
+    assert text.startswith(".param supply={vdd} release=0 bits={0*vddd}")
+    assert stab.loop_text(CIRCUIT, nodesets, "op\n", True).startswith(".param supply={vdd} release=0 bits={1*vddd}")
     assert text.index(".nodeset v(xptat.gn)=0.284") < text.index(".control\nop\n")
 
 
 def test_every_loop_prints_its_row_figure():
-    printed = {name for _, _, names in stab.LOOPS for name in names}
-    assert {"ptat_gain_margin_db", "ctat_phase_margin_deg"} <= printed
-    for label, analysis, names in stab.LOOPS:
+    printed = {name for _, _, _, names in stab.LOOPS for name in names}
+    assert {"ptat_gain_margin_db", "ctat_phase_margin_deg", "gref_margin_deg"} <= printed
+    assert {state for _, state, _, _ in stab.LOOPS} == set(stab.STATES)
+    for label, _, analysis, names in stab.LOOPS:
         for name in names:
             assert f'echo "{name} = ' in analysis, (label, name)
 
