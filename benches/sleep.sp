@@ -32,38 +32,16 @@ Xptat vdda_ptat 0 pd dref sum ib ptat
 Xctat vdda_ctat 0 pd dref ctat
 Xarray vdda_dac gref dref g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 dac_array
 Xswitch vdda_dac 0 pd gref dref b0 b1 b2 b3 b4 b5 b6 b7 b8 g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d2 d3 d4 d5 d6 d7 d8 sum dac_switch
-* dac_ref goes on its own branch here once its sizes are fixed in cells/dac_ref.sp
-* (it needs .include $ROOT/cells/dac_ref.sp until it joins the library):
-* Xref vdda_ref 0 pd gref dref dac_ref
+Xref vdda_ref 0 pd gref dref dac_ref
 XCK1N clkb clk 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XCK1P clkb clk vddd vddd sg13_lv_pmos w=0.6u l=0.13u
 XCK2N pre clkb 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XCK2P pre clkb vddd vddd sg13_lv_pmos w=0.6u l=0.13u
 Xcmp vdda_cmp 0 pd pre ib sum cmp comparator
 
-* wire loads of the top
-Cw_gref gref 0 150f
-Cw_dref dref 0 80f
+* wire loads of the top between blocks; the array's own come from its layout
 Cw_sum sum 0 60f
 Cw_ib ib 0 20f
-Cw_g0 g0 0 20.1f
-Cw_g1 g1 0 20.2f
-Cw_g2 g2 0 20.4f
-Cw_g3 g3 0 20.8f
-Cw_g4 g4 0 21.6f
-Cw_g5 g5 0 23.2f
-Cw_g6 g6 0 26.4f
-Cw_g7 g7 0 32.8f
-Cw_g8 g8 0 45.6f
-Cw_d0 d0 0 20.1f
-Cw_d1 d1 0 20.2f
-Cw_d2 d2 0 20.4f
-Cw_d3 d3 0 20.8f
-Cw_d4 d4 0 21.6f
-Cw_d5 d5 0 23.2f
-Cw_d6 d6 0 26.4f
-Cw_d7 d7 0 32.8f
-Cw_d8 d8 0 45.6f
 
 .option method=gear
 .control

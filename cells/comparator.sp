@@ -1,11 +1,15 @@
 * Class-AB current comparator: Traff-style input stage, preset decision node
 .subckt comparator VDDA VSS PD PRE IB IN OUT
 
-* control inverters
+* control gates
+* PREB is NOR(PRE, PD) and the first NOR takes PD as well, because the clock keeps running
+* in power-down and would otherwise charge our own nodes at every edge.
 XMpdbp PDB PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 $ long, low leakage in power-down
 XMpdbn PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
-XMpreb_p PREB PRE VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XMpreb_pd PREBX PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 $ long, a short PMOS leaks 9 nA/um hot
+XMpreb_p PREB PRE PREBX VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XMpreb_n PREB PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ short, short NMOS leaks least
+XMpreb_npd PREB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 
 * bias from IB
 XMbias1 IB IB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1 $ 4-unit diode, long L for matching
@@ -53,7 +57,7 @@ XMsn_diode SN SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1 $ high V_T, low capa
 XMsn_out1 DEC SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1
 XMsn_out2 DEC SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1
 XMsn_out3 DEC SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1
-XMsn_off SN PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ switch
+XMsn_off SN PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 $ long, its leak would offset the trip
 XMsp_diode SP SP VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 $ high V_T, low capacitance
 XMsp_out1 DEC SP VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1
 XMsp_out2 DEC SP VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1
@@ -68,16 +72,18 @@ XMaz_p DEC PREB AMP1 VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum
 XMdec_off DEC PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch
 XMamp1_off AMP1 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch
 
-* NOR with PRE
+* NOR of AMP1, PRE and PD
 * AMP1 sits mid-rail after the preset, so the long PMOS limits the crowbar current.
-XMn2_pa N2X AMP1 VDDA VDDA sg13_lv_pmos w=0.3u l=1u ng=1 $ long, crowbar limit
+XMn2_pd N2Y PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 $ long, low leakage in power-down
+XMn2_pa N2X AMP1 N2Y VDDA sg13_lv_pmos w=0.3u l=1u ng=1 $ long, crowbar limit
 XMn2_pb N2 PRE N2X VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XMn2_na N2 AMP1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 XMn2_nb N2 PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
+XMn2_npd N2 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 
 * output NOR with PD
 XMo_pa OX N2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 $ stacked pull-up, 2x
-XMo_pb OUT PD OX VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMo_pb OUT PD OX VDDA sg13_lv_pmos w=0.6u l=0.3u ng=1 $ L = 0.3 um, a short PMOS leaks 9 nA/um hot
 XMo_na OUT N2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 2x minimum
 XMo_nb OUT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends comparator

@@ -18,28 +18,8 @@ XCK2N pre clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCK2P pre clkb VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 Xcmp VDDA VSS PD pre ib sum CMP comparator
 
-* estimated wire loads until the array is drawn
-Cw_gref gref VSS 150f
-Cw_dref dref VSS 80f
+* estimated loads of the wires between blocks; the array's own wiring comes from its layout
 Cw_sum sum VSS 60f
 Cw_ib ib VSS 20f
-Cw_g0 g0 VSS 20.1f
-Cw_g1 g1 VSS 20.2f
-Cw_g2 g2 VSS 20.4f
-Cw_g3 g3 VSS 20.8f
-Cw_g4 g4 VSS 21.6f
-Cw_g5 g5 VSS 23.2f
-Cw_g6 g6 VSS 26.4f
-Cw_g7 g7 VSS 32.8f
-Cw_g8 g8 VSS 45.6f
-Cw_d0 d0 VSS 20.1f
-Cw_d1 d1 VSS 20.2f
-Cw_d2 d2 VSS 20.4f
-Cw_d3 d3 VSS 20.8f
-Cw_d4 d4 VSS 21.6f
-Cw_d5 d5 VSS 23.2f
-Cw_d6 d6 VSS 26.4f
-Cw_d7 d7 VSS 32.8f
-Cw_d8 d8 VSS 45.6f
 
 .ends phorvo
