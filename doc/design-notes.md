@@ -13,6 +13,67 @@ L = 0.13 um (a quarter of the gate charge), the bias branch was raised to eight 
 and a 800 um2 PMOS reservoir was put on VCP. The same trial then settled to 0.03 LSB (tt),
 0.06 LSB (ss_cold) and 0.02 LSB (ff_hot) at 600 ns.
 
+**Narrow-width copies.** A bias copy of 16 units drawn as one 2.4 um device carried 20% less
+than 16 units, because the 0.15 um unit sits in the kit's narrow-width range. Copies of the
+unit are now drawn one 0.15 um finger a unit (ng=16), which matched within 0.1%.
+
+**Current drawn from DREF is a ratio error.** A first dac_ref with a flipped follower at DREF
+left the bank 0.39 uA (2.8%) above I_FS, because its weak-inversion L = 0.5 um NMOS copies
+differed by DIBL at 0.27 and 0.86 V. DREF now carries only gate loads in dac_ref, so at DC the
+bank matches the sinks exactly.
+
+**Helper latch in dac_ref.** A DREF helper PMOS whose gate pull-up came from a GREF copy latched
+at start-up. GREF at VDDA turned the pull-up off, the helper fed the sinks itself, and the DAC
+gave no current (1338 LSB off at ss_cold). The helper was removed.
+
+**Bank out of saturation at ff_hot.** With a 4/0.5 um sense device DREF sat at 1.095 V at
+ff_hot, so the bank had 0.225 V of V_SD and carried 18% less a unit than the bits. A 1/2 um
+device lowered DREF to about 0.96 V, but the bits still carry 4% more a unit than the bank
+there, because DREF follows the sense device's threshold and not the units' drain level.
+
+**Integral payback tail, open.** dac_ref integrates the bank-to-sink difference on 12 pF behind
+20 kohm. After each bit step its class-AB sink pulls GREF a few mV below its final level, and
+GREF then recovers with about 240 ns while the integral capacitor is paid back the charge the
+bank lacked. The 256 to 384 trial stays 17 to 19 LSB off at 600 ns at every corner with 64 deg
+of margin (dac_step, schematic). Every variant of this topology traded settling against margin:
+30 kohm and 4 pF settled to 0.2 LSB with ideal sinks but kept only 26 deg with the bank alone,
+and the bank's channel delay (about 28 ns with two segments) costs about 10 deg a MHz of
+crossing. The fix needs a DREF input that supplies the shortfall itself, with no integrator.
+
+**Power-down leak through the GREF sink.** The GREF sink as a single L = 0.5 um (or 2 um) NMOS
+passed 67 to 240 nA from GREF, held at VDDA in power-down, at ff_hot. Two stacked L = 0.13 um
+devices cut it to 3.3 nA.
+
+**Start-up stall in dac_step.** dac_step stopped with "timestep too small" between 0.08 and
+0.58 us at ss_cold, and at tt once the supply ramp was added, at the ammeter or the comparator's
+probe node, where nothing but picoampere currents flow. With `rshunt=1e12` (1 pA a volt) every
+corner runs.
+
+## Array layout
+
+**Poly bridge corner.** The first poly bridge between a unit's two gates started 0.11 um inside
+the gate's edge, and KLayout's Euclidean width check flagged the corner-to-corner distance
+(2600 Gat.a errors). The gate now reaches 0.15 um past the bridge's inner edge, at no cost in
+pitch.
+
+**Dummies need a tied inner node.** A dummy with drain, gate and source on VDDA still has a
+floating node between its two segments, so neither segment is shorted and LVS cannot drop it.
+The dummies got a contacted inner pad tied to VDDA. Every unit keeps the same active and poly,
+and the spare keeps its floating inner node as the schematic writes it.
+
+**Placement by distance from the centre.** Sorting places by distance and giving every other
+one to the bank put the bank in two whole quadrants, because places at equal distance come in
+left and right pairs. The bank now takes a checkerboard, and the bits are numbered row by row
+from each row's middle in point-mirrored pairs.
+
+**Slow operating point of the extracted array.** At ss_cold the extracted array's operating
+point needed dynamic gmin stepping and took 7.7 min with the SPARSE solver, against 1.5 min for
+the schematic. KLU takes about 10 s for the same solution, so every configuration uses KLU.
+
+**Thin leakage margin at ff_hot.** The 0.15/18 um unit leaks about 12.5 pA when off at ff and
+110 C (I_u/2160), more than the I_u/3000 of the plan, which leaves 6% of margin on the array's
+own row (0.236 LSB against 0.25) before the switch and cascodes are counted.
+
 ## PTAT
 
 **Start-up latch.** The start-up sense sink was first gated from GN, the node the injector
@@ -128,6 +189,21 @@ undershoot.
 forced gate levels. The NMOS diode became a follower with its drain on VDDA and long NMOS logic
 devices became short ones. About 11 nA remains with IN mid-rail, and 40 to 45 nA with IN at
 0 V, where the NMOS followers sit at V_GS = 0.
+
+**Dynamic power-down current from the running clock.** PRE keeps switching in power-down and
+charged the comparator's own PREB and N2 nodes. About 8 nA at ff_hot went away once PREB became
+NOR(PRE, PD) and PD joined the first NOR.
+
+**Short off PMOS leak hot.** Off PMOS at L = 0.13 um leak 9.5 nA/um at ff_hot, against
+1.4 nA/um at L = 0.3 um. The series PD devices and XMsn_off were lengthened. XMsn_off's leak
+into SN had also caused most of the -3.6 nA trip offset at ff_hot, which is now -0.4 nA. The
+comparator's power-down branch went from 32.7 to 20.9 nA at ff_hot.
+
+**Follower headroom at ss_cold, open.** At 1.08 V with IN at 0.6 V an NMOS follower with its
+body at VSS needs 0.39 V of V_GS even at 10 nA with L = 0.5 um, and 0.51 V at L = 0.13 um, so the
+followers can't source 10 uA there and IN falls 129 mV. A PMOS boost from VDDA, driven through
+mirrors from a narrow follower and kept off below IB/4, held IN within 27 mV in DC, but its loop
+oscillated in transient and needs compensation, so it was kept out.
 
 **Power-down leakage through the followers, open.** At ff_hot the NMOS followers (XMfn and
 XMfn_sense) pass 7.1 nA each at V_GS of about -0.03 V with 1.29 V across them, into the sum
