@@ -9,4 +9,6 @@ VBL bl 0 {bits_low}
 CCMP cmp 0 3f
 Xtop vdda vddd 0 pd clk bl bl bl bl bl bl bl bh bh cmp phorvo
 ICINJ 0 xtop.xcmp.ina dc 0 ac 0
-.option method=gear
+* 1 pA a volt from every node, because the settling transient otherwise stalls on the
+* comparator's output node while only picoamperes flow after release
+.option method=gear rshunt=1e12

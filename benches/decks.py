@@ -72,6 +72,11 @@ def read_ascii_raw(path):
     return names, data
 
 
+# KLU can't add the matrix entries that some .nodeset lines need, and the deck then stops
+# with "out of memory", so a deck that starts from nodesets takes the Sparse solver
+SPARSE = ".option sparse\n"
+
+
 def nodesets_at(names, data, time):
     """.nodeset lines holding every circuit node at its value at the last point not after time."""
     if names[0] != "time":
@@ -88,4 +93,4 @@ def nodesets_at(names, data, time):
         lines.append(f".nodeset v({node})={value:.9g}")
     if not lines:
         raise ValueError("no node voltages in the raw file")
-    return "\n".join(lines) + "\n"
+    return SPARSE + "\n".join(lines) + "\n"

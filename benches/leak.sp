@@ -25,13 +25,17 @@ VOUT out 0 0.4
 Xcmp vdda 0 pd 0 ib sum cmp comparator
 CCMP cmp 0 3f
 
-* a lone unit, diode-connected, fed at the bank's mean unit current and at a thousandth of it
-XUNIT unit_d unit_d vdda dac_unit
-IUNIT unit_d 0 0
+* a lone unit drawn as the array's, its drain held low and its V_SG ramped slowly from
+* -0.05 to 0.9 V over the whole run, for gm/Id at the bank's mean unit current and at a
+* thousandth of it
+XUNITA unit_d unit_g unit_s vdda sg13_lv_pmos w=0.15u l=9u ng=1
+XUNITB unit_s unit_g vdda vdda sg13_lv_pmos w=0.15u l=9u ng=1
+VUD unit_d 0 0
+VUG unit_g 0 pwl(0 {vdd+0.05} 9u {vdd-0.9})
 
 .option method=gear
 .control
-save i(VOUT) i(VFSP) i(VFSC) v(unit_d)
+save i(VOUT) i(VFSP) i(VFSC) i(VUD) v(unit_g) v(vdda)
 tran 10n 9u uic
 meas tran off avg i(VOUT) from=5u to=6u
 meas tran full avg i(VOUT) from=8u to=9u
@@ -43,28 +47,13 @@ let lsb_na = lsb * 1e9
 let iu = -(ifs + ifsc) / 512
 let iu_na = iu * 1e9
 
-* gm/Id of the lone unit from 5% steps, with the rest of the circuit in its power-down
-* operating point, which always converges
-let level = vector(4)
-let scale = vector(4)
-let scale[0] = 1
-let scale[1] = 1.05
-let scale[2] = 0.001
-let scale[3] = 0.00105
-set tranplot = $curplot
-let k = 0
-while k < 4
-  let ik = iu * scale[k]
-  alter iunit dc = $&ik
-  op
-  let vx = v(unit_d)
-  set vunit = $&vx
-  setplot $tranplot
-  let level[k] = $vunit
-  let k = k + 1
-end
-let gm_id_high = ln(1.05) / (level[0] - level[1])
-let gm_id_low = ln(1.05) / (level[2] - level[3])
+* gm/Id of the lone unit along its ramp, read where its current crosses I_u and I_u/1000
+let unit_current = abs(i(VUD))
+let unit_vsg = v(vdda) - v(unit_g)
+let unit_gm_id = deriv(ln(unit_current + 1e-18)) / deriv(unit_vsg)
+let iu_low = iu / 1000
+meas tran gm_id_high find unit_gm_id when unit_current=$&iu from=0.1u to=8.9u
+meas tran gm_id_low find unit_gm_id when unit_current=$&iu_low from=0.1u to=8.9u
 let r = gm_id_low / gm_id_high
 let unit_ic = r * (r - 1)
 echo "off_lsb = $&off_lsb"

@@ -67,6 +67,7 @@ def test_nodesets_take_the_last_point_before_the_time(tmp_path):
     assert ".nodeset v(xtop.sum)=0.5\n" in early and ".nodeset v(gref)=0.62" in early
     assert ".nodeset v(xtop.sum)=0.55\n" in late and ".nodeset v(gref)=0.6" in late
     assert "branch" not in late
+    assert late.startswith(decks.SPARSE)
 
 
 def test_nodesets_refuse_a_time_before_the_first_point(tmp_path):
