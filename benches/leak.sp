@@ -47,13 +47,25 @@ let lsb_na = lsb * 1e9
 let iu = -(ifs + ifsc) / 512
 let iu_na = iu * 1e9
 
-* gm/Id of the lone unit along its ramp, read where its current crosses I_u and I_u/1000
+* gm/Id of the lone unit from the V_SG at which its current crosses I_u and 1.05 I_u, and a
+* thousandth of each
 let unit_current = abs(i(VUD))
 let unit_vsg = v(vdda) - v(unit_g)
-let unit_gm_id = deriv(ln(unit_current + 1e-18)) / deriv(unit_vsg)
-let iu_low = iu / 1000
-meas tran gm_id_high find unit_gm_id when unit_current=$&iu from=0.1u to=8.9u
-meas tran gm_id_low find unit_gm_id when unit_current=$&iu_low from=0.1u to=8.9u
+let level = vector(4)
+let scale = vector(4)
+let scale[0] = 1
+let scale[1] = 1.05
+let scale[2] = 0.001
+let scale[3] = 0.00105
+let k = 0
+while k < 4
+  let ik = iu * scale[k]
+  meas tran vsg_k find unit_vsg when unit_current=$&ik from=0.1u to=8.9u
+  let level[k] = vsg_k
+  let k = k + 1
+end
+let gm_id_high = ln(1.05) / (level[1] - level[0])
+let gm_id_low = ln(1.05) / (level[3] - level[2])
 let r = gm_id_low / gm_id_high
 let unit_ic = r * (r - 1)
 echo "off_lsb = $&off_lsb"

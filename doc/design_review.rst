@@ -4,8 +4,10 @@ Design review
 The plan was read by reviewers who had only the specification, the plan and the locked
 limits. Each finding below is a concrete case worked through the plan. The fixes are in the
 circuits and logic as built, and the last column names the run that covers each case. Runs
-named ``signoff`` are rows of ``signoff/phorvo.toml``. State is as of the first whole
-converter on transistors (schematic, no layout yet).
+named ``signoff`` are rows of ``signoff/phorvo.toml``. The first two reviews are stated as of the
+first whole converter on transistors (schematic). The third, after that converter was measured,
+is stated as of the strong-inversion DAC with ``dac_ref`` and the drawn array; its figures are
+from the runs named in the README's results table.
 
 First review of the plan
 ------------------------
@@ -128,3 +130,95 @@ Second review of the plan
      - VDDA and VDDD must be one supply, joined at the macro. Every bench ties them, and the
        README states the rule.
      - Condition of use; no split-supply case is run.
+
+Third review: the DAC revision
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - D1
+     - Trial 256 to 384 at tt puts about 20 pF on GREF; three times the bank's 0.11 mS gives
+       tau = 93 ns and leaves no margin at 600 ns, and a 45 deg loop or ff_hot gives 0.5 to 6 LSB.
+     - Blocks dac_settling, temp_error
+     - ``dac_ref``, a regulated diode of the bank with a class-AB sink on GREF, W = 0.15 um units.
+     - ``dac_step`` (``dac_settling``) and ``stab`` (``gref_stability``). The loop holds 60 to
+       72 deg from the bank alone to every unit on, but a trial is still 17 to 22 LSB off at
+       600 ns at every corner: the integral path on DREF must be paid back after each step.
+       Open, on the pending list.
+   * - D2
+     - Trial 0 to 256 at tt: about 10 uA of the sinks' current must come out of DREF, which holds
+       0.3 pF, so DREF falls and the sinks leave saturation.
+     - Blocks dac_settling, moves the numerator
+     - DREF carries 12 pF of integral capacitance in ``dac_ref``.
+     - ``dac_step`` prints DREF's lowest level and the numerator in every trial. DREF stays at or
+       above 0.53 V at tt and ff_hot, but falls to 0.40 V at ss_cold in the 0 to 256 trial, the
+       sinks' limit. Open.
+   * - D3
+     - An 18 um channel has a transit time near 165 ns, which the quasi-static models hide.
+     - Hides about 30 deg and half the settling time
+     - Every unit is two series segments of L/2, written and drawn so.
+     - ``stab`` and ``dac_step`` were run once at ff_hot on four-segment units outside CI:
+       68.9 and 60.6 deg against 68.0 and 60.0 deg on two segments, and the 600 ns errors within
+       0.5 LSB of each other (schematic). Closed.
+   * - D4
+     - 323 nA at ff_hot, of which the array is at most 45 nA; the other paths stay three times
+       over the limit.
+     - Blocks powerdown_current
+     - ``sleep`` feeds every block from its own supply branch and prints each; each path over
+       5 nA in the sources and the comparator got its own fix.
+     - ``sleep`` (``powerdown_current``, ff_hot). The sources and comparator are down to 12,
+       7.6 and 21 nA, but the DAC branch still draws about 218 nA. Open.
+   * - C1
+     - ``wake`` read clock-edge displacement spikes through the CTAT's load as its current, so
+       every corner gave 12.0 us.
+     - False start-up figure
+     - Each lone source in ``wake`` has its own supply branch, with no clock on it.
+     - ``wake`` (``ptat_startup``, ``ctat_startup``), after the cold start and after each of
+       three sleeps.
+   * - C2
+     - ff_hot: I_P bends 2.5% off a line with M1 near an inversion coefficient of 0.5, which
+       alone gives -2.66 C after the fit.
+     - Blocks temp_error at ff_hot
+     - Pair of 1.6/0.2 um units with M1 at an inversion coefficient of 0.02 to 0.04 and a
+       tracking cascode bias.
+     - ``ptat_check`` prints ``m1_ic`` and ``lin_err_max_pct`` (at most 0.26% at every corner
+       and crossing). The ideal-DAC code error from the block currents is within 0.66 C.
+       ``temp_error`` is still missed, because of the DAC step (D1).
+   * - C3
+     - ff_hot, code 189 against 486 after a 4 us sleep: the sources did not restart.
+     - Wrong code after wake
+     - Injectors cut to about 1 uA so that their release is a small step, the PTAT's output
+       reference at I_P, and a faster CTAT kick pull-up. Both sources re-arm as PD falls.
+     - ``ptat_check`` and ``ctat_check`` restart after sleeps of 1, 4 and 50 us at every corner
+       and crossing (0.5 to 1.6 us); ``wake`` (``wake_from_sleep``) after the same sleeps.
+   * - C4
+     - ``ptat_check`` at ff, 1.08 V stopped at the start-up NOR; ``sleep`` at ss, 1.32 V stopped
+       in the CTAT; ``stab`` at ss_cold was void from the transient fallback; a mismatch sample
+       did not finish.
+     - Rows not measured
+     - The PTAT's injectors (C3). ``stab`` and ``cmp_loop`` take every node from a settled
+       transient as a nodeset; the mismatch decks refuse an operating point found only by the
+       fallback and skip gmin stepping.
+     - ``stab``, ``cmp_loop`` and ``mismatch`` at every corner; the crossings in
+       ``doc/crossings.md``. ``sleep`` at ss, 1.32 V still stops (``timestep too small`` with only
+       picoamperes flowing). Open.
+   * - C5
+     - ff and 110 C: the 0.3/6 um unit sits 0.31 V above zero V_SG, so 511 off units pass
+       0.80 to 1.02 LSB.
+     - Blocks dac_off_leakage
+     - Strong-inversion 0.15/18 um unit.
+     - ``leak`` (``dac_off_leakage``) and ``array_leak`` (drawn array alone, extracted). The
+       array alone meets its row at ff_hot (0.236 LSB); the whole DAC reads 0.34 LSB there.
+       Open.
+   * - C6
+     - ``ptat_check`` divided IN/IFS by 1.5 (K = 12) while the cell has K = 11.
+     - A figure that can't show a fault
+     - The ratio is compared with 11/8.
+     - ``ptat_check`` (``ratio_err_max_pct``: 1.0 to 3.4%, worst with IN at 0.4 V). Closed.
