@@ -31,7 +31,7 @@ signoff: setup seq
 
 # each block's own benches where the corners cross, recorded in doc/crossings.md
 crossings: setup seq
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py $(BENCHES)
 
 # the DAC unit array's layout; the script takes a second, so it always runs
 .PHONY: layout

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SCRATCH = ROOT / "build" / "crossings"
 RECORD = ROOT / "doc" / "crossings.md"
-WORKERS = 3
+WORKERS = 2
 BENCHES = ["ptat_check", "ctat_check", "comparator_check", "stab", "cmp_loop", "sleep", "leak"]
 
 # corners the lock does not name, added to a scratch copy of the limits that is never
@@ -73,7 +73,15 @@ def run_one(config, number, bench, label, corner, extra):
     return label, bench, state, rows, figures
 
 
-def record(results):
+def earlier_rows(benches):
+    """Rows of the record kept from earlier runs of benches not run now."""
+    if not RECORD.exists():
+        return []
+    rows = [line for line in RECORD.read_text().splitlines() if line.startswith("| ") and not line.startswith("| crossing")]
+    return [row for row in rows if row.split("|")[2].strip() not in benches]
+
+
+def record(results, kept):
     lines = ["# Corner crossings", "",
              "Written by `make crossings` (benches/crossings.py), from `signoff sim` runs of each block's own",
              "benches on the schematic at the crossings of the specification's ranges, with vddd equal to vdd.",
@@ -82,20 +90,24 @@ def record(results):
     for label, bench, state, rows, figures in results:
         verdicts = "; ".join(f"{name} {verdict} ({value})" for name, verdict, value in rows) or "none"
         lines.append(f"| {label} | {bench} | {state} | {verdicts} | {figures.replace('|', '/')} |")
-    RECORD.write_text("\n".join(lines) + "\n")
+    RECORD.write_text("\n".join(lines + kept) + "\n")
 
 
-def main():
+def main(benches):
+    unknown = [bench for bench in benches if bench not in BENCHES]
+    if unknown:
+        raise SystemExit(f"not a crossing bench: {', '.join(unknown)}")
+    benches = benches or BENCHES
     config = scratch_config()
     jobs = [(config, number, bench, label, corner, extra)
-            for number, (label, corner, extra) in enumerate(CROSSINGS) for bench in BENCHES]
+            for number, (label, corner, extra) in enumerate(CROSSINGS) for bench in benches]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run_one(*job), jobs))
-    record(results)
+    record(results, earlier_rows(benches))
     failed = [f"{bench} at {label}" for label, bench, state, _, _ in results if state == "failed"]
     print(f"crossings: {len(results)} runs, {len(failed)} failed" + (": " + ", ".join(failed) if failed else ""))
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

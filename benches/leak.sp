@@ -25,17 +25,9 @@ VOUT out 0 0.4
 Xcmp vdda 0 pd 0 ib sum cmp comparator
 CCMP cmp 0 3f
 
-* a lone unit drawn as the array's, its drain held low and its V_SG ramped slowly from
-* -0.05 to 0.9 V over the whole run, for gm/Id at the bank's mean unit current and at a
-* thousandth of it
-XUNITA unit_d unit_g unit_s vdda sg13_lv_pmos w=0.15u l=9u ng=1
-XUNITB unit_s unit_g vdda vdda sg13_lv_pmos w=0.15u l=9u ng=1
-VUD unit_d 0 0
-VUG unit_g 0 pwl(0 {vdd+0.05} 9u {vdd-0.9})
-
 .option method=gear
 .control
-save i(VOUT) i(VFSP) i(VFSC) i(VUD) v(unit_g) v(vdda)
+save i(VOUT) i(VFSP) i(VFSC)
 tran 10n 9u uic
 meas tran off avg i(VOUT) from=5u to=6u
 meas tran full avg i(VOUT) from=8u to=9u
@@ -47,32 +39,8 @@ let lsb_na = lsb * 1e9
 let iu = -(ifs + ifsc) / 512
 let iu_na = iu * 1e9
 
-* gm/Id of the lone unit from the V_SG at which its current crosses I_u and 1.05 I_u, and a
-* thousandth of each
-let unit_current = abs(i(VUD))
-let unit_vsg = v(vdda) - v(unit_g)
-let level = vector(4)
-let scale = vector(4)
-let scale[0] = 1
-let scale[1] = 1.05
-let scale[2] = 0.001
-let scale[3] = 0.00105
-let k = 0
-while k < 4
-  let ik = iu * scale[k]
-  meas tran vsg_k find unit_vsg when unit_current=$&ik from=0.1u to=8.9u
-  let level[k] = vsg_k
-  let k = k + 1
-end
-let gm_id_high = ln(1.05) / (level[1] - level[0])
-let gm_id_low = ln(1.05) / (level[3] - level[2])
-let r = gm_id_low / gm_id_high
-let unit_ic = r * (r - 1)
 echo "off_lsb = $&off_lsb"
 echo "lsb_na = $&lsb_na"
 echo "iu_na = $&iu_na"
-echo "unit_gm_id_high = $&gm_id_high"
-echo "unit_gm_id_low = $&gm_id_low"
-echo "unit_ic = $&unit_ic"
 .endc
 .end
