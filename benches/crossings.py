@@ -66,7 +66,9 @@ def run_one(config, number, bench, label, corner, extra):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = (result.stdout + result.stderr).splitlines()
     rows = [match.groups() for match in map(ROW.match, lines) if match]
-    figures = next((line.split(":", 1)[1].strip() for line in lines if line.startswith(f"{bench} {corner}:")), "")
+    # signoff names the run "BENCH CORNER:" or, with --at, "BENCH CORNER vdd=...:"
+    figures = next((line.split(":", 1)[1].strip() for line in lines
+                    if line.startswith(f"{bench} {corner}") and ":" in line and not line.startswith("row ")), "")
     state = "ran" if result.returncode == 0 and figures else "failed"
     if state == "failed":
         figures = " ".join(line for line in lines[-3:] if line.strip())
