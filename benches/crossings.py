@@ -69,7 +69,9 @@ def run_one(config, number, bench, label, corner, extra):
     # signoff names the run "BENCH CORNER:" or, with --at, "BENCH CORNER vdd=...:"
     figures = next((line.split(":", 1)[1].strip() for line in lines
                     if line.startswith(f"{bench} {corner}") and ":" in line and not line.startswith("row ")), "")
-    state = "ran" if result.returncode == 0 and figures else "failed"
+    # a missed row still ran; a run that gave no value, or printed no figures, did not
+    voided = any("gave no value" in line for line in lines)
+    state = "ran" if figures and not voided else "failed"
     if state == "failed":
         figures = " ".join(line for line in lines[-3:] if line.strip())
     return label, bench, state, rows, figures
