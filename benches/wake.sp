@@ -31,7 +31,8 @@ XLB ptat_ib ptat_ib vdd_ptat vdd_ptat sg13_lv_pmos w=2.4u l=6u
 .option method=gear
 .control
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(VAP) i(VAC)
-tran 20n 125u uic
+* steps up to 100 ns, which the long sleep between clock edges allows
+tran 20n 125u 0 100n uic
 
 * DONE rises once after each release: cold, then the three wakes
 let releases = vector(4)
