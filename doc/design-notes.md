@@ -49,6 +49,21 @@ devices cut it to 3.3 nA.
 probe node, where nothing but picoampere currents flow. With `rshunt=1e12` (1 pA a volt) every
 corner runs.
 
+**Switch leaking in power-down.** At ff_hot the DAC's supply branch drew 218 nA in power-down
+(sleep bench). Every static gate of the nine bit drivers had one short off device with the
+whole supply across it: the NOR pull-up (85 nA for nine), the input inverters' PMOS (56 nA)
+and pull-downs (11 nA). The off PMOS are now 0.5 um long and the off NMOS two in series. The
+cascode bias pair had been drawn at L = 0.5 um in the belief that it counted as short, but
+in this kit an NMOS of that length is leakier at V_GS = 0 than one at 0.13 um (8 nA against
+1.3 nA at 0.15 um wide), so the pair is now 0.3/0.13 um and VCP floats up to VDDA in
+power-down. The branch went to 29.7 nA.
+
+**Off cascodes leaking into the sum node.** With their wells on VDDA, the off cascodes' junctions
+along the gate edge (about 36 pA/um at ff_hot) leaked straight into the sum node, so that a
+narrower cascode alone only reached 0.254 LSB. Each bit's cascode now sits in its own n-well
+tied to its D_k, at 0.11 um a unit, and leak reads 0.151 LSB at ff_hot. The drawn switch will
+need the nine wells.
+
 ## Array layout
 
 **Poly bridge corner.** The first poly bridge between a unit's two gates started 0.11 um inside
