@@ -40,6 +40,21 @@ of margin (dac_step, schematic). Every variant of this topology traded settling 
 and the bank's channel delay (about 28 ns with two segments) costs about 10 deg a MHz of
 crossing. The fix needs a DREF input that supplies the shortfall itself, with no integrator.
 
+**Second dac_ref: a flipped follower on DREF, no integrator.** The cell now holds DREF with a PMOS
+follower at the bit cascodes' current density, whose gate copies the switch's VCP generator,
+so DREF sits at the bits' drain level. The follower drives a wide PMOS that sources the bank's
+shortfall into DREF, and a copy of that device feeds the class-AB pull-down on GREF, against a
+push-up of 64 bank units. Three failures on the way: with the follower's drain on the supply
+device's gate directly, the follower had no V_SD, the loop stuck with the bank in triode and
+relaxed at 250 ns, so a PMOS level shift went in between; a mirror gain of 3 left only 50 deg
+with the bank alone at a 4.5 MHz crossing, because the bank's channel delay eats the phase, so
+the gain is 2; and a separate DREF-gate bias was kicked by the GREF step and moved DREF 30 to
+40 mV for 0.1 to 0.3 us, so that bias now copies the VCP generator with its reservoir. The
+trials then settle to 0.11 LSB (ss_cold) and 0.07 LSB (ff_hot) at 600 ns, but to 0.63 LSB at
+tt, where I_FS itself swings by 0.9 LSB for about 700 ns after the 256 to 384 step. The cell
+draws 83 nA in power-down at ff_hot, against 9.6 nA for the first cut; its stacked L = 0.5 um
+bias NMOS, leakier at V_GS = 0 than short ones in this kit, are the likely paths (not yet traced).
+
 **Power-down leak through the GREF sink.** The GREF sink as a single L = 0.5 um (or 2 um) NMOS
 passed 67 to 240 nA from GREF, held at VDDA in power-down, at ff_hot. Two stacked L = 0.13 um
 devices cut it to 3.3 nA.
