@@ -7,7 +7,8 @@ to 110 C, and its first code arrives within 15 us of wake-up. Every analog devic
 
 A weak-inversion beta multiplier gives a PTAT current I_P and a V_BE loop gives a CTAT current
 I_C. Their sum I_FS = 8 I_P + I_C is nearly flat in temperature and feeds the diode bank of a
-PMOS current DAC. A SAR search finds the code D at which the DAC balances the numerator 11 I_P:
+PMOS current DAC, whose units run in strong inversion. A SAR search finds the code D at which the
+DAC balances the numerator 11 I_P:
 
     D = 512 * 11 I_P / (8 I_P + I_C)
 
@@ -20,19 +21,22 @@ sits in any current branch. Every branch is switched at its mirror gate by an in
    +--------+   +--------+         +----------------------------------+
 PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
    | 1:8 WI |   | VBE/R  |-------->| (GREF, DREF) and 511 units in    |
-   +--------+   +--------+  DREF   | 9 binary bits, tree of 2 x units |
-    | 8 I_P, 11 I_P, I_P           +----------------------------------+
-    |                                   | G[8:0]          | D[8:0]
-    | 11 I_P                       +----------------------------------+
-    v                              | dac_switch: SCM gate drivers     |<- B[8:0], PD
-  [sum] <--------------------------| (GREF or VDDA), switched         |
-    |                    I_DAC     | cascodes, bank link              |
- +------------+                    +----------------------------------+
- | comparator |--CMP-->+-------------------------------+
- | class AB,  |        | seq (SystemVerilog SAR, run   |--> CODE[8:0], DONE
- | preset on  |<--CLK  | in ngspice through d_cosim    |<-- CLK 1 MHz, PD, RST_N
- | CLK high   |        | and Verilator)                |--> sleep (to the analog PD)
+   +--------+   +--------+  DREF   | 9 binary bits, 0.15/18 um units  |
+    | 8 I_P, 11 I_P, I_P     |     +----------------------------------+
+    |                   +---------+      ^ GREF      | G[8:0] | D[8:0]
+    |                   | dac_ref |------+    +----------------------------+
+    |                   | holds   |---------->| dac_switch: SCM gate       |<- B[8:0], PD
+    |                   | DREF    |   GREF    | drivers (GREF or VDDA),    |
+    | 11 I_P            +---------+           | switched cascodes          |
+    v                                         +----------------------------+
+  [sum] <-------------------------------------------------| I_DAC
+    |
  +------------+        +-------------------------------+
+ | comparator |--CMP-->| seq (SystemVerilog SAR, run   |--> CODE[8:0], DONE
+ | class AB,  |        | in ngspice through d_cosim    |<-- CLK 1 MHz, PD, RST_N
+ | preset on  |<--CLK  | and Verilator)                |--> sleep (to the analog PD)
+ | CLK high   |        +-------------------------------+
+ +------------+
 ```
 
 ## Results
@@ -91,8 +95,9 @@ PMOS devices partly on.
 |---|---|---|
 | `ptat` | VDDA VSS PD IFS IN IB | beta multiplier, NMOS 1:8 in weak inversion, rppd R_P, start-up; sinks 8 I_P (IFS), 11 I_P (IN) and I_P (IB) |
 | `ctat` | VDDA VSS PD IFS | V_BE loop on npn13G2 and rppd with start-up; sinks I_C (IFS) |
-| `dac_array` | VDDA GREF DREF G0..G8 D0..D8 | 512-unit bank and 511 units, PMOS 0.3/6 um, a tree of subcircuits |
-| `dac_switch` | VDDA VSS PD GREF DREF B0..B8 G0..G8 D0..D8 OUT | SCM gate drivers, switched cascodes and their bias, bank link |
+| `dac_array` | VDDA GREF DREF G0..G8 D0..D8 | 512-unit bank and 511 units, each two series PMOS segments of 0.15/9 um (inversion coefficient 12 to 18), a tree of subcircuits; drawn by `layout/dac_array.py` |
+| `dac_switch` | VDDA VSS PD GREF DREF B0..B8 G0..G8 D0..D8 OUT | SCM gate drivers, switched cascodes and their bias (DREF is no longer used inside) |
+| `dac_ref` | VDDA VSS PD GREF DREF | regulated diode of the bank: senses DREF and drives GREF through a class-AB sink against a bank-copy pull-up, with an integral path on DREF; GREF to VDDA in power-down |
 | `comparator` | VDDA VSS PD PRE IB IN OUT | class-AB current comparator, preset while PRE is high |
 | `phorvo` (top) | VDDA VDDD VSS PD CLK B0..B8 CMP | wires the leaves; PD here is the sequencer's `sleep` |
 | `seq` (rtl/) | clk rst_n pd cmp / b code done sleep | SAR sequencer |
