@@ -23,14 +23,14 @@ build/seq/seq_cosim.so: $(SEQ_SOURCES)
 test: setup seq
 	$(PYTHON) -m pytest -q tests
 
-sweep: setup seq
+sweep: setup seq layout
 	signoff sim $(CONFIG) sweep --corner tt
 
-signoff: setup seq
+signoff: setup seq layout
 	signoff run $(CONFIG)
 
 # each block's own benches where the corners cross, recorded in doc/crossings.md
-crossings: setup seq
+crossings: setup seq layout
 	$(PYTHON) benches/crossings.py $(BENCHES)
 
 # the DAC unit array's layout; the script takes a second, so it always runs

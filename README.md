@@ -74,14 +74,17 @@ within +-2 C) is not measured yet.
 Two commands do the set-up and the work on a fresh machine with the tools below:
 
     make sweep     # the whole converter on transistors at typical, -20 to 110 C
-    make test      # tests of the measurement code
+    make test      # tests of the measurement code and the layout script
 
-`make sweep` installs the Python packages, builds the sequencer library with Verilator and
-runs the `sweep` bench at the typical corner. CI runs `.ci/run`, which also runs
-`signoff run` on every configuration in `signoff/`.
+`make sweep` installs the Python packages, builds the sequencer library with Verilator, draws
+the DAC array (`make layout`, into `build/layout/`) and runs the `sweep` bench at the typical
+corner on the extracted array. CI runs `.ci/run`, which also runs `signoff run` on every
+configuration in `signoff/`: `phorvo.toml` (kind models, the whole IP) and `dac_array.toml`
+(kind analog, the drawn array alone with DRC, LVS and its leakage row).
 
 The project needs `signoff`, the sign-off tool of this flow, as well as ngspice 45 with
-d_cosim, Verilator, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest.
+d_cosim, Verilator, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and Python 3 with numpy, pytest and klayout.
 Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met the
 verdict is SIGNOFF OPEN, with the open items listed in `signoff/pending`.
 
@@ -111,26 +114,32 @@ on the rising edge.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, except `sweep` (a command that runs one deck a
-temperature, four at a time, then the two-point fit in `benches/measure.py`) and `mismatch` (a
-DC deck whose currents `benches/mismatch_post.py` puts through the conversion equation). Every
-transient deck starts from a cold supply in power-down, because the CTAT's VBIC bipolar stalls
-the operating point when cold. CPU times are from the CI run on 8 cores, summed over corners.
+Each bench is a plain ngspice deck in `benches/` or a Python command that writes and runs its own
+decks through `benches/decks.py`. Transient decks start from a cold supply in power-down,
+because the CTAT's VBIC bipolar stalls the operating point when cold. The AC benches (`stab`,
+`cmp_loop`) first let a transient from a cold supply settle and then set every node from its
+last point as a `.nodeset`, so that each operating point converges by Newton; a log showing
+ngspice's transient fallback is refused. Every bench runs on the extracted array. CPU times
+are from the CI run named in the results, summed over the corners.
 
 | bench | what it runs | corners | CPU time |
 |---|---|---|---|
-| `sweep` | whole converter, one conversion at each of 14 temperatures, two-point fit at 0 and 100 C | all three | about 32 min a corner, more when a deck restarts |
-| `wake` | supply ramp with PD high, release, first code against the next (settled) one, a 4 us sleep and wake, and each source alone on a bank-sized load | all three | 11 min |
-| `active` | whole converter, supply current over one whole conversion | tt | 2 min |
-| `sleep` | top with PD high and every bit high, supply current of the analog blocks | ff_hot | 0.4 min |
-| `leak` | DAC with every bit off into a held sum node, then all on for the LSB; a lone unit for gm/Id | all three | 1.3 min |
-| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator | all three | 3.6 min |
-| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | 4.7 min |
-| `stab` | PTAT return ratio (Middlebrook) and CTAT return ratio (Tian) at the operating point | all three | 0.9 min |
-| `mismatch` | DC bit, numerator, full-scale and comparator-trip currents at 14 temperatures, 30 seeded samples | tt | 102 min |
-| `ptat_check`, `ctat_check`, `comparator_check` | each block alone on stand-in loads | on request | 1 to 2 min |
+| `sweep` | whole converter, one conversion deck at each of 14 temperatures, four at a time, two-point fit at 0 and 100 C (`benches/measure.py`) | all three | CPU_SWEEP |
+| `wake` | supply ramp with PD high, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | CPU_WAKE |
+| `active` | whole converter, supply current over one whole conversion | tt | CPU_ACTIVE |
+| `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | CPU_SLEEP |
+| `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | CPU_LEAK |
+| `unit` | lone DAC unit, DC sweep of V_SG with its drain 0.4 V below VDDA, gm/Id at 27 nA and 27 pA | all three | seconds |
+| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | CPU_DACSTEP |
+| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | CPU_CMPSTEP |
+| `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | CPU_STAB |
+| `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | CPU_CMPLOOP |
+| `mismatch` | a sample is two DC decks, one for each bit's current, the numerator, full scale and the off leakage at 14 temperatures, one for the comparator's trip; then the conversion equation (`benches/mismatch_post.py`); 30 seeded samples | tt | CPU_MISMATCH |
+| `ptat_check`, `ctat_check`, `comparator_check` | each block alone on its real next stage: DC figures over temperature, restart after sleeps of 1, 4 and 50 us, power-down | all three | CPU_CHECKS |
+| `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, extracted: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | CPU_ARRAY |
 
-A whole CI run took 25 minutes of wall time on 8 cores; the sweep restarts a few stalled decks (three at tt in that run).
+`make crossings` runs the block benches at the crossings of the specification's ranges and
+records them in `doc/crossings.md`.
 
 ## Files
 
@@ -140,5 +149,6 @@ A whole CI run took 25 minutes of wall time on 8 cores; the sweep restarts a few
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks, the conversion harness and the Python measurements |
 | `signoff/` | the configuration, the copy of the locked limits, the pending list |
-| `tests/` | pytest of the measurements |
-| `doc/` | design review table and design notes |
+| `layout/` | the array's klayout.db script and its plot |
+| `tests/` | pytest of the measurements and the layout script, `tests/faults/` planted faults |
+| `doc/` | design review table, design notes, crossings record, layout plot |
