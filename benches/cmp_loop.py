@@ -17,53 +17,23 @@ STATES = [("code0", 0, 0, 8e-6), ("code384", 1, 0, 12e-6), ("code511", 1, 1, 16e
 # The self-biased cores are bistable in DC, and Newton alone can fall to ngspice's transient
 # fallback, so each state's operating point starts from where a transient from a cold supply
 # settles: every node is set to its level there.
+SOURCES = {
+    "VDDA vdda 0 {supply}": "VDDA vdda 0 pwl(0 0 0.5u {vdd})",
+    "VDDD vddd 0 {supply}": "VDDD vddd 0 pwl(0 0 0.5u {vddd})",
+    "VPD pd 0 {release}": "VPD pd 0 pwl(0 {vddd} 0.6u {vddd} 0.602u 0)",
+    "VBH bh 0 {bits_high}": "VBH bh 0 pwl(0 0 8u 0 8.002u {vddd})",
+    "VBL bl 0 {bits_low}": "VBL bl 0 pwl(0 0 12u 0 12.002u {vddd})",
+}
+LOOP = decks.tian("xtop.xcmp.vprobe", "xtop.xcmp.ina", "icinj", "loop", points=20, stop="10g")
+
+
 def settle_text(circuit):
-    sources = {
-        "VDDA vdda 0 {supply}": "VDDA vdda 0 pwl(0 0 0.5u {vdd})",
-        "VDDD vddd 0 {supply}": "VDDD vddd 0 pwl(0 0 0.5u {vddd})",
-        "VPD pd 0 {release}": "VPD pd 0 pwl(0 {vddd} 0.6u {vddd} 0.602u 0)",
-        "VBH bh 0 {bits_high}": "VBH bh 0 pwl(0 0 8u 0 8.002u {vddd})",
-        "VBL bl 0 {bits_low}": "VBL bl 0 pwl(0 0 12u 0 12.002u {vddd})",
-    }
-    for old, new in sources.items():
-        if old not in circuit:
-            raise ValueError(f"cmp_loop.cir no longer has '{old}'")
-        circuit = circuit.replace(old, new)
-    return circuit + """.control
-set filetype=ascii
-tran 0.1u 16u 7.5u uic
-write settle.raw
-.endc
-"""
+    return decks.settle_text(circuit, SOURCES, 16, 7.5, step="0.1u")
 
 
 def loop_text(circuit, nodesets, high, low):
     values = f".param supply={{vdd}} release=0 bits_high={{{high}*vddd}} bits_low={{{low}*vddd}}\n"
-    return values + circuit + nodesets + """.control
-op
-alter @v.xtop.xcmp.vprobe[acmag] = 1
-ac dec 20 1k 10g
-set vplot = $curplot
-alter @v.xtop.xcmp.vprobe[acmag] = 0
-alter @icinj[acmag] = 1
-ac dec 20 1k 10g
-let a = {$vplot}.i(v.xtop.xcmp.vprobe)
-let b = {$vplot}.v(xtop.xcmp.ina)
-let c = i(v.xtop.xcmp.vprobe)
-let d = v(xtop.xcmp.ina)
-let t = -1 / (1 - 1 / (2 * (a * d - b * c) - b - c))
-let mag = abs(t)
-let ph = cph(t) * 180 / pi
-meas ac f_unity when mag=1 fall=1
-meas ac ph_unity find ph when mag=1 fall=1
-let margin = 180 + ph_unity
-let gain_db = db(mag[0])
-let unity_mhz = f_unity / 1e6
-echo "margin_deg = $&margin"
-echo "gain_db = $&gain_db"
-echo "unity_mhz = $&unity_mhz"
-.endc
-"""
+    return values + circuit + nodesets + ".control\n" + LOOP + ".endc\n"
 
 
 def main():
@@ -78,10 +48,11 @@ def main():
         log = decks.run(folder, decks.compose(f"phorvo comparator loop, {label}", header, netlist, text), label)
         if decks.FALLBACK_OP.search(log):
             raise RuntimeError(f"{label}: operating point only by ngspice's transient fallback")
-        figures = measure.read_figures(log, ["margin_deg", "gain_db", "unity_mhz"])
+        figures = measure.read_figures(log, ["loop_margin_deg", "loop_gain_db", "loop_unity_mhz"])
         for name, value in figures.items():
-            print(f"{name.split('_')[0]}_{label}_{name.split('_')[1]} = {value:.4g}")
-        margins.append(figures["margin_deg"])
+            kind, unit = name.split("_")[1:]
+            print(f"{kind}_{label}_{unit} = {value:.4g}")
+        margins.append(figures["loop_margin_deg"])
     print(f"phase_margin_deg = {min(margins):.4g}")
 
 

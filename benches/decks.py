@@ -94,3 +94,51 @@ def nodesets_at(names, data, time):
     if not lines:
         raise ValueError("no node voltages in the raw file")
     return SPARSE + "\n".join(lines) + "\n"
+
+
+def settle_text(circuit, sources, stop_us, start_us, step="20n", largest="20n"):
+    """A transient from a cold supply: each DC source of the circuit swapped for its waveform,
+    steps of at most largest, resampled every step from start_us to stop_us into settle.raw
+    for the nodesets."""
+    for old, new in sources.items():
+        if old not in circuit:
+            raise ValueError(f"the circuit no longer has '{old}'")
+        circuit = circuit.replace(old, new)
+    return circuit + f""".control
+set filetype=ascii
+tran {step} {stop_us}u {start_us}u {largest} uic
+linearize
+write settle.raw
+.endc
+"""
+
+
+def tian(probe, node, injector, prefix, start="1k", stop="1g", points=40, margin=None):
+    """Control lines for a return ratio by Tian's method: voltage injection in the zero-volt
+    probe, then current injection at node, its far side; prints the phase margin (as margin,
+    or PREFIX_margin_deg), PREFIX_gain_db and PREFIX_unity_mhz."""
+    margin = margin or f"{prefix}_margin_deg"
+    return f"""
+op
+alter @v.{probe}[acmag] = 1
+ac dec {points} {start} {stop}
+set vplot = $curplot
+alter @v.{probe}[acmag] = 0
+alter @{injector}[acmag] = 1
+ac dec {points} {start} {stop}
+let a = {{$vplot}}.i(v.{probe})
+let b = {{$vplot}}.v({node})
+let c = i(v.{probe})
+let d = v({node})
+let t = -1 / (1 - 1 / (2 * (a * d - b * c) - b - c))
+let mag = abs(t)
+let ph = cph(t) * 180 / pi
+meas ac f_unity when mag=1 fall=1
+meas ac ph_unity find ph when mag=1 fall=1
+let margin = 180 + ph_unity
+let gain_db = db(mag[0])
+let unity_mhz = f_unity / 1e6
+echo "{margin} = $&margin"
+echo "{prefix}_gain_db = $&gain_db"
+echo "{prefix}_unity_mhz = $&unity_mhz"
+"""

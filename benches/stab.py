@@ -16,22 +16,15 @@ STATES = {"bank": 8e-6, "every bit": 12e-6}
 
 # The beta multiplier is bistable in DC and the CTAT's bipolar stalls Newton when cold, so
 # each operating point starts from where a transient from a cold supply settles.
+SOURCES = {
+    "VDDA vdda 0 {supply}": "VDDA vdda 0 pwl(0 0 0.5u {vdd})",
+    "VPD pd 0 {release}": "VPD pd 0 pwl(0 {vddd} 0.6u {vddd} 0.602u 0)",
+    "VB b 0 {bits}": "VB b 0 pwl(0 0 8u 0 8.002u {vddd})",
+}
+
+
 def settle_text(circuit):
-    sources = {
-        "VDDA vdda 0 {supply}": "VDDA vdda 0 pwl(0 0 0.5u {vdd})",
-        "VPD pd 0 {release}": "VPD pd 0 pwl(0 {vddd} 0.6u {vddd} 0.602u 0)",
-        "VB b 0 {bits}": "VB b 0 pwl(0 0 8u 0 8.002u {vddd})",
-    }
-    for old, new in sources.items():
-        if old not in circuit:
-            raise ValueError(f"stab.cir no longer has '{old}'")
-        circuit = circuit.replace(old, new)
-    return circuit + """.control
-set filetype=ascii
-tran 20n 12u 7.5u uic
-write settle.raw
-.endc
-"""
+    return decks.settle_text(circuit, SOURCES, 12, 7.5)
 
 
 # PTAT: Middlebrook's voltage and current injection at Vprobe, in the gate lead of MP1. The
@@ -57,54 +50,11 @@ echo "ptat_ip_ua = $&ip_ua"
 """
 
 # CTAT: Tian's method at Vprobe_loop, between the mirror diode and its copies
-CTAT = """
-op
-alter @v.xctat.vprobe_loop[acmag] = 1
-ac dec 40 1k 1g
-set vplot = $curplot
-alter @v.xctat.vprobe_loop[acmag] = 0
-alter @icinj[acmag] = 1
-ac dec 40 1k 1g
-let a = {$vplot}.i(v.xctat.vprobe_loop)
-let b = {$vplot}.v(xctat.pmir)
-let c = i(v.xctat.vprobe_loop)
-let d = v(xctat.pmir)
-let t = -1 / (1 - 1 / (2 * (a * d - b * c) - b - c))
-let mag = abs(t)
-let ph = cph(t) * 180 / pi
-meas ac f_unity when mag=1 fall=1
-meas ac ph_unity find ph when mag=1 fall=1
-let margin = 180 + ph_unity
-let gain_db = db(mag[0])
-let unity_mhz = f_unity / 1e6
-echo "ctat_phase_margin_deg = $&margin"
-echo "ctat_gain_db = $&gain_db"
-echo "ctat_unity_mhz = $&unity_mhz"
-"""
+CTAT = decks.tian("xctat.vprobe_loop", "xctat.pmir", "icinj", "ctat", margin="ctat_phase_margin_deg")
 
 # dac_ref: Tian's method at Vprobe, in the GREF sink's drain lead
-GREF = """
-op
-alter @v.xref.vprobe[acmag] = 1
-ac dec 40 10k 1g
-set vplot = $curplot
-alter @v.xref.vprobe[acmag] = 0
-alter @iginj[acmag] = 1
-ac dec 40 10k 1g
-let a = {$vplot}.i(v.xref.vprobe)
-let b = {$vplot}.v(gref)
-let c = i(v.xref.vprobe)
-let d = v(gref)
-let t = -1 / (1 - 1 / (2 * (a * d - b * c) - b - c))
-let mag = abs(t)
-let ph = cph(t) * 180 / pi
-meas ac f_unity when mag=1 fall=1
-meas ac ph_unity find ph when mag=1 fall=1
-let margin = 180 + ph_unity
-let unity_mhz = f_unity / 1e6
-echo "gref_margin_deg = $&margin"
-echo "gref_unity_mhz = $&unity_mhz"
-"""
+GREF = decks.tian("xref.vprobe", "gref", "iginj", "gref", start="10k")
+
 
 # one entry a loop: its state, its analysis and the figures it prints
 LOOPS = [
