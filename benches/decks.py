@@ -116,7 +116,8 @@ write settle.raw
 def tian(probe, node, injector, prefix, start="1k", stop="1g", points=40, margin=None):
     """Control lines for a return ratio by Tian's method: voltage injection in the zero-volt
     probe, then current injection at node, its far side; prints the phase margin (as margin,
-    or PREFIX_margin_deg), PREFIX_gain_db and PREFIX_unity_mhz."""
+    or PREFIX_margin_deg), PREFIX_gain_db and PREFIX_unity_mhz. A loop whose gain stays below
+    0 dB at every frequency can't ring, and is printed with 180 deg and a unity frequency of 0."""
     margin = margin or f"{prefix}_margin_deg"
     return f"""
 op
@@ -133,11 +134,17 @@ let d = v({node})
 let t = -1 / (1 - 1 / (2 * (a * d - b * c) - b - c))
 let mag = abs(t)
 let ph = cph(t) * 180 / pi
-meas ac f_unity when mag=1 fall=1
-meas ac ph_unity find ph when mag=1 fall=1
-let margin = 180 + ph_unity
 let gain_db = db(mag[0])
-let unity_mhz = f_unity / 1e6
+let peak = vecmax(mag)
+if peak < 1
+  let margin = 180
+  let unity_mhz = 0
+else
+  meas ac f_unity when mag=1 fall=1
+  meas ac ph_unity find ph when mag=1 fall=1
+  let margin = 180 + ph_unity
+  let unity_mhz = f_unity / 1e6
+end
 echo "{margin} = $&margin"
 echo "{prefix}_gain_db = $&gain_db"
 echo "{prefix}_unity_mhz = $&unity_mhz"

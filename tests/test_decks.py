@@ -86,3 +86,13 @@ def test_raw_reader_refuses_a_short_file(tmp_path):
     path.write_text("not a raw file\n")
     with pytest.raises(ValueError):
         decks.read_ascii_raw(path)
+
+
+def test_tian_names_its_figures_and_handles_a_loop_below_unity():
+    text = decks.tian("xref.vprobe", "gref", "iginj", "gref", start="10k")
+    assert "alter @v.xref.vprobe[acmag] = 1" in text and "alter @iginj[acmag] = 1" in text
+    assert "ac dec 40 10k 1g" in text
+    for name in ("gref_margin_deg", "gref_gain_db", "gref_unity_mhz"):
+        assert f'echo "{name} = ' in text
+    assert text.index("if peak < 1") < text.index("meas ac f_unity")
+    assert 'echo "ctat_phase_margin_deg = ' in decks.tian("p", "n", "i", "ctat", margin="ctat_phase_margin_deg")
