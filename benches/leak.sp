@@ -34,12 +34,15 @@ meas tran full avg i(VOUT) from=8u to=9u
 meas tran ifs avg i(VFSP) from=8u to=9u
 meas tran ifsc avg i(VFSC) from=8u to=9u
 let lsb = full / 511
-let off_lsb = off / lsb
+* magnitude: at ss_cold the off current is a few pA out of the held node, and either sign is an error
+let off_lsb = abs(off) / lsb
+let off_pa = off * 1e12
 let lsb_na = lsb * 1e9
 let iu = -(ifs + ifsc) / 512
 let iu_na = iu * 1e9
 
 echo "off_lsb = $&off_lsb"
+echo "off_pa = $&off_pa"
 echo "lsb_na = $&lsb_na"
 echo "iu_na = $&iu_na"
 .endc
