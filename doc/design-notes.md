@@ -281,3 +281,24 @@ temperatures but not all. A 0.5 us supply ramp, with PD released at 0.6 us, ran 
 bipolar, where the supply step had run. Which start stalls changes with temperature and corner,
 so `sweep` runs a stalled deck again from the next start (ramped supply, supply step, then
 trapezoidal integration) and prints how many decks needed it. The circuit is the same in each.
+
+**KLU refuses some nodesets.** With KLU, an AC deck that started from the settled nodesets
+stopped with "out of memory" after "KLU mode cannot create a new element". Decks that start
+from nodesets take the Sparse solver (20 s for the PTAT loop on the whole DAC), and every other
+deck keeps KLU.
+
+**Settling transient stalled on the comparator's output.** With the second dac_ref, the
+`cmp_loop` settling transient stopped with "timestep too small" at node `cmp` at 3.2 us (tt),
+with 0.1 us steps and `rshunt`. With steps of at most 20 ns it runs, and the transient is
+resampled every 0.1 us before it is written, so the raw file stays small.
+
+**Unit's gm/Id read on a ramp.** Ramping the lone unit's V_SG in a transient gave gm/Id of 81
+and 182 /V at 27 pA (tt, ss_cold), above the weak-inversion limit, because the node between
+the unit's two segments needs tens of microseconds to follow at picoamperes. The `unit` bench
+sweeps V_SG in DC instead (32.5 /V at 27 pA at tt).
+
+**Extracted array is slow to simulate.** A conversion deck takes about 300 CPU-s on the
+extracted array against 190 s on the schematic (tt, 50 C). The extracted netlist holds 552 dummy
+segments with every terminal on VDDA beside the 2048 units, and 2888 capacitors. Loosening the
+step limit (20 to 100 ns) saved 9% and `bypass` nothing; the device evaluations are 92% of the
+run (rusage: 162 of 176 s).
