@@ -297,8 +297,9 @@ and 182 /V at 27 pA (tt, ss_cold), above the weak-inversion limit, because the n
 the unit's two segments needs tens of microseconds to follow at picoamperes. The `unit` bench
 sweeps V_SG in DC instead (32.5 /V at 27 pA at tt).
 
-**Extracted array is slow to simulate.** A conversion deck takes about 300 CPU-s on the
-extracted array against 190 s on the schematic (tt, 50 C). The extracted netlist holds 552 dummy
-segments with every terminal on VDDA beside the 2048 units, and 2888 capacitors. Loosening the
-step limit (20 to 100 ns) saved 9% and `bypass` nothing; the device evaluations are 92% of the
-run (rusage: 162 of 176 s).
+**Whole-converter decks are slow.** A conversion deck takes about 190 CPU-s on the schematic
+array (tt, 50 C) and 207 CPU-s on average on the extracted one (sweep at tt, 2893 CPU-s for 14
+decks), against about 66 s for the first converter's 0.3/6 um units. The array holds 2048 PSP
+devices (2600 extracted, with 552 dummy segments that have every terminal on VDDA), and the
+device evaluations are 92% of a run (rusage: 162 of 176 s). Loosening the step limit from 20 to
+100 ns saved 9%, and `bypass` nothing.
