@@ -41,33 +41,47 @@ PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
 
 ## Results
 
-Figures of the schematic (no layout is drawn yet), from `signoff sim` or `signoff run` on
-`signoff/phorvo.toml`. A figure marked "not met" stands in `signoff/pending`.
+Every bench simulates the DAC array from its extracted layout and every other block from its
+schematic, so each figure below is "extracted array". The figures come from the clean-clone CI
+run of commit cc16156 (`signoff run signoff/phorvo.toml` and `signoff/dac_array.toml`), except
+`cmp_loop`, whose figures come from `signoff sim` runs of the bench as it is now (the settling
+transient of the CI commit stalled at tt), and `unit`, from `signoff sim` runs. A figure
+marked "not met" stands in `signoff/pending` with its cause.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| conversion_tt: error after the two-point fit | +-2.5 C | -1.42 C | | | met |
-| temp_error: the same at every corner | +-2.5 C | -1.42 C | -1.79 C | -3.80 C | not met (ff_hot) |
+| conversion_tt: error after the two-point fit | +-2.5 C | -0.78 C | | | met |
+| temp_error: the same at every corner | +-2.5 C | -0.78 C | -1.30 C | -1.49 C | met |
 | monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | met |
-| mismatch_error: 3 sigma of 30 seeded DC samples | +-4 C | one sample did not converge | | | not measured |
-| wake_time: release to the first code within 1 LSB | 15 us | 14.0 us | first code 2 LSB off | 14.0 us | not met (ss_cold) |
-| wake_from_sleep (own row): after a 4 us sleep | 15 us | code 2 LSB off | 13.5 us | code 189 against 486 | not met |
-| ptat_startup: to 1% of the final current | 3 us | 0.80 us | 0.50 us | 0.71 us | met |
-| ctat_startup: to 1% of the final current | 3 us | 12.0 us | 12.0 us | 12.0 us | not met |
-| ptat_stability: return-ratio peak below 0 dB | 6 dB | 8.9 dB | void run (10.5 dB printed) | 8.6 dB | not met (ss_cold) |
-| ctat_stability: phase margin | 45 deg | 70.1 deg | void run (86.5 deg printed) | 58.8 deg | not met (ss_cold) |
-| active_current | 45 uA | 28.6 uA | | | met |
-| powerdown_current | 100 nA | | | 323 nA | not met |
-| dac_off_leakage | 0.25 LSB | 0.036 LSB | 0.0005 LSB | 0.84 LSB | not met (ff_hot) |
-| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.28 LSB | 0.22 LSB | 0.04 LSB | not met (tt) |
-| comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 13 ns | 220 ns | 498 ns | not met (ff_hot) |
-| dac_unit_inversion (own row): unit gm/Id at 28 nA | 8 /V | 15.6 /V | 17.3 /V | 13.1 /V | not met |
+| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 14 samples give no figure | | | not measured |
+| wake_time: release to the first code within 1 LSB | 15 us | WAKE_TT | WAKE_SS | WAKE_FF | WAKE_STATE |
+| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | WFS_TT | WFS_SS | WFS_FF | WFS_STATE |
+| ptat_startup: to 1% of the final current, worst of four starts | 3 us | PS_TT | PS_SS | PS_FF | PS_STATE |
+| ctat_startup: the same | 3 us | CS_TT | CS_SS | CS_FF | CS_STATE |
+| ptat_stability: return-ratio peak below 0 dB | 6 dB | 10.61 dB | 11.61 dB | 10.55 dB | met |
+| ctat_stability: phase margin | 45 deg | 70.1 deg | 84.0 deg | 58.7 deg | met |
+| gref_stability: least of bank alone and every unit on | 45 deg | 61.4 deg | 64.1 deg | 43.9 deg | not met (ff_hot) |
+| comparator_loop_stability (own row) | 45 deg | 64.4 deg | 84.3 deg | 82.3 deg | met |
+| active_current | 45 uA | 35.6 uA | | | met |
+| powerdown_current | 100 nA | | | 160 nA | not met |
+| dac_off_leakage | 0.25 LSB | 0.0019 LSB | 0.0009 LSB | 0.073 LSB | met |
+| dac_settling (own row): 600 ns after the worst trials (500 ns beside) | 0.25 LSB | 0.23 (1.03) LSB | 0.18 (0.56) LSB | 0.38 (0.57) LSB | not met (ff_hot) |
+| comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 11 ns | 173 ns | 10 ns | met |
+| dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 12.8 | 14.9 | 8.4 | not met (ff_hot) |
+| array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | 0.0009 LSB | 0.0001 LSB | 0.236 LSB | met |
 | model_agreement, seq_bench, seq_reset, flow rows | | | | | not built |
 
-All figures are schematic, from CI runs of `signoff run` on `signoff/phorvo.toml`. At ss_cold
-the stab deck prints both margins, but a failed operating point on the way (the CTAT's VBIC
-bipolar, cold) voids the run, so signoff takes no figure there. The stretch row (mismatch
-within +-2 C) is not measured yet.
+At ss_cold with every bit off, the comparator's input loop has a gain of -12 dB, because the
+NMOS follower can't source the whole numerator there (the input moves about 130 mV). A loop
+below 0 dB at every frequency can't ring, and `cmp_loop` counts that state as 180 deg. The
+stretch row (mismatch within +-2 C) is printed with the mismatch row and gates nothing.
+
+The drawn array is 115.9 x 201.7 um (23,377 um2): 1024 units and a ring of 276 dummies on a
+grid of 10 x 130 places, each bit placed symmetric about the centre and the bank on a
+checkerboard. Its extracted netlist holds 2600 devices (552 of them dummy segments with every
+terminal on VDDA) and 2888 capacitors, 5.8 pF of wiring in all.
+
+![DAC array layout](doc/dac_array_layout.png)
 
 ## Use
 
@@ -120,23 +134,24 @@ because the CTAT's VBIC bipolar stalls the operating point when cold. The AC ben
 `cmp_loop`) first let a transient from a cold supply settle and then set every node from its
 last point as a `.nodeset`, so that each operating point converges by Newton; a log showing
 ngspice's transient fallback is refused. Every bench runs on the extracted array. CPU times
-are from the CI run named in the results, summed over the corners.
+are from single `signoff sim` runs on a loaded 8-core machine while designing (schematic
+blocks, extracted array), not from the CI run. In all, a CI run takes about 320 core-minutes.
 
 | bench | what it runs | corners | CPU time |
 |---|---|---|---|
-| `sweep` | whole converter, one conversion deck at each of 14 temperatures, four at a time, two-point fit at 0 and 100 C (`benches/measure.py`) | all three | CPU_SWEEP |
-| `wake` | supply ramp with PD high, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | CPU_WAKE |
-| `active` | whole converter, supply current over one whole conversion | tt | CPU_ACTIVE |
-| `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | CPU_SLEEP |
-| `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | CPU_LEAK |
+| `sweep` | whole converter, one conversion deck at each of 14 temperatures, four at a time, two-point fit at 0 and 100 C (`benches/measure.py`) | all three | 48 min a corner (2893 CPU-s at tt) |
+| `wake` | supply ramp with PD high, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 23 min a corner (ff_hot) |
+| `active` | whole converter, supply current over one whole conversion | tt | 5 min |
+| `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | 10 min |
+| `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | 1 to 2 min a corner |
 | `unit` | lone DAC unit, DC sweep of V_SG with its drain 0.4 V below VDDA, gm/Id at 27 nA and 27 pA | all three | seconds |
-| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | CPU_DACSTEP |
-| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | CPU_CMPSTEP |
-| `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | CPU_STAB |
-| `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | CPU_CMPLOOP |
-| `mismatch` | a sample is two DC decks, one for each bit's current, the numerator, full scale and the off leakage at 14 temperatures, one for the comparator's trip; then the conversion equation (`benches/mismatch_post.py`); 30 seeded samples | tt | CPU_MISMATCH |
-| `ptat_check`, `ctat_check`, `comparator_check` | each block alone on its real next stage: DC figures over temperature, restart after sleeps of 1, 4 and 50 us, power-down | all three | CPU_CHECKS |
-| `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, extracted: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | CPU_ARRAY |
+| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | about 4 min a corner |
+| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | about 4 min a corner |
+| `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | 2 min (tt) to 8 min (ss_cold) |
+| `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | about 2 min a corner |
+| `mismatch` | a sample is two DC decks, one for each bit's current, the numerator, full scale and the off leakage at 14 temperatures, one for the comparator's trip; then the conversion equation (`benches/mismatch_post.py`); 30 seeded samples | tt | about 1 min a sample, 30 min in all |
+| `ptat_check`, `ctat_check`, `comparator_check` | each block alone on its real next stage: DC figures over temperature, restart after sleeps of 1, 4 and 50 us, power-down | all three | 2, 0.5 and 1.2 min a corner |
+| `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, extracted: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 10 s a corner |
 
 `make crossings` runs the block benches at the crossings of the specification's ranges and
 records them in `doc/crossings.md`.

@@ -302,4 +302,6 @@ array (tt, 50 C) and 207 CPU-s on average on the extracted one (sweep at tt, 289
 decks), against about 66 s for the first converter's 0.3/6 um units. The array holds 2048 PSP
 devices (2600 extracted, with 552 dummy segments that have every terminal on VDDA), and the
 device evaluations are 92% of a run (rusage: 162 of 176 s). Loosening the step limit from 20 to
-100 ns saved 9%, and `bypass` nothing.
+100 ns saved 9%, and `bypass` nothing. A larger `trtol` changed nothing either, because ngspice
+sets trtol to 1 once a deck holds XSPICE devices (the sequencer's d_cosim and its bridges), as
+every whole-converter deck's log says.
