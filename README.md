@@ -54,10 +54,10 @@ marked "not met" stands in `signoff/pending` with its cause.
 | temp_error: the same at every corner | +-2.5 C | -0.78 C | -1.30 C | -1.49 C | met |
 | monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | met |
 | mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 14 samples give no figure | | | not measured |
-| wake_time: release to the first code within 1 LSB | 15 us | WAKE_TT | WAKE_SS | WAKE_FF | WAKE_STATE |
-| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | WFS_TT | WFS_SS | WFS_FF | WFS_STATE |
-| ptat_startup: to 1% of the final current, worst of four starts | 3 us | PS_TT | PS_SS | PS_FF | PS_STATE |
-| ctat_startup: the same | 3 us | CS_TT | CS_SS | CS_FF | CS_STATE |
+| wake_time: release to the first code within 1 LSB | 15 us | not finished when written | void run | 13.8 us | not met (ss_cold void) |
+| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | not finished when written | void run | 13.3 us after 1 and 4 us, code 383 against 459 after 50 us | not met |
+| ptat_startup: to 1% of the final current, worst of four starts | 3 us | not finished when written | void run | 0.50 us | not met (ss_cold void) |
+| ctat_startup: the same | 3 us | not finished when written | void run | 1.71 us | not met (ss_cold void) |
 | ptat_stability: return-ratio peak below 0 dB | 6 dB | 10.61 dB | 11.61 dB | 10.55 dB | met |
 | ctat_stability: phase margin | 45 deg | 70.1 deg | 84.0 deg | 58.7 deg | met |
 | gref_stability: least of bank alone and every unit on | 45 deg | 61.4 deg | 64.1 deg | 43.9 deg | not met (ff_hot) |
@@ -74,7 +74,10 @@ marked "not met" stands in `signoff/pending` with its cause.
 At ss_cold with every bit off, the comparator's input loop has a gain of -12 dB, because the
 NMOS follower can't source the whole numerator there (the input moves about 130 mV). A loop
 below 0 dB at every frequency can't ring, and `cmp_loop` counts that state as 180 deg. The
-stretch row (mismatch within +-2 C) is printed with the mismatch row and gates nothing.
+stretch row (mismatch within +-2 C) is printed with the mismatch row and gates nothing. The
+wake run at ss_cold is void: ngspice stopped with "timestep too small" at 1.43 us at the lone
+CTAT's ammeter. The block benches alone restart both sources at ss_cold in 0.7 to 1.3 us
+(`doc/crossings.md`, slow and cold).
 
 The drawn array is 115.9 x 201.7 um (23,377 um2): 1024 units and a ring of 276 dummies on a
 grid of 10 x 130 places, each bit placed symmetric about the centre and the bank on a
