@@ -53,7 +53,7 @@ marked "not met" stands in `signoff/pending` with its cause.
 | conversion_tt: error after the two-point fit | +-2.5 C | -0.78 C | | | met |
 | temp_error: the same at every corner | +-2.5 C | -0.78 C | -1.30 C | -1.49 C | met |
 | monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | met |
-| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 14 samples give no figure | | | not measured |
+| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 17 samples give no figure; 13 lie within -1.3 to +2.8 C | | | not measured |
 | wake_time: release to the first code within 1 LSB | 15 us | not finished when written | void run | 13.8 us | not met (ss_cold void) |
 | wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | not finished when written | void run | 13.3 us after 1 and 4 us, code 383 against 459 after 50 us | not met |
 | ptat_startup: to 1% of the final current, worst of four starts | 3 us | not finished when written | void run | 0.50 us | not met (ss_cold void) |
