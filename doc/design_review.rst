@@ -147,19 +147,21 @@ Third review: the DAC revision
      - Trial 256 to 384 at tt puts about 20 pF on GREF; three times the bank's 0.11 mS gives
        tau = 93 ns and leaves no margin at 600 ns, and a 45 deg loop or ff_hot gives 0.5 to 6 LSB.
      - Blocks dac_settling, temp_error
-     - ``dac_ref``, a regulated diode of the bank with a class-AB sink on GREF, W = 0.15 um units.
-     - ``dac_step`` (``dac_settling``) and ``stab`` (``gref_stability``). The loop holds 60 to
-       72 deg from the bank alone to every unit on, but a trial is still 17 to 22 LSB off at
-       600 ns at every corner: the integral path on DREF must be paid back after each step.
-       Open, on the pending list.
+     - ``dac_ref``, a regulated diode of the bank, W = 0.15 um units. Its first form integrated
+       on DREF and left 17 to 22 LSB at 600 ns; the second holds DREF with a flipped follower
+       and drives GREF with a class-AB pull-down, with no integrator.
+     - ``dac_step`` (``dac_settling``) and ``stab`` (``gref_stability``), extracted array:
+       0.23, 0.18 and 0.38 LSB at 600 ns (tt, ss_cold, ff_hot), and 61, 64 and 44 deg. Open at
+       ff_hot, on the pending list.
    * - D2
      - Trial 0 to 256 at tt: about 10 uA of the sinks' current must come out of DREF, which holds
        0.3 pF, so DREF falls and the sinks leave saturation.
      - Blocks dac_settling, moves the numerator
-     - DREF carries 12 pF of integral capacitance in ``dac_ref``.
-     - ``dac_step`` prints DREF's lowest level and the numerator in every trial. DREF stays at or
-       above 0.53 V at tt and ff_hot, but falls to 0.40 V at ss_cold in the 0 to 256 trial, the
-       sinks' limit. Open.
+     - The second ``dac_ref`` sources the bank's shortfall into DREF through a wide PMOS driven
+       by its follower.
+     - ``dac_step`` prints DREF's lowest level and the numerator in every trial. On the schematic
+       array DREF stays at or above 0.44 V at tt and 0.51 V at ff_hot, but dips to 0.24 V for
+       about 15 ns at ss_cold in the 0 to 256 trial, which still settles. Open.
    * - D3
      - An 18 um channel has a transit time near 165 ns, which the quasi-static models hide.
      - Hides about 30 deg and half the settling time
@@ -173,15 +175,16 @@ Third review: the DAC revision
      - Blocks powerdown_current
      - ``sleep`` feeds every block from its own supply branch and prints each; each path over
        5 nA in the sources and the comparator got its own fix.
-     - ``sleep`` (``powerdown_current``, ff_hot). The sources and comparator are down to 12,
-       7.6 and 21 nA, but the DAC branch still draws about 218 nA. Open.
+     - ``sleep`` (``powerdown_current``, ff_hot): 160 nA. The sources and comparator are down
+       to 12, 7.6 and 20 nA and the array with its switch to 44 nA (from 218), but the second
+       ``dac_ref`` draws 76 nA. Open.
    * - C1
      - ``wake`` read clock-edge displacement spikes through the CTAT's load as its current, so
        every corner gave 12.0 us.
      - False start-up figure
      - Each lone source in ``wake`` has its own supply branch, with no clock on it.
      - ``wake`` (``ptat_startup``, ``ctat_startup``), after the cold start and after each of
-       three sleeps.
+       three sleeps: 0.50 and 1.71 us at ff_hot; the ss_cold run is void (C4).
    * - C2
      - ff_hot: I_P bends 2.5% off a line with M1 near an inversion coefficient of 0.5, which
        alone gives -2.66 C after the fit.
@@ -207,16 +210,18 @@ Third review: the DAC revision
        transient as a nodeset; the mismatch decks refuse an operating point found only by the
        fallback and skip gmin stepping.
      - ``stab``, ``cmp_loop`` and ``mismatch`` at every corner; the crossings in
-       ``doc/crossings.md``. ``sleep`` at ss, 1.32 V still stops (``timestep too small`` with only
-       picoamperes flowing). Open.
+       ``doc/crossings.md`` (block benches). ``sleep`` at ss, 1.32 V still stops (``timestep too
+       small`` with only picoamperes flowing), and ``wake`` at ss_cold stops at the lone CTAT's
+       ammeter. Open.
    * - C5
      - ff and 110 C: the 0.3/6 um unit sits 0.31 V above zero V_SG, so 511 off units pass
        0.80 to 1.02 LSB.
      - Blocks dac_off_leakage
      - Strong-inversion 0.15/18 um unit.
      - ``leak`` (``dac_off_leakage``) and ``array_leak`` (drawn array alone, extracted). The
-       array alone meets its row at ff_hot (0.236 LSB); the whole DAC reads 0.34 LSB there.
-       Open.
+       array alone meets its row at ff_hot (0.236 LSB). The whole DAC read 0.34 LSB there
+       until the switch's off cascodes got their own wells on their sources; it now reads
+       0.073 LSB. Closed.
    * - C6
      - ``ptat_check`` divided IN/IFS by 1.5 (K = 12) while the cell has K = 11.
      - A figure that can't show a fault
