@@ -138,12 +138,12 @@ because the CTAT's VBIC bipolar stalls the operating point when cold. The AC ben
 last point as a `.nodeset`, so that each operating point converges by Newton; a log showing
 ngspice's transient fallback is refused. Every bench runs on the extracted array. CPU times
 are from single `signoff sim` runs on a loaded 8-core machine while designing (schematic
-blocks, extracted array), not from the CI run. In all, a CI run takes about 320 core-minutes.
+blocks, extracted array), not from the CI run. In all, a CI run takes about 350 core-minutes.
 
 | bench | what it runs | corners | CPU time |
 |---|---|---|---|
 | `sweep` | whole converter, one conversion deck at each of 14 temperatures, four at a time, two-point fit at 0 and 100 C (`benches/measure.py`) | all three | 48 min a corner (2893 CPU-s at tt) |
-| `wake` | supply ramp with PD high, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 23 min a corner (ff_hot) |
+| `wake` | supply ramp with PD high, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 23 min at ff_hot, over 48 min at tt |
 | `active` | whole converter, supply current over one whole conversion | tt | 5 min |
 | `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | 10 min |
 | `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | 1 to 2 min a corner |
