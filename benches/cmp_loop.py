@@ -6,7 +6,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
-import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -46,9 +45,7 @@ def main():
     for label, high, low, until in STATES:
         text = loop_text(circuit, decks.nodesets_at(names, data, until - 0.1e-6), high, low)
         log = decks.run(folder, decks.compose(f"phorvo comparator loop, {label}", header, netlist, text), label)
-        if decks.FALLBACK_OP.search(log):
-            raise RuntimeError(f"{label}: operating point only by ngspice's transient fallback")
-        figures = measure.read_figures(log, ["loop_margin_deg", "loop_gain_db", "loop_unity_mhz"])
+        figures = decks.checked_figures(log, label, ["loop_margin_deg", "loop_gain_db", "loop_unity_mhz"])
         for name, value in figures.items():
             kind, unit = name.split("_")[1:]
             print(f"{kind}_{label}_{unit} = {value:.4g}")

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import measure
+
 ROOT = Path(__file__).resolve().parents[1]
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -47,6 +49,13 @@ def run(folder, text, name="run"):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed in {folder / name}.sp")
     return output
+
+
+def checked_figures(log, label, names):
+    """Figures of one deck's log, refused when its operating point came from ngspice's fallback."""
+    if FALLBACK_OP.search(log):
+        raise RuntimeError(f"{label}: operating point only by ngspice's transient fallback")
+    return measure.read_figures(log, names)
 
 
 def signoff_inputs():

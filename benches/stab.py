@@ -6,7 +6,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
-import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -70,11 +69,7 @@ def loop_text(circuit, nodesets, analysis, bits_on):
     return values + circuit + nodesets + ".control\n" + analysis + ".endc\n"
 
 
-def checked_figures(log, label, names):
-    """Figures of one loop's log, refused when its operating point came from ngspice's fallback."""
-    if decks.FALLBACK_OP.search(log):
-        raise RuntimeError(f"{label}: operating point only by ngspice's transient fallback")
-    return measure.read_figures(log, names)
+checked_figures = decks.checked_figures
 
 
 def main():
@@ -88,12 +83,13 @@ def main():
         nodesets = decks.nodesets_at(names, data, STATES[state] - 0.1e-6)
         text = loop_text(circuit, nodesets, analysis, state == "every bit")
         log = decks.run(folder, decks.compose(f"phorvo {label} loop", header, netlist, text), label)
-        for name, value in checked_figures(log, label, figures).items():
+        found = checked_figures(log, label, figures)
+        for name, value in found.items():
             if name.startswith("gref_"):
                 name = name.replace("gref_", f"{label}_")
             print(f"{name} = {value:.4g}")
         if label.startswith("gref"):
-            gref_margins.append(checked_figures(log, label, figures)["gref_margin_deg"])
+            gref_margins.append(found["gref_margin_deg"])
     print(f"gref_phase_margin_deg = {min(gref_margins):.4g}")
 
 
