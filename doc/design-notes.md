@@ -305,3 +305,11 @@ device evaluations are 92% of a run (rusage: 162 of 176 s). Loosening the step l
 100 ns saved 9%, and `bypass` nothing. A larger `trtol` changed nothing either, because ngspice
 sets trtol to 1 once a deck holds XSPICE devices (the sequencer's d_cosim and its bridges), as
 every whole-converter deck's log says.
+
+**trtol cut by the sequencer's XSPICE devices.** ngspice lowers trtol from 7 to 1 in any deck
+with XSPICE devices, so the conversion decks took smaller steps than every analog-only bench.
+With `set xtrtol=7` the same deck at 50 C (tt) took 157 CPU-s against 220 with the same code,
+and at ss_cold (110 C) 129 against 226. At ff_hot and -20 C the CTAT's bipolar then stalled at
+12.2 us, where trtol = 1 had run; the sweep's restart from a supply step gave the same code
+(328). The ff_hot sweep with the setting took 2299 CPU-s with two decks restarted and gave
+-1.49 C as before. Only the sweep's decks take the setting.
