@@ -2,8 +2,8 @@
 VDDA vdda 0 {vdd}
 
 * drawn as the array's unit, its drain 0.4 V below VDDA as under the cascodes
-XUNITA unit_d unit_g unit_s vdda sg13_lv_pmos w=0.15u l=9u ng=1
-XUNITB unit_s unit_g vdda vdda sg13_lv_pmos w=0.15u l=9u ng=1
+XUNITA unit_d unit_g unit_s vdda sg13_lv_pmos w=0.15u l=11u ng=1
+XUNITB unit_s unit_g vdda vdda sg13_lv_pmos w=0.15u l=11u ng=1
 VUD unit_d 0 {vdd-0.4}
 VSG vdda unit_g 0
 

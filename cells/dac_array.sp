@@ -4,8 +4,8 @@
 * ratio device 0.15/18 um, inversion coefficient 14 to 17 at 27 nA: W at the minimum keeps
 * the gate load (C_u/g_u grows with W^2) settleable, L sets the strong inversion
 * Two series segments of L/2 carry the long channel's delay into the quasi-static models.
-XMA D G S VDDA sg13_lv_pmos w=0.15u l=9u ng=1
-XMB S G VDDA VDDA sg13_lv_pmos w=0.15u l=9u ng=1
+XMA D G S VDDA sg13_lv_pmos w=0.15u l=11u ng=1
+XMB S G VDDA VDDA sg13_lv_pmos w=0.15u l=11u ng=1
 .ends dac_unit
 
 .subckt dac_u2 D G VDDA

@@ -336,7 +336,7 @@ def main():
     parser.add_argument("--columns", type=int, default=130, help="columns of places, dummy ring included")
     parser.add_argument("--segments", type=int, default=2, help="series segments a unit")
     parser.add_argument("--width", type=float, default=0.15, help="unit width (um)")
-    parser.add_argument("--length", type=float, default=9.0, help="length of one segment (um)")
+    parser.add_argument("--length", type=float, default=11.0, help="length of one segment (um)")
     args = parser.parse_args()
     try:
         layout = build(args)

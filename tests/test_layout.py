@@ -46,7 +46,7 @@ def contents(gds):
 
 @pytest.mark.parametrize("options, says", [
     (["--rows", "9", "--columns", "130"], "fewer than the 1024 units"),
-    (["--segments", "4", "--length", "4.5"], "4 series segments asked, but dac_unit"),
+    (["--segments", "4", "--length", "5.5"], "4 series segments asked, but dac_unit"),
     (["--width", "0.12"], "under the kit's minimum"),
 ])
 def test_refused(tmp_path, options, says):
@@ -69,9 +69,9 @@ def test_four_segments(tmp_path):
     schematic = (ROOT / "cells" / "dac_array.sp").read_text()
     unit = re.search(r"^\.subckt dac_unit.*?^\.ends", schematic, re.M | re.S).group(0)
     chain = ["XMA D G S1 VDDA", "XMB S1 G S2 VDDA", "XMC S2 G S3 VDDA", "XMD S3 G VDDA VDDA"]
-    longer = "\n".join([".subckt dac_unit D G VDDA"] + [f"{nodes} sg13_lv_pmos w=0.15u l=4.5u ng=1" for nodes in chain]
+    longer = "\n".join([".subckt dac_unit D G VDDA"] + [f"{nodes} sg13_lv_pmos w=0.15u l=5.5u ng=1" for nodes in chain]
                        + [".ends dac_unit"])
     (tmp_path / "four.sp").write_text(schematic.replace(unit, longer))
-    result, out = draw(tmp_path, "--schematic", str(tmp_path / "four.sp"), "--segments", "4", "--length", "4.5")
+    result, out = draw(tmp_path, "--schematic", str(tmp_path / "four.sp"), "--segments", "4", "--length", "5.5")
     assert result.returncode == 0, result.stderr
     assert contents(out)["gates"] == 10 * 130 * 4
