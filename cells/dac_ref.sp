@@ -77,5 +77,9 @@ XOFV vb pdb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XOFY y PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XOFN nb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XOFS st PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* DREF to VSS in power-down, so that the off sinks see no drain voltage. Left floating,
+* DREF held near 0.7 V for microseconds after each sleep and the sinks leaked about 40 nA.
+XOFD DREF PD dd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XOFDB dd PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends dac_ref
