@@ -3,12 +3,17 @@
 .include $ROOT/benches/converter.inc
 
 * supply up in 1 us with PD high, release off a clock edge; then sleeps of one clock, 4 us
-* and 50 us, each released 0.2 us after a rising edge
-.param t_release=1.7u
-.param t_sleep1=25.2u t_wake1=26.2u
-.param t_sleep2=41.2u t_wake2=45.2u
-.param t_sleep3=60.2u t_wake3=110.2u
-VDDA vdda_source 0 pwl(0 0 1u {vdd})
+* and 50 us
+* The sequencer's sleep output stays low until the first clock edge at 0.5 us, because its
+* synchroniser only resets on a clock edge, so every supply waits for that edge before it ramps.
+* Ramping from 0 V put the converter's sources awake on a half-up supply, and at ss_cold its
+* bipolar then stalled the run.
+.param t_ramp=0.6u
+.param t_release=2.7u
+.param t_sleep1=26.2u t_wake1=27.2u
+.param t_sleep2=42.2u t_wake2=46.2u
+.param t_sleep3=61.2u t_wake3=111.2u
+VDDA vdda_source 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {vdd})
 VPD pd_source 0 pwl(0 {vddd} {t_release} {vddd} {t_release+2n} 0
 + {t_sleep1} 0 {t_sleep1+2n} {vddd} {t_wake1} {vddd} {t_wake1+2n} 0
 + {t_sleep2} 0 {t_sleep2+2n} {vddd} {t_wake2} {vddd} {t_wake2+2n} 0
@@ -16,8 +21,8 @@ VPD pd_source 0 pwl(0 {vddd} {t_release} {vddd} {t_release+2n} 0
 
 * each source alone on its own supply branch and a bank-sized PMOS diode, so that the
 * converter's clock edges do not bounce its supply through the load's gate capacitance
-VDP vdd_ptat 0 pwl(0 0 1u {vdd})
-VDC vdd_ctat 0 pwl(0 0 1u {vdd})
+VDP vdd_ptat 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {vdd})
+VDC vdd_ctat 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {vdd})
 Xptat_alone vdd_ptat 0 pd_alone ptat_out ptat_in ptat_ib ptat
 Xctat_alone vdd_ctat 0 pd_alone ctat_out ctat
 RPA pd_source pd_alone 1k
@@ -28,18 +33,22 @@ XLC ctat_load ctat_load vdd_ctat vdd_ctat sg13_lv_pmos w=76.8u l=18u ng=16
 XLN ptat_in ptat_in vdd_ptat vdd_ptat sg13_lv_pmos w=14.4u l=18u ng=4
 XLB ptat_ib ptat_ib vdd_ptat vdd_ptat sg13_lv_pmos w=2.4u l=6u
 
-.option method=gear
+* A 1 Tohm shunt at every node (1 pA per volt). In power-down many nodes sit between two off
+* devices, and at ss_cold their leakage is too small to define them, so without it the run
+* crawls at picosecond steps and stops with "timestep too small" before the release.
+.option method=gear rshunt=1e12
 .control
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(VAP) i(VAC)
 * steps up to 100 ns, which the long sleep between clock edges allows
-tran 20n 125u 0 100n uic
+tran 20n 126u 0 100n uic
+rusage all
 
 * DONE rises once after each release: cold, then the three wakes
 let releases = vector(4)
-let releases[0] = 1.7e-6
-let releases[1] = 26.2e-6
-let releases[2] = 45.2e-6
-let releases[3] = 110.2e-6
+let releases[0] = 2.7e-6
+let releases[1] = 27.2e-6
+let releases[2] = 46.2e-6
+let releases[3] = 111.2e-6
 let codes = vector(4)
 let times = vector(4)
 foreach n 1 2 3 4
@@ -91,13 +100,13 @@ let t_wake4_us = times[2]
 let t_wake50_us = times[3]
 
 * source start-up to within 1% of the current it settles to, after the cold release and
-* after each wake; that current is taken over the microsecond before the next sleep, and
-* the worst of the four start-ups counts
+* after each wake; that current is taken over the microsecond before the sleep that ends
+* at that wake (11.3 us after the cold release), and the worst of the four start-ups counts
 let settled_from = vector(4)
-let settled_from[0] = 13e-6
-let settled_from[1] = 24.2e-6
-let settled_from[2] = 40.2e-6
-let settled_from[3] = 59.2e-6
+let settled_from[0] = 14e-6
+let settled_from[1] = 25.2e-6
+let settled_from[2] = 41.2e-6
+let settled_from[3] = 60.2e-6
 let t_ptat_us = 0
 let t_ctat_us = 0
 let n = 0

@@ -11,6 +11,20 @@ XMpreb_p PREB PRE PREBX VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XMpreb_n PREB PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ short, short NMOS leaks least
 XMpreb_npd PREB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 
+* delayed preset
+* The sequencer samples OUT on the clock edge that starts the preset, and the preset lifted OUT
+* about 0.1 ns after that edge at ff_hot. A weak pull-up into a gate capacitor holds the start of
+* the preset off by a few ns, so OUT keeps its decision through the edge; the end of the preset
+* goes through the short pull-down and is not delayed. PREB is low in power-down, so the running
+* clock does not toggle these nodes, and the capacitor is a PMOS on VDDA, because a 1 um2 gate
+* with the supply across it leaked 6 nA at ff_hot.
+XMdly_p PRED PREB VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1 $ weak, sets the delay
+XMdly_n1 PRED PREB DLYM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked, off in power-down
+XMdly_n2 DLYM PREB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMdly_cap VDDA PRED VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1 $ about 15 fF, no field across it in power-down
+XMdlyb_p PREBD PRED VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 $ long, off in power-down
+XMdlyb_n PREBD PRED VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
+
 * bias from IB
 XMbias1 IB IB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1 $ 4-unit diode, long L for matching
 XMbias2 IB IB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1
@@ -67,18 +81,18 @@ XMsp_off SP PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch
 * first gain stage, input and output shorted while PRE is high
 XMstarve AMP1 IB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1 $ 1 unit, IB/4
 XMgain1 AMP1 DEC VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak inversion, high gain
-XMaz_n DEC PRE AMP1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, small charge injection
-XMaz_p DEC PREB AMP1 VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum
+XMaz_n DEC PRED AMP1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, small charge injection
+XMaz_p DEC PREBD AMP1 VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum
 XMdec_off DEC PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch
 XMamp1_off AMP1 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch
 
-* NOR of AMP1, PRE and PD
+* NOR of AMP1, the delayed preset and PD
 * AMP1 sits mid-rail after the preset, so the long PMOS limits the crowbar current.
 XMn2_pd N2Y PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 $ long, low leakage in power-down
 XMn2_pa N2X AMP1 N2Y VDDA sg13_lv_pmos w=0.3u l=1u ng=1 $ long, crowbar limit
-XMn2_pb N2 PRE N2X VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XMn2_pb N2 PRED N2X VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XMn2_na N2 AMP1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
-XMn2_nb N2 PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
+XMn2_nb N2 PRED VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 XMn2_npd N2 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 
 * output NOR with PD
