@@ -1,13 +1,16 @@
-* every bit on, so one solution gives every bit's current in the same state of the sources
+* DAC with its sources and dac_ref, bits off; ammeters in each bit's drain, the bank and both sinks
 VDDA vdda 0 {vdd}
 VPD pd 0 0
-VB b 0 {vdd}
+VB b 0 0
 Xptat vdda 0 pd ptat_fs numerator ib ptat
 VPFS ptat_fs dref 0
 Xctat vdda 0 pd ctat_fs ctat
 VCFS ctat_fs dref 0
 Xref vdda 0 pd gref dref dac_ref
-Xarray vdda gref dref g0 g1 g2 g3 g4 g5 g6 g7 g8 a0 a1 a2 a3 a4 a5 a6 a7 a8 dac_array
+* The bank's drain has its own ammeter, so the bits can be held to the bank's current
+* rather than to the sinks', which dac_ref's own mismatch moves by a few percent.
+Xarray vdda gref bank g0 g1 g2 g3 g4 g5 g6 g7 g8 a0 a1 a2 a3 a4 a5 a6 a7 a8 dac_array
+VBANK bank dref 0
 VM0 a0 d0 0
 VM1 a1 d1 0
 VM2 a2 d2 0
@@ -23,14 +26,3 @@ Xswitch vdda 0 pd gref dref b b b b b b b b b g0 g1 g2 g3 g4 g5 g6 g7 g8 d0 d1 d
 VOUT out 0 0.5
 VNUM numerator 0 0.5
 XIBL ib ib vdda vdda sg13_lv_pmos w=2u l=2u
-
-* straight to Newton from the guided start: gmin stepping fails here and costs most of the run
-.option method=gear gminsteps=0
-.control
-* down from the hot end, where the operating point converges without help
-dc temp 110 -20 -10
-wrdata dac_on.txt i(VM0) i(VM1) i(VM2) i(VM3) i(VM4) i(VM5) i(VM6) i(VM7) i(VM8) i(VNUM) i(VPFS) i(VCFS)
-alter VB dc = 0
-dc temp 110 -20 -10
-wrdata dac_off.txt i(VOUT)
-.endc
