@@ -1,7 +1,7 @@
 * PMOS unit array of the switched-current-mirror DAC, as a binary tree
 
 .subckt dac_unit D G VDDA
-* ratio device 0.15/18 um, inversion coefficient 14 to 17 at 27 nA: W at the minimum keeps
+* ratio device 0.15/22 um, inversion coefficient 10.5 to 18 at 27 nA (unit bench): W at the minimum keeps
 * the gate load (C_u/g_u grows with W^2) settleable, L sets the strong inversion
 * Two series segments of L/2 carry the long channel's delay into the quasi-static models.
 XMA D G S VDDA sg13_lv_pmos w=0.15u l=11u ng=1

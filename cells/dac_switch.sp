@@ -16,8 +16,8 @@ XPDP pdn PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u
 XGUP GREF pdn VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 * cascode bias from an eight-unit bank copy, segmented like the units
-XBCA bn1 GREF bcs VDDA sg13_lv_pmos w=1.2u l=9u
-XBCB bcs GREF VDDA VDDA sg13_lv_pmos w=1.2u l=9u
+XBCA bn1 GREF bcs VDDA sg13_lv_pmos w=1.2u l=11u
+XBCB bcs GREF VDDA VDDA sg13_lv_pmos w=1.2u l=11u
 * Keep this pair short and narrow. An NMOS at L = 0.5 um passes about 25 nA/um at V_GS = 0
 * when hot, and XBN2 is the only path out of VCP in power-down.
 XBN1 bn1 bn1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -13,7 +13,7 @@ DAC balances the numerator 11 I_P:
     D = 512 * 11 I_P / (8 I_P + I_C)
 
 Both currents come from rppd of one width, so the sheet resistance cancels. No series switch
-sits in any current branch. Every branch is switched at its mirror gate by an inverter whose
+sits in any ratio branch (dac_ref opens its follower's bias sink in power-down). Every branch is switched at its mirror gate by an inverter whose
 "on" rail is the diode-side gate (a switched current mirror), and power-down works the same way.
 
 ```
@@ -21,7 +21,7 @@ sits in any current branch. Every branch is switched at its mirror gate by an in
    +--------+   +--------+         +----------------------------------+
 PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
    | 1:8 WI |   | VBE/R  |-------->| (GREF, DREF) and 511 units in    |
-   +--------+   +--------+  DREF   | 9 binary bits, 0.15/18 um units  |
+   +--------+   +--------+  DREF   | 9 binary bits, 0.15/22 um units  |
     | 8 I_P, 11 I_P, I_P     |     +----------------------------------+
     |                   +---------+      ^ GREF      | G[8:0] | D[8:0]
     |                   | dac_ref |------+    +----------------------------+
@@ -42,47 +42,48 @@ PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
 ## Results
 
 Every bench simulates the DAC array from its extracted layout and every other block from its
-schematic, so each figure below is "extracted array". The figures come from the clean-clone CI
-run of commit cc16156 (`signoff run signoff/phorvo.toml` and `signoff/dac_array.toml`), except
-`cmp_loop`, whose figures come from `signoff sim` runs of the bench as it is now (the settling
-transient of the CI commit stalled at tt), and `unit`, from `signoff sim` runs. A figure
-marked "not met" stands in `signoff/pending` with its cause.
+schematic, so each figure below is "extracted array". Figures without a mark come from the
+clean-clone CI run of commit cc16156, on the earlier design (0.15/18 um units, the first
+second-form dac_ref). Figures marked (B) come from single `signoff sim` runs outside CI on the
+present design (0.15/22 um units, reworked dac_ref, delayed comparator preset); the wake and
+mismatch figures are described below the table. The present design's whole-run figures come
+from the next CI run. A figure marked "not met" stands in `signoff/pending` with its cause.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | conversion_tt: error after the two-point fit | +-2.5 C | -0.78 C | | | met |
 | temp_error: the same at every corner | +-2.5 C | -0.78 C | -1.30 C | -1.49 C | met |
 | monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | met |
-| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 17 samples give no figure; 13 lie within -1.3 to +2.8 C | | | not measured |
-| wake_time: release to the first code within 1 LSB | 15 us | not finished when written | void run | 13.8 us | not met (ss_cold void) |
-| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | not finished when written | void run | 13.3 us after 1 and 4 us, code 383 against 459 after 50 us | not met |
-| ptat_startup: to 1% of the final current, worst of four starts | 3 us | not finished when written | void run | 0.50 us | not met (ss_cold void) |
-| ctat_startup: the same | 3 us | not finished when written | void run | 1.71 us | not met (ss_cold void) |
+| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 27 of 30 samples (B, run cut short): -4.29 to +4.68 C | | | not met |
+| wake_time: release to the first code within 1 LSB | 15 us | 13.80 us (B) | void run (B) | 13.80 us (B) | not met (ss_cold void) |
+| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | 13.30 us (B) | void run (B) | 13.30 us (B) | not met (ss_cold void) |
+| ptat_startup: to 1% of the final current, worst of four starts | 3 us | 0.59 us (B) | void run (B) | 0.49 us (B) | not met (ss_cold void) |
+| ctat_startup: the same | 3 us | 1.18 us (B) | void run (B) | 1.74 us (B) | not met (ss_cold void) |
 | ptat_stability: return-ratio peak below 0 dB | 6 dB | 10.61 dB | 11.61 dB | 10.55 dB | met |
 | ctat_stability: phase margin | 45 deg | 70.1 deg | 84.0 deg | 58.7 deg | met |
-| gref_stability: least of bank alone and every unit on | 45 deg | 61.4 deg | 64.1 deg | 43.9 deg | not met (ff_hot) |
+| gref_stability: least of bank alone and every unit on | 45 deg | 52.3 deg (B) | 52.9 deg (B) | 50.9 deg (B) | met (B) |
 | comparator_loop_stability (own row) | 45 deg | 64.4 deg | 84.3 deg | 82.3 deg | met |
 | active_current | 45 uA | 35.6 uA | | | met |
-| powerdown_current | 100 nA | | | 160 nA | not met |
+| powerdown_current | 100 nA | | | 82.0 nA (B) | met (B) |
 | dac_off_leakage | 0.25 LSB | 0.0019 LSB | 0.0009 LSB | 0.073 LSB | met |
-| dac_settling (own row): 600 ns after the worst trials (500 ns beside) | 0.25 LSB | 0.23 (1.03) LSB | 0.18 (0.56) LSB | 0.38 (0.57) LSB | not met (ff_hot) |
+| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.234 LSB (B) | 0.451 LSB (B) | 0.071 LSB (B) | not met (ss_cold) |
 | comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 11 ns | 173 ns | 10 ns | met |
-| dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 12.8 | 14.9 | 8.4 | not met (ff_hot) |
-| array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | 0.0009 LSB | 0.0001 LSB | 0.236 LSB | met |
+| dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 15.8 (B) | 18.4 (B) | 10.48 (B) | met (B) |
+| array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | | | 0.210 LSB (B) | met (B) |
 | model_agreement, seq_bench, seq_reset, flow rows | | | | | not built |
 
 At ss_cold with every bit off, the comparator's input loop has a gain of -12 dB, because the
 NMOS follower can't source the whole numerator there (the input moves about 130 mV). A loop
 below 0 dB at every frequency can't ring, and `cmp_loop` counts that state as 180 deg. The
 stretch row (mismatch within +-2 C) is printed with the mismatch row and gates nothing. The
-wake run at ss_cold is void: ngspice stopped with "timestep too small" at 1.43 us at the lone
-CTAT's ammeter. The block benches alone restart both sources at ss_cold in 0.7 to 1.3 us
+wake run at ss_cold is void: ngspice stopped with "timestep too small" at 16.19 us in the
+converter's CTAT bipolar during the first conversion. The block benches alone restart both sources at ss_cold in 0.7 to 1.3 us
 (`doc/crossings.md`, slow and cold).
 
-The drawn array is 115.9 x 201.7 um (23,377 um2): 1024 units and a ring of 276 dummies on a
+The drawn array is 115.89 x 241.72 um (28,013 um2): 1024 units and a ring of 276 dummies on a
 grid of 10 x 130 places, each bit placed symmetric about the centre and the bank on a
 checkerboard. Its extracted netlist holds 2600 devices (552 of them dummy segments with every
-terminal on VDDA) and 2888 capacitors, 5.8 pF of wiring in all.
+terminal on VDDA) and 2888 capacitors, 6.53 pF of wiring in all.
 
 ![DAC array layout](doc/dac_array_layout.png)
 
@@ -115,7 +116,7 @@ PMOS devices partly on.
 |---|---|---|
 | `ptat` | VDDA VSS PD IFS IN IB | beta multiplier, NMOS 1:8 in weak inversion, rppd R_P, start-up; sinks 8 I_P (IFS), 11 I_P (IN) and I_P (IB) |
 | `ctat` | VDDA VSS PD IFS | V_BE loop on npn13G2 and rppd with start-up; sinks I_C (IFS) |
-| `dac_array` | VDDA GREF DREF G0..G8 D0..D8 | 512-unit bank and 511 units, each two series PMOS segments of 0.15/9 um (inversion coefficient 12 to 18), a tree of subcircuits; drawn by `layout/dac_array.py` |
+| `dac_array` | VDDA GREF DREF G0..G8 D0..D8 | 512-unit bank and 511 units, each two series PMOS segments of 0.15/11 um (inversion coefficient 10.5 to 18), a tree of subcircuits; drawn by `layout/dac_array.py` |
 | `dac_switch` | VDDA VSS PD GREF DREF B0..B8 G0..G8 D0..D8 OUT | SCM gate drivers, switched cascodes and their bias (DREF is no longer used inside) |
 | `dac_ref` | VDDA VSS PD GREF DREF | regulated diode of the bank: senses DREF and drives GREF through a class-AB sink against a bank-copy pull-up, with an integral path on DREF; GREF to VDDA in power-down |
 | `comparator` | VDDA VSS PD PRE IB IN OUT | class-AB current comparator, preset while PRE is high |

@@ -313,3 +313,62 @@ and at ss_cold (110 C) 129 against 226. At ff_hot and -20 C the CTAT's bipolar t
 12.2 us, where trtol = 1 had run; the sweep's restart from a supply step gave the same code
 (328). The ff_hot sweep with the setting took 2299 CPU-s with two decks restarted and gave
 -1.49 C as before. Only the sweep's decks take the setting.
+
+## Fourth round (units of 0.15/22 um, dac_ref reworked)
+
+Figures in this section come from single `signoff sim` runs outside CI, on the extracted array.
+
+**Unit short of strong inversion at ff_hot.** Two 0.15/9 um segments gave an inversion
+coefficient of 8.4 at ff and 110 C. Two 0.15/11 um segments give 10.5 (15.8 at tt, 18.4 at
+ss_cold), and two 0.15/12 um gave 11.5 but cost too much margin: at ff_hot the GREF-to-bank
+delay was 62 ns of the loop's 78 ns, so gref_stability fell to 48 deg and dac_settling to
+1.5 LSB. The array is now 115.89 x 241.72 um (28,013 um2) with 6.53 pF of wiring.
+
+**Slow level shift in dac_ref.** At 16 units the level shift let g2 slew at only about
+3 V/us after the 0 to 256 step, DREF ran up to 1.1 V for 200 ns, and the pole at g2 cost 7 deg.
+It runs at 32 units now, and the loop gain is 2.5 (a push-up of 80 units against a 1:5 NMOS
+mirror). A 64-unit shift gave 63 deg but an overdamped step that left 0.63 LSB. The GREF loop
+keeps 52.3, 52.9 and 50.9 deg (tt, ss_cold, ff_hot), short of the 65 deg asked by design.
+
+**dac_ref power-down paths.** At ff_hot the nb mirror at L = 0.5 um leaked 16.5 nA (x sink)
+and 4.9 nA (vb sink), the shortfall copy 10.6 nA, the GREF sink 3.8 nA, the PD inverter's
+PMOS 3.4 nA and the kick 1.3 nA. They are stacked short devices or longer ones now, and the
+shortfall copy is half the supply device with the gain moved into the NMOS mirror. The short,
+wide follower fed 36 nA into DREF with x held at VDDA, so its drain opens through an NMOS in
+power-down. That switch sits in the follower's bias sink, not in a ratio branch. DREF left
+floating stayed near 0.7 V for microseconds after a sleep and the sinks drew about 40 nA, so
+it is pulled to VSS in power-down. dac_ref went from 76 to 11.3 nA and the whole sleep bench
+to 82 nA at ff_hot.
+
+**Settling at ss_cold, open.** With the longer unit the 600 ns error at ss_cold is 0.45 LSB,
+because the bias nodes vb (dac_ref) and VCP (switch) still drift 7 to 9 us after release. With
+ideal sinks and no start-up the same trials settle to 0.03 LSB. The switch's bias copy was
+still written at 9 um. Lengthened to the 11 um unit it gave 0.31 LSB in a scratch run.
+
+**Wrong codes after a wake at ff_hot.** The sequencer samples CMP on the rising clock edge that
+also starts the comparator's preset, and the preset lifted CMP about 0.1 ns after that edge.
+Where ngspice crossed the edge in one step, the sequencer took the preset level as a decision,
+and every wrongly dropped bit (codes 214, 346 and 383 against 459) fell on such an edge. No
+analog node was slow to recover. A weak 0.15/2 um pull-up into a PMOS gate capacitor now holds
+off the start of the preset by a few ns, and the chain is quiet in power-down (0.9 nA more at
+ff_hot). The same race would exist in silicon.
+
+**Converter awake on a half-up supply.** The sequencer's sleep output stays low until the
+first clock edge, because its synchroniser resets only on an edge. At ss_cold the sources
+woke on the ramping supply and ngspice stopped at 0.38 us. The wake bench ramps its supplies
+from 0.6 us now. Holding sleep high during reset in `rtl/seq.sv` is the fix in the logic and
+is still to be made.
+
+**Crawl in power-down at ss_cold.** Many nodes sit between two off devices, and at -20 C
+leakage does not define them, so the wake run crawled at picosecond steps in power-down (the
+stall that voided the CI run). `rshunt=1e12` mends that, and the tt wake run now finishes in
+31 CPU-minutes. The ss_cold run still stops at 16.19 us in the converter's CTAT bipolar.
+
+**Mismatch decks from a hand-set start.** The guide set by hand at typical left each sample's
+array nodes at 0 V, and Newton hit a singular matrix at a bank unit's inner node. Each sample
+now starts from its own settled transient, runs bits off before bits on, and sweeps the trip
+per temperature up and back over +-96 nA. A full-scale check at 2% refused samples whose bank
+sits 1.2 to 3.2% off the sinks from dac_ref's mismatch, which the two-point fit removes; the
+operating point is now judged by the currents' directions, binary order and dac_ref's 32/512
+share. Sample 3's trip deck at -20 C still finds no Newton point.
+
