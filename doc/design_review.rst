@@ -150,9 +150,10 @@ Third review: the DAC revision
      - ``dac_ref``, a regulated diode of the bank, W = 0.15 um units. Its first form integrated
        on DREF and left 17 to 22 LSB at 600 ns; the second holds DREF with a flipped follower
        and drives GREF with a class-AB pull-down, with no integrator.
-     - ``dac_step`` (``dac_settling``) and ``stab`` (``gref_stability``), extracted array:
-       0.23, 0.18 and 0.38 LSB at 600 ns (tt, ss_cold, ff_hot), and 61, 64 and 44 deg. Open at
-       ff_hot, on the pending list.
+     - ``dac_step`` (``dac_settling``) and ``stab`` (``gref_stability``), extracted array,
+       0.15/22 um units, single ``signoff sim`` runs: 0.234, 0.451 and 0.071 LSB at 600 ns
+       (tt, ss_cold, ff_hot), and 52.3, 52.9 and 50.9 deg. Open at ss_cold, where the bias
+       nodes still drift after release; on the pending list.
    * - D2
      - Trial 0 to 256 at tt: about 10 uA of the sinks' current must come out of DREF, which holds
        0.3 pF, so DREF falls and the sinks leave saturation.
@@ -175,9 +176,9 @@ Third review: the DAC revision
      - Blocks powerdown_current
      - ``sleep`` feeds every block from its own supply branch and prints each; each path over
        5 nA in the sources and the comparator got its own fix.
-     - ``sleep`` (``powerdown_current``, ff_hot): 160 nA. The sources and comparator are down
-       to 12, 7.6 and 20 nA and the array with its switch to 44 nA (from 218), but the second
-       ``dac_ref`` draws 76 nA. Open.
+     - ``sleep`` (``powerdown_current``, ff_hot, single ``signoff sim`` run): 82.0 nA, with
+       ``dac_ref`` at 11.3 nA (from 76), the array and switch 27.3, the comparator 23.9, the
+       PTAT 12.0 and the CTAT 7.6 nA. Met; the CI run is to confirm it.
    * - C1
      - ``wake`` read clock-edge displacement spikes through the CTAT's load as its current, so
        every corner gave 12.0 us.
@@ -200,7 +201,10 @@ Third review: the DAC revision
      - Injectors cut to about 1 uA so that their release is a small step, the PTAT's output
        reference at I_P, and a faster CTAT kick pull-up. Both sources re-arm as PD falls.
      - ``ptat_check`` and ``ctat_check`` restart after sleeps of 1, 4 and 50 us at every corner
-       and crossing (0.5 to 1.6 us); ``wake`` (``wake_from_sleep``) after the same sleeps.
+       and crossing (0.5 to 1.6 us). In ``wake`` at ff_hot the later wrong codes after a
+       50 us sleep came from a hold race: the preset lifted CMP 0.1 ns after the sampling edge.
+       The comparator now delays the start of its preset by a few ns, and ``wake``
+       (``wake_from_sleep``) gives 13.3 us after every sleep at tt and ff_hot (single runs).
    * - C4
      - ``ptat_check`` at ff, 1.08 V stopped at the start-up NOR; ``sleep`` at ss, 1.32 V stopped
        in the CTAT; ``stab`` at ss_cold was void from the transient fallback; a mismatch sample
@@ -211,15 +215,18 @@ Third review: the DAC revision
        fallback and skip gmin stepping.
      - ``stab``, ``cmp_loop`` and ``mismatch`` at every corner; the crossings in
        ``doc/crossings.md`` (block benches). ``sleep`` at ss, 1.32 V still stops (``timestep too
-       small`` with only picoamperes flowing), and ``wake`` at ss_cold stops at the lone CTAT's
-       ammeter. Open.
+       small`` with only picoamperes flowing), and ``wake`` at ss_cold, past its start with a
+       later supply ramp and ``rshunt``, stops at 16.19 us in the converter's CTAT bipolar.
+       ``mismatch`` starts each sample from its own settled transient: 27 of 30 samples gave a
+       figure in a run cut short, and sample 3's trip deck at -20 C still finds no Newton
+       point. Open.
    * - C5
      - ff and 110 C: the 0.3/6 um unit sits 0.31 V above zero V_SG, so 511 off units pass
        0.80 to 1.02 LSB.
      - Blocks dac_off_leakage
-     - Strong-inversion 0.15/18 um unit.
+     - Strong-inversion unit, now 0.15/22 um (two 11 um segments).
      - ``leak`` (``dac_off_leakage``) and ``array_leak`` (drawn array alone, extracted). The
-       array alone meets its row at ff_hot (0.236 LSB). The whole DAC read 0.34 LSB there
+       array alone meets its row at ff_hot (0.210 LSB with the 0.15/22 um unit). The whole DAC read 0.34 LSB there
        until the switch's off cascodes got their own wells on their sources; it now reads
        0.073 LSB. Closed.
    * - C6
