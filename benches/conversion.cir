@@ -5,9 +5,8 @@ VDDA vdda_source 0 pwl(0 0 0.5u {vdd})
 VPD pd_source 0 pwl(0 {vddd} 0.6u {vddd} 0.602u 0)
 .option method=gear
 .control
-* The sequencer's XSPICE devices make ngspice cut trtol from 7 to 1. That costs a quarter to
-* two fifths of a deck's time and moved no code in trial decks at each corner, so 7 is set back.
-set xtrtol=7
+* ngspice cuts trtol to 1 for the sequencer's XSPICE devices; set back to 7, the CTAT's bipolar
+* stalled every start at ss_cold, -20 and 0 C, so the cut stays.
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)
 tran 20n 15.9u uic
 meas tran t_done when v(done)=0.5 rise=1

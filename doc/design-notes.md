@@ -312,7 +312,9 @@ With `set xtrtol=7` the same deck at 50 C (tt) took 157 CPU-s against 220 with t
 and at ss_cold (110 C) 129 against 226. At ff_hot and -20 C the CTAT's bipolar then stalled at
 12.2 us, where trtol = 1 had run; the sweep's restart from a supply step gave the same code
 (328). The ff_hot sweep with the setting took 2299 CPU-s with two decks restarted and gave
--1.49 C as before. Only the sweep's decks take the setting.
+-1.49 C as before. In the whole CI run, though, every start of the ss_cold decks at -20 and
+0 C stalled in the same bipolar within the first microsecond, while trtol = 1 converted both
+from the ramped start on the same design (codes 319 and 340). The setting was taken out again.
 
 ## Fourth round (units of 0.15/22 um, dac_ref reworked)
 
