@@ -66,7 +66,7 @@ from the next CI run. A figure marked "not met" stands in `signoff/pending` with
 | active_current | 45 uA | 35.6 uA | | | met |
 | powerdown_current | 100 nA | | | 82.0 nA (B) | met (B) |
 | dac_off_leakage | 0.25 LSB | 0.0019 LSB | 0.0009 LSB | 0.073 LSB | met |
-| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.234 LSB (B) | 0.451 LSB (B) | 0.071 LSB (B) | not met (ss_cold) |
+| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.238 LSB (CI 95cc7f6) | 0.312 LSB (CI 95cc7f6) | 0.071 LSB (B) | not met (ss_cold) |
 | comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 11 ns | 173 ns | 10 ns | met |
 | dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 15.8 (B) | 18.4 (B) | 10.48 (B) | met (B) |
 | array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | | | 0.210 LSB (B) | met (B) |
