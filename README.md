@@ -61,10 +61,10 @@ from the next CI run. A figure marked "not met" stands in `signoff/pending` with
 | ctat_startup: the same | 3 us | 1.18 us (B) | void run (B) | 1.74 us (B) | not met (ss_cold void) |
 | ptat_stability: return-ratio peak below 0 dB | 6 dB | 10.61 dB | 11.61 dB | 10.55 dB | met |
 | ctat_stability: phase margin | 45 deg | 70.1 deg | 84.0 deg | 58.7 deg | met |
-| gref_stability: least of bank alone and every unit on | 45 deg | 52.3 deg (B) | 52.9 deg (B) | 50.9 deg (B) | met (B) |
+| gref_stability: least of bank alone and every unit on | 45 deg | 52.4 deg (CI 95cc7f6) | 52.9 deg (B) | 51.0 deg (CI 95cc7f6) | met |
 | comparator_loop_stability (own row) | 45 deg | 64.4 deg | 84.3 deg | 82.3 deg | met |
 | active_current | 45 uA | 35.6 uA | | | met |
-| powerdown_current | 100 nA | | | 82.0 nA (B) | met (B) |
+| powerdown_current | 100 nA | | | 82.9 nA (CI 95cc7f6) | met |
 | dac_off_leakage | 0.25 LSB | 0.0019 LSB | 0.0009 LSB | 0.073 LSB | met |
 | dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.238 LSB (CI 95cc7f6) | 0.312 LSB (CI 95cc7f6) | 0.071 LSB (B) | not met (ss_cold) |
 | comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 11 ns | 173 ns | 10 ns | met |
