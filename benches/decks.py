@@ -51,11 +51,16 @@ def run(folder, text, name="run"):
     return output
 
 
-def checked_figures(log, label, names):
-    """Figures of one deck's log, refused when its operating point came from ngspice's fallback."""
+def refuse_fallback(log, label):
+    """A log whose operating point came from ngspice's transient fallback is refused."""
     if FALLBACK_OP.search(log):
         raise RuntimeError(f"{label}: operating point only by ngspice's transient fallback")
-    return measure.read_figures(log, names)
+    return log
+
+
+def checked_figures(log, label, names):
+    """Figures of one deck's log, refused when its operating point came from ngspice's fallback."""
+    return measure.read_figures(refuse_fallback(log, label), names)
 
 
 def signoff_inputs():

@@ -42,9 +42,7 @@ def sweep_temps():
 
 def solve(folder, name, text):
     """Run one deck; a log showing ngspice's transient fallback is refused."""
-    log = decks.run(folder, text, name)
-    if decks.FALLBACK_OP.search(log):
-        raise RuntimeError(f"{name}: operating point only by ngspice's transient fallback")
+    log = decks.refuse_fallback(decks.run(folder, text, name), name)
     return log.count("Starting source stepping")
 
 
