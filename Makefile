@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/phorvo.toml
 SEQ_SOURCES := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all setup seq test sweep signoff crossings clean
+.PHONY: all setup seq seq-bench test sweep signoff crossings clean
 
 all: seq
 
@@ -22,6 +22,10 @@ build/seq/seq_cosim.so: $(SEQ_SOURCES)
 
 test: setup seq
 	$(PYTHON) -m pytest -q tests
+
+# the sequencer's self-checking bench in Icarus, on the real-number model
+seq-bench:
+	$(PYTHON) benches/seq.py
 
 sweep: setup seq layout
 	signoff sim $(CONFIG) sweep --corner tt
