@@ -560,7 +560,7 @@ module seq_tb;
     initial begin
         logic [8:0] code_before;
 
-        // power-up in reset and sleep
+        // power-up in reset and sleep; the flops reset on the falling edge of rst_n, so it starts high
         #1 rst_n = 1'b0;
         set_temperature(27.0);
         edges(2);
