@@ -70,7 +70,13 @@ from the next CI run. A figure marked "not met" stands in `signoff/pending` with
 | comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 11 ns | 173 ns | 10 ns | met |
 | dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 15.8 (B) | 18.4 (B) | 10.48 (B) | met (B) |
 | array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | | | 0.210 LSB (B) | met (B) |
-| model_agreement, seq_bench, seq_reset, flow rows | | | | | not built |
+| seq_bench: failed checks of the sequencer's bench | 0 | 0 (B, model) | | | met (B) |
+| seq_reset: outputs unknown during and after reset | 0 | 0 (B, model) | | | met (B) |
+| model_agreement, flow rows | | | | | not built |
+
+The two sequencer rows come from a single `signoff sim` run of the `seq` bench in Icarus, on the
+real-number model at its ideal defaults and not on transistors, so they are marked model. The
+bench runs once, with no process corner.
 
 At ss_cold with every bit off, the comparator's input loop has a gain of -12 dB, because the
 NMOS follower can't source the whole numerator there (the input moves about 130 mV). A loop
@@ -93,6 +99,7 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 
     make sweep     # the whole converter on transistors at typical, -20 to 110 C
     make test      # tests of the measurement code and the layout script
+    make seq-bench # the sequencer's self-checking bench in Icarus
 
 `make sweep` installs the Python packages, builds the sequencer library with Verilator, draws
 the DAC array (`make layout`, into `build/layout/`) and runs the `sweep` bench at the typical
@@ -101,7 +108,7 @@ configuration in `signoff/`: `phorvo.toml` (kind models, the whole IP) and `dac_
 (kind analog, the drawn array alone with DRC, LVS and its leakage row).
 
 The project needs `signoff`, the sign-off tool of this flow, as well as ngspice 45 with
-d_cosim, Verilator, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 PDK under
+d_cosim, Verilator, Icarus Verilog 13, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and Python 3 with numpy, pytest and klayout.
 Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met the
 verdict is SIGNOFF OPEN, with the open items listed in `signoff/pending`.
@@ -155,7 +162,21 @@ blocks, extracted array), not from the CI run. In all, a CI run takes about 350 
 | `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | about 2 min a corner |
 | `mismatch` | a sample is two DC decks, one for each bit's current, the numerator, full scale and the off leakage at 14 temperatures, one for the comparator's trip; then the conversion equation (`benches/mismatch_post.py`); 30 seeded samples | tt | about 1 min a sample, 30 min in all |
 | `ptat_check`, `ctat_check`, `comparator_check` | each block alone on its real next stage: DC figures over temperature, restart after sleeps of 1, 4 and 50 us, power-down; no row, so `signoff run` leaves them out and `make crossings` runs them | on request | 2, 0.5 and 1.2 min a corner |
+| `seq` | the sequencer in Icarus around the real-number model (`tb/seq_tb.sv`): conversions at six temperatures, PD in every wait and trial cycle, PD pulses of 0.2, 0.5 and 1.5 us, PD within 1 ns of the loading edge, reset in every state | none | 0.5 s |
 | `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, extracted: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 10 s a corner |
+
+The `seq` bench drives `rtl/seq.sv` and `rtl/phorvo_analog.sv` in Icarus with the temperature
+as a real. A second copy of the model, always awake, gives the reference SAR result at each
+temperature, and the bench predicts B, CODE, DONE and sleep edge by edge from PD as the first
+synchroniser flop takes it. The temperature is changed only while the sequencer sleeps or is in
+reset, so every value CODE takes must be the reference result of the present temperature. The
+outputs are sampled just before and after every rising edge, after every falling edge and
+whenever PD moves. The bench prints a line for each failed check and one for each unknown
+sample, then `failures` and `unknown_outputs` (X or Z samples from the first reset on).
+`benches/seq.py` compiles and runs it in the run folder and fails when iverilog or vvp fails,
+when the bench stops at its cycle limit, or when a count is missing. The planted fault
+`tests/faults/seq_done_early.patch` raises DONE one cycle before CODE is loaded, and a
+`signoff sim` run of a patched copy gave 295 failed checks.
 
 `make crossings` runs the block benches at the crossings of the specification's ranges and
 records them in `doc/crossings.md`.
@@ -166,8 +187,9 @@ records them in `doc/crossings.md`.
 |---|---|
 | `cells/` | leaf subcircuits and the top |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `tb/` | the sequencer's self-checking Icarus bench |
 | `benches/` | ngspice decks, the conversion harness and the Python measurements |
 | `signoff/` | the configuration, the copy of the locked limits, the pending list |
 | `layout/` | the array's klayout.db script and its plot |
-| `tests/` | pytest of the measurements and the layout script, `tests/faults/` planted faults |
+| `tests/` | pytest of the measurements and the layout script, `tests/cases/` their inputs, `tests/faults/` planted faults |
 | `doc/` | design review table, design notes, crossings record, layout plot |

@@ -374,3 +374,34 @@ sits 1.2 to 3.2% off the sinks from dac_ref's mismatch, which the two-point fit 
 operating point is now judged by the currents' directions, binary order and dac_ref's 32/512
 share. Sample 3's trip deck at -20 C still finds no Newton point.
 
+
+## Sequencer bench
+
+The figures here come from a single `signoff sim` run of the `seq` bench in Icarus on the
+real-number model at its ideal defaults. No check of the bench failed, so `rtl/seq.sv` is
+unchanged.
+
+**Sleep follows PD through reset.** Reset sets the synchronised stop, so sleep is PD itself
+while reset is asserted. With PD low through a reset the analog blocks stay awake and draw
+their active current while the sequencer holds every bit off (81 cycles of the reset test).
+No output is unknown. After a reset released with PD low the first DONE comes 16 cycles later
+(15999.7 ns at the worst phase), two more than after a release of PD, because the reset
+synchroniser takes two edges before the PD synchroniser starts. A system that releases reset
+and PD together therefore gets its first code after 16 us, while the wake rows count from the
+release of PD alone.
+
+**Reset from time zero in simulation.** The flops reset on the falling edge of rst_n, as
+written in the RTL. A bench that holds rst_n low from time zero gives them no edge, so in Icarus
+every output is X until the first clock edge. Verilator starts every flop at 0, so there sleep
+stays low until that edge, which is the half-up supply case above. Flops in silicon reset on the
+level. The `seq` bench
+therefore starts with rst_n high and asserts it at 1 ns.
+
+**Sleep pulses far shorter than a clock.** Sleep is PD gated by a flop, so its pulses are as
+short as PD makes them. After PD falls the stop stays set until the second edge, and PD rising
+again in that time raises sleep at once. A PD pulse of 1.5 us that spans
+two edges leaves sleep high only from the second edge to its end. The bench saw sleep pulses
+down to 2 ps (PD rising 2 ps before the edge that clears the stop). The logic is safe, because
+every such pulse is followed by a fresh start with three wait cycles, but the analog power-down
+must tolerate a runt. The wake bench's shortest sleep is one clock, so no runt has been run on
+transistors.
