@@ -161,14 +161,20 @@ module seq_tb;
     endfunction
 
     // mismatches against the expected sequence, one failed check per output and scenario
-    string mismatch_name [5] = '{"b", "code", "done", "sleep", "output change between clock edges"};
+    string mismatch_name [5] = '{"b off the expected sequence", "CODE off the expected sequence",
+                                 "DONE off the expected sequence", "sleep off the expected sequence",
+                                 "outputs moved between clock edges"};
     int    mismatch_count [5];
     string mismatch_first [5];
 
-    function automatic void mismatch(input int which, input logic [8:0] expected, input logic [8:0] got);
+    function automatic void mismatch(input int which, input string detail);
         if (mismatch_count[which] == 0)
-            mismatch_first[which] = $sformatf("expected 0x%0h, got 0x%0h at %0.3f ns", expected, got, $realtime);
+            mismatch_first[which] = $sformatf("%s at %0.3f ns", detail, $realtime);
         mismatch_count[which]++;
+    endfunction
+
+    function automatic string differs(input logic [8:0] expected, input logic [8:0] got);
+        return $sformatf("expected 0x%0h, got 0x%0h", expected, got);
     endfunction
 
     function automatic void sample(input string where);
@@ -193,13 +199,13 @@ module seq_tb;
         // known outputs against the expected sequence
         expected_sleep = pd & expected_stopped;
         if (!$isunknown(b) && b !== expected_b)
-            mismatch(0, expected_b, b);
+            mismatch(0, differs(expected_b, b));
         if (!$isunknown(code) && code !== expected_code)
-            mismatch(1, expected_code, code);
+            mismatch(1, differs(expected_code, code));
         if (!$isunknown(done) && done !== expected_done)
-            mismatch(2, expected_done, done);
+            mismatch(2, differs(expected_done, done));
         if (!$isunknown(sleep) && sleep !== expected_sleep)
-            mismatch(3, expected_sleep, sleep);
+            mismatch(3, differs(expected_sleep, sleep));
     endfunction
 
     // samples on both sides of every rising edge, after the falling edge, and just after PD moves
@@ -222,7 +228,7 @@ module seq_tb;
 
     always @(b, code, done)
         if (reset_seen && $realtime != last_edge && $realtime != last_reset)
-            mismatch(4, 0, 0);
+            mismatch(4, $sformatf("b 0x%0h, code 0x%0h, done %b", b, code, done));
 
     // every value CODE takes is the reference result, and DONE rises with it
     always @(code)
@@ -241,8 +247,6 @@ module seq_tb;
     real shortest_sleep = 1.0e9;
     real sleep_rise = 0.0;
     int  awake_in_reset = 0;
-    int  sleep_pulses = 0;
-
     int  sleep_rises = 0;
 
     always @(posedge sleep) begin
@@ -276,20 +280,20 @@ module seq_tb;
     end
 
     // scenario steps
+    // mismatches seen between two scenarios are reported with the next one
     task automatic begin_scenario(input string name);
         scenario = name;
         scenarios++;
-        for (int k = 0; k < 5; k++) begin
-            mismatch_count[k] = 0;
-            mismatch_first[k] = "";
-        end
     endtask
 
     task automatic end_scenario();
-        for (int k = 0; k < 5; k++)
+        for (int k = 0; k < 5; k++) begin
             if (mismatch_count[k] > 0)
-                fail($sformatf("%s off the expected sequence in %0d samples, first %s",
+                fail($sformatf("%s in %0d samples, first %s",
                                mismatch_name[k], mismatch_count[k], mismatch_first[k]));
+            mismatch_count[k] = 0;
+            mismatch_first[k] = "";
+        end
     endtask
 
     task automatic edges(input int count);
@@ -613,6 +617,9 @@ module seq_tb;
         reset_in(STOPPED, 1'b1, 300.0, 300.0, 1'b0);
         reset_in(STOPPED, 1'b1, 0.3, 999.7, 1'b1);
         reset_in(STOPPED, 1'b0, 300.0, 300.0, 1'b1);
+
+        scenario = "after the last scenario";
+        end_scenario();
 
         $display("note: %0d scenarios in %0d cycles", scenarios, cycles);
         $display("note: longest PD release to DONE %0.3f ns", longest_wake);
