@@ -37,7 +37,8 @@ TRIP_NEWTON = ".option method=gear gminsteps=0 itl2=400\n"
 
 
 def sweep_temps():
-    return f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {TEMPS[1] - TEMPS[0]:g}"
+    sweep = mismatch_post.DAC_SWEEP_C
+    return f"dc temp {sweep[0]:g} {sweep[-1]:g} {sweep[1] - sweep[0]:g}"
 
 
 def solve(folder, name, text):
@@ -68,7 +69,7 @@ def dac(folder, supply):
     # Newton failed the other way round, from on-state nodesets to every bit off.
     header, netlist = decks.signoff_inputs()
     circuit = (ROOT / "benches" / "mismatch_dac.cir").read_text()
-    nodesets, retries = settled(folder, "dac_settle", circuit, TEMPS[0], DAC_SETTLE_US, DAC_STARTS)
+    nodesets, retries = settled(folder, "dac_settle", circuit, mismatch_post.DAC_SWEEP_C[0], DAC_SETTLE_US, DAC_STARTS)
     columns = " ".join(mismatch_post.DAC_ON_COLUMNS)
     control = f"""
 .control

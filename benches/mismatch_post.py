@@ -13,6 +13,10 @@ import measure  # noqa: E402
 DECK_TEMPS_C = np.arange(110, -21, -10, dtype=float)
 TEMPS_C = DECK_TEMPS_C[::-1]
 
+# The DAC deck settles at -20 C and sweeps up in 5 C steps. Swept down from a state settled
+# at 110 C, Newton lost one sample's bits-off solution below 0 C, in 10 C and in 5 C steps.
+DAC_SWEEP_C = np.arange(-20, 111, 5, dtype=float)
+
 # trip deck: v(x) from 0 to 4 span takes the input current from -span to +span and back
 TRIP_SPAN_NA = 96
 TRIP_STEP_NA = 2
@@ -33,6 +37,18 @@ def read_sweep(path, columns, scale):
     if not np.allclose(data[:, 0::2], scale[:, None], rtol=0, atol=1e-6):
         raise ValueError(f"{path}: the sweep is not the one expected")
     return data[:, 1::2]
+
+
+def at_deck_temps(rows, sweep):
+    """The rows of a finer temperature sweep that fall on the deck temperatures, in deck order."""
+    rows = np.asarray(rows, dtype=float)
+    sweep = np.asarray(sweep, dtype=float)
+    if rows.shape[0] != sweep.size:
+        raise ValueError(f"expected {sweep.size} rows, one for each point of the sweep")
+    picks = [np.flatnonzero(np.isclose(sweep, t, rtol=0, atol=1e-6)) for t in DECK_TEMPS_C]
+    if any(pick.size != 1 for pick in picks):
+        raise ValueError("the sweep does not hold each deck temperature exactly once")
+    return rows[[pick[0] for pick in picks]]
 
 
 def trip_sweep():
@@ -126,13 +142,13 @@ def trip_file(temp_c):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    on = read_sweep(folder / "dac_on.txt", len(DAC_ON_COLUMNS), DECK_TEMPS_C)
+    on = at_deck_temps(read_sweep(folder / "dac_on.txt", len(DAC_ON_COLUMNS), DAC_SWEEP_C), DAC_SWEEP_C)
     bits = on[:, : measure.CODE_BITS].T
     # the sinks draw current out of their ammeters and holding source
     numerator = -on[:, 9]
     ptat_sink, ctat_sink = -on[:, 10], -on[:, 11]
     bank = on[:, 12]
-    leakage = read_sweep(folder / "dac_off.txt", 1, DECK_TEMPS_C)[:, 0]
+    leakage = at_deck_temps(read_sweep(folder / "dac_off.txt", 1, DAC_SWEEP_C), DAC_SWEEP_C)[:, 0]
     x, _ = trip_sweep()
     trips = np.array([trip_current(read_sweep(folder / trip_file(t), 1, x)[:, 0], supply) for t in DECK_TEMPS_C])
     bank_error = check_operating_point(bits, bank, numerator, ptat_sink, ctat_sink, leakage)

@@ -195,10 +195,14 @@ def write_sweep(path, scale, columns):
 
 
 def write_sample(folder, trip=-5e-9):
-    on = np.column_stack(list(ideal_bits()) + [-numerator_for(LINE), -0.6 * 512 * UNIT + zeros(),
-                                                   -0.4 * 512 * UNIT + zeros(), 1.01 * 512 * UNIT + zeros()])
-    write_sweep(folder / "dac_on.txt", TEMPS, on)
-    write_sweep(folder / "dac_off.txt", TEMPS, np.full((len(TEMPS), 1), 1e-11))
+    # the DAC deck's rows run on its finer sweep
+    sweep = mismatch_post.DAC_SWEEP_C
+    flat = np.ones(sweep.size)
+    bits = [UNIT * 2**k * flat for k in range(9)]
+    on = np.column_stack(bits + [-numerator_for(320 + sweep), -0.6 * 512 * UNIT * flat,
+                                 -0.4 * 512 * UNIT * flat, 1.01 * 512 * UNIT * flat])
+    write_sweep(folder / "dac_on.txt", sweep, on)
+    write_sweep(folder / "dac_off.txt", sweep, np.full((sweep.size, 1), 1e-11))
     for temp in TEMPS:
         write_sweep(folder / mismatch_post.trip_file(temp), X, comparator_levels(trip)[:, None])
 
@@ -253,3 +257,26 @@ def test_main_fails_on_a_trip_file_of_another_sweep(tmp_path, monkeypatch, capsy
     write_sweep(tmp_path / mismatch_post.trip_file(30), X / 2, comparator_levels(0.0)[:, None])
     with pytest.raises(ValueError):
         run_main(tmp_path, monkeypatch, capsys)
+
+
+# rows of the DAC deck's finer sweep
+
+def test_deck_rows_picked_from_the_finer_sweep():
+    sweep = mismatch_post.DAC_SWEEP_C
+    rows = np.column_stack([sweep, 2 * sweep])
+    picked = mismatch_post.at_deck_temps(rows, sweep)
+    assert picked.shape == (len(TEMPS), 2)
+    assert np.array_equal(picked[:, 0], TEMPS)
+    assert np.array_equal(picked[:, 1], 2 * TEMPS)
+
+
+def test_deck_rows_refuse_a_sweep_missing_a_deck_temperature():
+    sweep = np.arange(110, -21, -4, dtype=float)
+    with pytest.raises(ValueError, match="exactly once"):
+        mismatch_post.at_deck_temps(np.zeros((sweep.size, 1)), sweep)
+
+
+def test_deck_rows_refuse_a_short_file():
+    sweep = mismatch_post.DAC_SWEEP_C
+    with pytest.raises(ValueError, match="rows"):
+        mismatch_post.at_deck_temps(np.zeros((sweep.size - 1, 1)), sweep)
