@@ -1,0 +1,38 @@
+# Phorvo's SAR sequencer on ihp-sg13g2, for the stock ORFS flow (make -C $FLOW_HOME DESIGN_CONFIG=...)
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export DESIGN_NAME = seq
+export DESIGN_NICKNAME = phorvo_seq
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/seq.sv
+export VERILOG_TOP_PARAMS = N_W 3
+export SDC_FILE = $(FLOW_DIR)/seq.sdc
+
+# corners
+# The flow repairs only the corners it loads, so both extremes go in and hold repair keeps a
+# margin for the 5% derate that the report applies afterwards.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# floorplan
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY = 0.6
+
+# clock tree
+# The kit's Liberty limits every output to a fanout of 8, which binds the tree as well.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# routing
+# The platform's tracks are off the cells' pin grid, so we lay our own and relax the
+# global router's layer adjustment to match.
+export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Decap cells are left out of the fill because they broke detailed routing on this kit.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
