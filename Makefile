@@ -3,8 +3,9 @@
 PYTHON ?= python3
 CONFIG := signoff/phorvo.toml
 SEQ_SOURCES := rtl/seq.sv rtl/seq_cosim.sv
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup seq test sweep signoff crossings clean
+.PHONY: all setup seq test sweep signoff crossings flow clean
 
 all: seq
 
@@ -37,6 +38,10 @@ crossings: setup seq layout
 .PHONY: layout
 layout:
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/dac_array.py --out build/layout/dac_array.gds
+
+# the sequencer through the stock ORFS flow, into build/flow
+flow: setup
+	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build

@@ -93,6 +93,8 @@ def worst(values):
 # flow runs
 
 def make_command(work, *targets):
+    if not os.environ.get("FLOW_HOME"):
+        raise RuntimeError("FLOW_HOME is not set; it must name ORFS's flow folder")
     return ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
             f"NUM_CORES={CORES}", *targets]
 

@@ -28,6 +28,11 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# pins
+# The ring's via stacks to the rows fill the left and right edges on Metal3, and a pin placed
+# beside one held the detailed router for 17 iterations, so every pin goes on the top or bottom.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # routing
 # The platform's tracks are off the cells' pin grid, so we lay our own and relax the
 # global router's layer adjustment to match.
