@@ -34,10 +34,12 @@ export CTS_BUF_DISTANCE = 100
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # routing
-# The platform's tracks are off the cells' pin grid, so we lay our own and relax the
-# global router's layer adjustment to match.
+# The platform's tracks are off the cells' pin grid, so we lay our own, and the global router
+# leaves 30% of each layer's tracks to the detailed router.
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells are left out of the fill because they broke detailed routing on this kit.
+# fill
+# The fill goes in after detailed routing, which never saw the decap cells' inner Metal1, so
+# the fill holds filler cells only.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
