@@ -30,7 +30,8 @@ export CTS_BUF_DISTANCE = 100
 
 # pins
 # The ring's via stacks to the rows fill the left and right edges on Metal3, and a pin placed
-# beside one held the detailed router for 17 iterations, so every pin goes on the top or bottom.
+# beside one held the detailed router for ten extra passes, so every pin goes on the top or
+# bottom.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # routing

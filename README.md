@@ -70,7 +70,10 @@ from the next CI run. A figure marked "not met" stands in `signoff/pending` with
 | comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 11 ns | 173 ns | 10 ns | met |
 | dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 15.8 (B) | 18.4 (B) | 10.48 (B) | met (B) |
 | array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | | | 0.210 LSB (B) | met (B) |
-| model_agreement, seq_bench, seq_reset, flow rows | | | | | not built |
+| flow_route: detailed-routing violations of the sequencer (F) | 0 | 0 | | | met |
+| flow_setup: worst setup slack, slow and fast Liberty, 5% derate (F) | 0 ns | 248.55 ns | | | met |
+| flow_hold: worst hold slack, the same (F) | 0 ns | 0.117 ns | | | met |
+| model_agreement, seq_bench, seq_reset | | | | | not built |
 
 At ss_cold with every bit off, the comparator's input loop has a gain of -12 dB, because the
 NMOS follower can't source the whole numerator there (the input moves about 130 mV). A loop
@@ -86,6 +89,10 @@ checkerboard. Its extracted netlist holds 2600 devices (552 of them dummy segmen
 terminal on VDDA) and 2888 capacitors, 6.53 pF of wiring in all.
 
 ![DAC array layout](doc/dac_array_layout.png)
+
+Figures marked (F) come from the sequencer's place-and-route run described under
+[Sequencer layout](#sequencer-layout). They are judged once, in the tt column, on the slow and
+fast Liberty corners of the standard cells.
 
 ## Use
 
@@ -155,10 +162,63 @@ blocks, extracted array), not from the CI run. In all, a CI run takes about 350 
 | `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | about 2 min a corner |
 | `mismatch` | a sample is two DC decks, one for each bit's current, the numerator, full scale and the off leakage at 14 temperatures, one for the comparator's trip; then the conversion equation (`benches/mismatch_post.py`); 30 seeded samples | tt | about 1 min a sample, 30 min in all |
 | `ptat_check`, `ctat_check`, `comparator_check` | each block alone on its real next stage: DC figures over temperature, restart after sleeps of 1, 4 and 50 us, power-down; no row, so `signoff run` leaves them out and `make crossings` runs them | on request | 2, 0.5 and 1.2 min a corner |
+| `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 90 CPU-s, 80 s on two cores |
 | `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, extracted: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 10 s a corner |
 
 `make crossings` runs the block benches at the crossings of the specification's ranges and
 records them in `doc/crossings.md`.
+
+## Sequencer layout
+
+The sequencer (`seq`, N_W = 3) is synthesised, placed and routed by the stock
+OpenROAD-flow-scripts (ORFS) flow on ihp-sg13g2 from the configuration in `flow/`. `make flow`
+runs it in `build/flow`, and the `flow` bench runs the same in its own folder. ORFS's default
+Yosys front end reads `rtl/seq.sv` as it is, with its enum type and sized casts.
+
+| setting | value |
+|---|---|
+| clock | CLK, 1000 ns (1 MHz) |
+| CMP | input delay of 750 ns (preset while CLK is high, decided within 250 ns of the falling edge), earliest arrival 0 ns |
+| PD, RST_N | false paths, because each is synchronised by two flops |
+| outputs | 200 ns output delay, 10 fF load |
+| corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, setup and hold repair to 0.1 ns of margin |
+| floorplan | 35% core utilisation, square core, the platform's 17.5 um margin for its power ring |
+| pins | top and bottom edges only (Metal2) |
+| clock tree | clusters of at most 8 sinks (the Liberty's fanout limit), a buffer every 100 um |
+| routing | Metal2 to Metal5, tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, global layer adjustment 0.3 |
+| fill | sg13g2_fill_1 and sg13g2_fill_2, no decap cells |
+
+After the flow, `benches/flow.py` loads the final layout in OpenROAD with its extracted
+parasitics, one Liberty corner at a time, and applies a 5% derate (0.95 early, 1.05 late). The
+current is the total power from `report_power` at the typical Liberty corner (1.2 V, 25 C)
+divided by 1.2 V. For the activity we take CMP as toggling once in two cycles and PD and RST_N
+as held, and OpenSTA carries that through the registers and the logic. The router's count is
+its last iteration's, checked against its DRC report.
+
+The figures come from `signoff sim signoff/phorvo.toml flow` at commit bdd6819.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack (CMP to `trial`) | 248.55 ns | 249.40 ns |
+| worst hold slack (`rst_meta` to `rst_sync_n`) | 0.277 ns | 0.117 ns |
+| detailed-routing violations | 0 | |
+| cells (no fill) | 193: 31 flops, 118 logic, 10 in the clock tree, 34 from repair | |
+| cell area | 3034 um2 | |
+| core area | 7265 um2 (85.2 x 85.2 um) | |
+| die area | 15,087 um2 (122.8 x 122.8 um) | |
+| VDDD current at 1 MHz, typical Liberty | 1.97 uA | |
+| run time | 90 CPU-s, 80 s | |
+
+The setup slack is large because the one long path starts at CMP, 750 ns into the cycle, and
+reaches the trial register in 1.6 ns at the slow corner, through a hold delay cell, the input
+buffer and four gates. The least hold slack is on the reset
+synchroniser's second flop. Most of the die is the margin for the power ring, so the core alone
+is the figure to compare with the analog blocks.
+
+The plot below is drawn by `flow/plot.py` (`$PYTHON_EXE flow/plot.py`) from the final GDS of
+`make flow` at the same commit, whose figures were the same.
+
+![Routed sequencer](doc/seq_layout.png)
 
 ## Files
 
@@ -169,5 +229,6 @@ records them in `doc/crossings.md`.
 | `benches/` | ngspice decks, the conversion harness and the Python measurements |
 | `signoff/` | the configuration, the copy of the locked limits, the pending list |
 | `layout/` | the array's klayout.db script and its plot |
-| `tests/` | pytest of the measurements and the layout script, `tests/faults/` planted faults |
-| `doc/` | design review table, design notes, crossings record, layout plot |
+| `flow/` | the sequencer's ORFS configuration, SDC, tracks, report script and layout plot |
+| `tests/` | pytest of the measurements and the layout script, `tests/cases/` report snippets, `tests/faults/` planted faults |
+| `doc/` | design review table, design notes, crossings record, layout plots |

@@ -374,3 +374,24 @@ sits 1.2 to 3.2% off the sinks from dac_ref's mismatch, which the two-point fit 
 operating point is now judged by the currents' directions, binary order and dac_ref's 32/512
 share. Sample 3's trip deck at -20 C still finds no Newton point.
 
+## Sequencer flow
+
+Figures in this section come from `make flow` runs on two cores (ORFS on ihp-sg13g2).
+
+**Pin beside the ring's via stacks.** With the pins free to go on every edge, the placer put
+CLK on Metal3 at the right edge, 0.42 um below one of the via stacks that join the Metal1 rows
+to the TopMetal1 ring. The detailed router cut 53 violations to one Metal3 spacing violation
+between VDD and clk in four passes, then carried that one through ten more before it cleared,
+so routing took 70 of the flow's 120 s. Every pin now goes on the top or bottom edge (Metal2).
+Routing then ends clean after four passes in 16 s, and the whole flow takes 60 s.
+
+**Decap cells in the fill.** The platform's fill list holds sg13g2_decap_4 and _8, whose
+Metal1 reaches well inside the cell. ORFS places the fill after detailed routing, so the router
+never sees those shapes and its clean count says nothing about them. A trial run with the
+decap cells finished without a complaint, so a short there would pass unseen. The fill is held
+to sg13g2_fill_1 and _2.
+
+**Hold on CMP.** CMP may move right after the rising edge, so its earliest arrival is 0 ns,
+and the flow's hold repair puts a delay cell (sg13g2_dlygate4sd3_1) on it. That costs 0.6 ns
+of the 250 ns of setup slack. The least hold slack left, 0.117 ns at the fast corner with the
+5% derate, is between the reset synchroniser's two flops.
