@@ -101,6 +101,8 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
     make sweep     # the whole converter on transistors at typical, -20 to 110 C
     make test      # tests of the measurement code and the layout script
 
+`make flow` places and routes the sequencer on its own (see Sequencer layout).
+
 `make sweep` installs the Python packages, builds the sequencer library with Verilator, draws
 the DAC array (`make layout`, into `build/layout/`) and runs the `sweep` bench at the typical
 corner on the extracted array. CI runs `.ci/run`, which also runs `signoff run` on every
@@ -109,7 +111,8 @@ configuration in `signoff/`: `phorvo.toml` (kind models, the whole IP) and `dac_
 
 The project needs `signoff`, the sign-off tool of this flow, as well as ngspice 45 with
 d_cosim, Verilator, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and Python 3 with numpy, pytest and klayout.
+`$PDK_ROOT`, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME` (OpenROAD
+and Yosys on the path), and Python 3 with numpy, pytest and klayout.
 Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met the
 verdict is SIGNOFF OPEN, with the open items listed in `signoff/pending`.
 
