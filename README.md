@@ -200,23 +200,26 @@ its last iteration's, checked against its DRC report.
 
 The figures come from `signoff sim signoff/phorvo.toml flow` at commit bdd6819.
 
-| figure | slow | fast |
+| timing, 5% derate | slow | fast |
 |---|---|---|
 | worst setup slack (CMP to `trial`) | 248.55 ns | 249.40 ns |
 | worst hold slack (`rst_meta` to `rst_sync_n`) | 0.277 ns | 0.117 ns |
-| detailed-routing violations | 0 | |
-| cells (no fill) | 193: 31 flops, 118 logic, 10 in the clock tree, 34 from repair | |
-| cell area | 3034 um2 | |
-| core area | 7265 um2 (85.2 x 85.2 um) | |
-| die area | 15,087 um2 (122.8 x 122.8 um) | |
-| VDDD current at 1 MHz, typical Liberty | 1.97 uA | |
-| run time | 90 CPU-s, 80 s | |
+
+| figure | value |
+|---|---|
+| detailed-routing violations | 0 |
+| cells (no fill) | 193: 31 flops, 118 logic, 10 in the clock tree, 34 buffers from repair |
+| cell area | 3034 um2 |
+| core area | 7265 um2 (85.2 x 85.2 um) |
+| die area | 15,087 um2 (122.8 x 122.8 um) |
+| VDDD current at 1 MHz, typical Liberty | 1.97 uA |
+| run time on two cores | 90 CPU-s, 80 s |
 
 The setup slack is large because the one long path starts at CMP, 750 ns into the cycle, and
 reaches the trial register in 1.6 ns at the slow corner, through a hold delay cell, the input
-buffer and four gates. The least hold slack is on the reset
-synchroniser's second flop. Most of the die is the margin for the power ring, so the core alone
-is the figure to compare with the analog blocks.
+buffer and four gates. The least hold slack is on the reset synchroniser's second flop. Most of
+the die is the margin for the power ring, so the core alone is the figure to compare with the
+analog blocks.
 
 The plot below is drawn by `flow/plot.py` (`$PYTHON_EXE flow/plot.py`) from the final GDS of
 `make flow` at the same commit, whose figures were the same.
