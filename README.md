@@ -72,7 +72,10 @@ from the next CI run. A figure marked "not met" stands in `signoff/pending` with
 | array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | | | 0.210 LSB (B) | met (B) |
 | seq_bench: failed checks of the sequencer's bench | 0 | 0 (B, model) | | | met (B) |
 | seq_reset: outputs unknown during and after reset | 0 | 0 (B, model) | | | met (B) |
-| model_agreement, flow rows | | | | | not built |
+| flow_route: detailed-routing violations of the sequencer (F) | 0 | 0 | | | met |
+| flow_setup: worst setup slack, slow and fast Liberty, 5% derate (F) | 0 ns | 248.55 ns | | | met |
+| flow_hold: worst hold slack, the same (F) | 0 ns | 0.117 ns | | | met |
+| model_agreement | | | | | not built |
 
 The two sequencer rows come from a single `signoff sim` run of the `seq` bench in Icarus, on the
 real-number model at its ideal defaults and not on transistors, so they are marked model. The
@@ -93,6 +96,10 @@ terminal on VDDA) and 2888 capacitors, 6.53 pF of wiring in all.
 
 ![DAC array layout](doc/dac_array_layout.png)
 
+Figures marked (F) come from the sequencer's place-and-route run described under
+[Sequencer layout](#sequencer-layout). They are judged once, in the tt column, on the slow and
+fast Liberty corners of the standard cells.
+
 ## Use
 
 Two commands do the set-up and the work on a fresh machine with the tools below:
@@ -101,6 +108,8 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
     make test      # tests of the measurement code and the layout script
     make seq-bench # the sequencer's self-checking bench in Icarus
 
+`make flow` places and routes the sequencer on its own (see Sequencer layout).
+
 `make sweep` installs the Python packages, builds the sequencer library with Verilator, draws
 the DAC array (`make layout`, into `build/layout/`) and runs the `sweep` bench at the typical
 corner on the extracted array. CI runs `.ci/run`, which also runs `signoff run` on every
@@ -108,8 +117,9 @@ configuration in `signoff/`: `phorvo.toml` (kind models, the whole IP) and `dac_
 (kind analog, the drawn array alone with DRC, LVS and its leakage row).
 
 The project needs `signoff`, the sign-off tool of this flow, as well as ngspice 45 with
-d_cosim, Verilator, Icarus Verilog 13, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and Python 3 with numpy, pytest and klayout.
+d_cosim, Verilator, Icarus Verilog 13, KLayout with its Python module, Magic and Netgen, the IHP
+SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts with its ihp-sg13g2 platform under
+`$FLOW_HOME` (OpenROAD and Yosys on the path), and Python 3 with numpy, pytest and klayout.
 Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met the
 verdict is SIGNOFF OPEN, with the open items listed in `signoff/pending`.
 
@@ -163,6 +173,7 @@ blocks, extracted array), not from the CI run. In all, a CI run takes about 350 
 | `mismatch` | a sample is two DC decks, one for each bit's current, the numerator, full scale and the off leakage at 14 temperatures, one for the comparator's trip; then the conversion equation (`benches/mismatch_post.py`); 30 seeded samples | tt | about 1 min a sample, 30 min in all |
 | `ptat_check`, `ctat_check`, `comparator_check` | each block alone on its real next stage: DC figures over temperature, restart after sleeps of 1, 4 and 50 us, power-down; no row, so `signoff run` leaves them out and `make crossings` runs them | on request | 2, 0.5 and 1.2 min a corner |
 | `seq` | the sequencer in Icarus around the real-number model (`tb/seq_tb.sv`): conversions at six temperatures, PD in every wait and trial cycle, PD pulses of 0.2, 0.5 and 1.5 us, PD within 1 ns of the loading edge, reset in every state | none | 0.5 s |
+| `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 90 CPU-s, 80 s on two cores |
 | `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, extracted: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 10 s a corner |
 
 The `seq` bench drives `rtl/seq.sv` and `rtl/phorvo_analog.sv` in Icarus with the temperature
@@ -181,6 +192,61 @@ when the bench stops at its cycle limit, or when a count is missing. The planted
 `make crossings` runs the block benches at the crossings of the specification's ranges and
 records them in `doc/crossings.md`.
 
+## Sequencer layout
+
+The sequencer (`seq`, N_W = 3) is synthesised, placed and routed by the stock
+OpenROAD-flow-scripts (ORFS) flow on ihp-sg13g2 from the configuration in `flow/`. `make flow`
+runs it in `build/flow`, and the `flow` bench runs the same in its own folder. ORFS's default
+Yosys front end reads `rtl/seq.sv` as it is, with its enum type and sized casts.
+
+| setting | value |
+|---|---|
+| clock | CLK, 1000 ns (1 MHz) |
+| CMP | input delay of 750 ns (preset while CLK is high, decided within 250 ns of the falling edge), earliest arrival 0 ns |
+| PD, RST_N | false paths, because each is synchronised by two flops |
+| outputs | 200 ns output delay, 10 fF load |
+| corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, setup and hold repair to 0.1 ns of margin |
+| floorplan | 35% core utilisation, square core, the platform's 17.5 um margin for its power ring |
+| pins | top and bottom edges only (Metal2) |
+| clock tree | clusters of at most 8 sinks (the Liberty's fanout limit), a buffer every 100 um |
+| routing | Metal2 to Metal5, tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, global layer adjustment 0.3 |
+| fill | sg13g2_fill_1 and sg13g2_fill_2, no decap cells |
+
+After the flow, `benches/flow.py` loads the final layout in OpenROAD with its extracted
+parasitics, one Liberty corner at a time, and applies a 5% derate (0.95 early, 1.05 late). The
+current is the total power from `report_power` at the typical Liberty corner (1.2 V, 25 C)
+divided by 1.2 V. For the activity we take CMP as toggling once in two cycles and PD and RST_N
+as held, and OpenSTA carries that through the registers and the logic. The router's count is
+its last iteration's, checked against its DRC report.
+
+The figures come from `signoff sim signoff/phorvo.toml flow` at commit bdd6819.
+
+| timing, 5% derate | slow | fast |
+|---|---|---|
+| worst setup slack (CMP to `trial`) | 248.55 ns | 249.40 ns |
+| worst hold slack (`rst_meta` to `rst_sync_n`) | 0.277 ns | 0.117 ns |
+
+| figure | value |
+|---|---|
+| detailed-routing violations | 0 |
+| cells (no fill) | 193: 31 flops, 118 logic, 10 in the clock tree, 34 buffers from repair |
+| cell area | 3034 um2 |
+| core area | 7265 um2 (85.2 x 85.2 um) |
+| die area | 15,087 um2 (122.8 x 122.8 um) |
+| VDDD current at 1 MHz, typical Liberty | 1.97 uA |
+| run time on two cores | 90 CPU-s, 80 s |
+
+The setup slack is large because the one long path starts at CMP, 750 ns into the cycle, and
+reaches the trial register in 1.6 ns at the slow corner, through a hold delay cell, the input
+buffer and four gates. The least hold slack is on the reset synchroniser's second flop. Most of
+the die is the margin for the power ring, so the core alone is the figure to compare with the
+analog blocks.
+
+The plot below is drawn by `flow/plot.py` (`$PYTHON_EXE flow/plot.py`) from the final GDS of
+`make flow` at the same commit, whose figures were the same.
+
+![Routed sequencer](doc/seq_layout.png)
+
 ## Files
 
 | folder | contents |
@@ -193,3 +259,7 @@ records them in `doc/crossings.md`.
 | `layout/` | the array's klayout.db script and its plot |
 | `tests/` | pytest of the measurements and the layout script, `tests/cases/` their inputs, `tests/faults/` planted faults |
 | `doc/` | design review table, design notes, crossings record, layout plot |
+
+| `flow/` | the sequencer's ORFS configuration, SDC, tracks, report script and layout plot |
+| `tests/` | pytest of the measurements and the layout script, `tests/cases/` report snippets, `tests/faults/` planted faults |
+| `doc/` | design review table, design notes, crossings record, layout plots |
