@@ -33,7 +33,10 @@ TRIP_SETTLE_US = 4
 # sweep take Newton more than the default 50 iterations a point, and ngspice then falls back
 # to source stepping, which took minutes on the DAC deck.
 NEWTON = ".option method=gear gminsteps=0 itl2=200\n"
-TRIP_NEWTON = ".option method=gear gminsteps=0 itl2=400\n"
+# The trip deck also shunts every node with 1 Tohm (1 pA per volt, against a trip of tens of
+# nA). At -20 C one sample's first point found no Newton solution even from its settled
+# nodesets, because nodes between two off devices carry only femtoamperes there.
+TRIP_NEWTON = ".option method=gear gminsteps=0 itl2=400 rshunt=1e12\n"
 
 
 def sweep_temps():
