@@ -88,7 +88,8 @@ def earlier_rows(benches):
 def record(results, kept):
     lines = ["# Corner crossings", "",
              "Written by `make crossings` (benches/crossings.py), from `signoff sim` runs of each block's own",
-             "benches on the schematic at the crossings of the specification's ranges, with vddd equal to vdd.",
+             "benches at the crossings of the specification's ranges, with vddd equal to vdd. The blocks are",
+             "schematic and the DAC array is extracted from its layout.",
              "Rows are judged as at the corners; a missed row or a failed run is listed in signoff/pending", "or mended.", ""]
     lines += ["| crossing | bench | run | rows | figures |", "|---|---|---|---|---|"]
     for label, bench, state, rows, figures in results:
