@@ -39,8 +39,7 @@ NEWTON = ".option method=gear gminsteps=0 itl2=200\n"
 TRIP_NEWTON = ".option method=gear gminsteps=0 itl2=400 rshunt=1e12\n"
 
 
-def sweep_temps():
-    sweep = mismatch_post.DAC_SWEEP_C
+def sweep_temps(sweep):
     return f"dc temp {sweep[0]:g} {sweep[-1]:g} {sweep[1] - sweep[0]:g}"
 
 
@@ -76,10 +75,10 @@ def dac(folder, supply):
     columns = " ".join(mismatch_post.DAC_ON_COLUMNS)
     control = f"""
 .control
-{sweep_temps()}
+{sweep_temps(mismatch_post.DAC_SWEEP_C)}
 wrdata dac_off.txt i(VOUT)
 alter VB dc = {supply}
-{sweep_temps()}
+{sweep_temps(mismatch_post.DAC_ON_SWEEP_C)}
 wrdata dac_on.txt {columns}
 .endc
 """

@@ -13,9 +13,12 @@ import measure  # noqa: E402
 DECK_TEMPS_C = np.arange(110, -21, -10, dtype=float)
 TEMPS_C = DECK_TEMPS_C[::-1]
 
-# The DAC deck settles at -20 C and sweeps up in 5 C steps. Swept down from a state settled
-# at 110 C, Newton lost one sample's bits-off solution below 0 C, in 10 C and in 5 C steps.
+# The DAC deck settles at -20 C, sweeps up in 5 C steps with every bit off and back down with
+# every bit on. Swept down from a state settled at 110 C, Newton lost one sample's bits-off
+# solution below 0 C, in 10 C and in 5 C steps; and two samples found no bits-on point at
+# -20 C straight after the bits-off sweep had ended at 110 C.
 DAC_SWEEP_C = np.arange(-20, 111, 5, dtype=float)
+DAC_ON_SWEEP_C = DAC_SWEEP_C[::-1]
 
 # trip deck: v(x) from 0 to 4 span takes the input current from -span to +span and back
 TRIP_SPAN_NA = 96
@@ -142,7 +145,7 @@ def trip_file(temp_c):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    on = at_deck_temps(read_sweep(folder / "dac_on.txt", len(DAC_ON_COLUMNS), DAC_SWEEP_C), DAC_SWEEP_C)
+    on = at_deck_temps(read_sweep(folder / "dac_on.txt", len(DAC_ON_COLUMNS), DAC_ON_SWEEP_C), DAC_ON_SWEEP_C)
     bits = on[:, : measure.CODE_BITS].T
     # the sinks draw current out of their ammeters and holding source
     numerator = -on[:, 9]

@@ -201,7 +201,7 @@ def write_sample(folder, trip=-5e-9):
     bits = [UNIT * 2**k * flat for k in range(9)]
     on = np.column_stack(bits + [-numerator_for(320 + sweep), -0.6 * 512 * UNIT * flat,
                                  -0.4 * 512 * UNIT * flat, 1.01 * 512 * UNIT * flat])
-    write_sweep(folder / "dac_on.txt", sweep, on)
+    write_sweep(folder / "dac_on.txt", sweep[::-1], on[::-1])
     write_sweep(folder / "dac_off.txt", sweep, np.full((sweep.size, 1), 1e-11))
     for temp in TEMPS:
         write_sweep(folder / mismatch_post.trip_file(temp), X, comparator_levels(trip)[:, None])
