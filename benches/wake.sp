@@ -38,13 +38,10 @@ XLB ptat_ib ptat_ib vdd_ptat vdd_ptat sg13_lv_pmos w=2.4u l=6u
 * crawls at picosecond steps and stops with "timestep too small" before the release.
 .option method=gear rshunt=1e12
 .control
-save v(pd_source) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(VAP) i(VAC)
+save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(VAP) i(VAC)
 * steps up to 100 ns, which the long sleep between clock edges allows
 tran 20n 126u 0 100n uic
 rusage all
-
-* waveform for the datasheet's wake plot (doc/plots.py)
-wrdata wake_wave.txt v(pd_source) v(done) i(VAP) i(VAC)
 
 * DONE rises once after each release: cold, then the three wakes
 let releases = vector(4)
