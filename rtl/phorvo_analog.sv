@@ -11,8 +11,9 @@ module phorvo_analog #(
     parameter real T_REF_C      = 27.0,
     parameter real VDD_REF      = 1.2,
 
-    // PTAT: I_P = IP_PER_KELVIN T_K (1 + IP_CURVE dT) (1 + IP_SUPPLY dV)
+    // PTAT: I_P = IP_PER_KELVIN T_K (1 + IP_SLOPE dT + IP_CURVE dT^2) (1 + IP_SUPPLY dV)
     parameter real IP_PER_KELVIN = 2.865e-9,
+    parameter real IP_SLOPE      = 0.0,
     parameter real IP_CURVE      = 0.0,
     parameter real IP_SUPPLY     = 0.0,
 
@@ -25,10 +26,14 @@ module phorvo_analog #(
     // ratios of the design
     parameter real FS_RATIO        = 8.0,
     parameter real NUMERATOR_RATIO = 11.0,
+    parameter real NUMERATOR_SLOPE = 0.0,
+    parameter real NUMERATOR_CURVE = 0.0,
     parameter real BANK_UNITS      = 512.0,
 
     // bank against I_FS, and each bit against its 2^k units of the bank
-    parameter real BANK_GAIN = 1.0,
+    parameter real BANK_GAIN  = 1.0,
+    parameter real BANK_SLOPE = 0.0,
+    parameter real BANK_CURVE = 0.0,
     parameter real BIT0_GAIN = 1.0,
     parameter real BIT1_GAIN = 1.0,
     parameter real BIT2_GAIN = 1.0,
@@ -82,13 +87,13 @@ module phorvo_analog #(
         temp_k = temp_c + 273.15;
 
         // sources
-        i_p  = IP_PER_KELVIN * temp_k * (1.0 + IP_CURVE * dt) * (1.0 + IP_SUPPLY * dv);
+        i_p  = IP_PER_KELVIN * temp_k * (1.0 + IP_SLOPE * dt + IP_CURVE * dt * dt) * (1.0 + IP_SUPPLY * dv);
         i_c  = IC_REF * (1.0 + IC_SLOPE * dt + IC_CURVE * dt * dt) * (1.0 + IC_SUPPLY * dv);
         i_fs = FS_RATIO * i_p + i_c;
-        i_numerator = NUMERATOR_RATIO * i_p;
+        i_numerator = NUMERATOR_RATIO * (1.0 + NUMERATOR_SLOPE * dt + NUMERATOR_CURVE * dt * dt) * i_p;
 
         // DAC
-        i_unit   = BANK_GAIN * i_fs / BANK_UNITS;
+        i_unit   = BANK_GAIN * (1.0 + BANK_SLOPE * dt + BANK_CURVE * dt * dt) * i_fs / BANK_UNITS;
         i_dac    = 0.0;
         units_on = 0.0;
         for (int k = 0; k < 9; k++)

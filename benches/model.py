@@ -1,0 +1,206 @@
+"""Real-number model against the transistors: block DC runs, the fit, the model's codes in Icarus
+and the codes of the whole converter at the same 14 temperatures."""
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
+import measure  # noqa: E402
+import mismatch  # noqa: E402
+import mismatch_post  # noqa: E402
+import model_fit  # noqa: E402
+import sweep  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPS_C = mismatch_post.TEMPS_C
+WORKERS = 3
+SUPPLY_SPREAD = 0.1
+MODEL_SOURCES = ["rtl/seq.sv", "rtl/phorvo_analog.sv", "rtl/phorvo_model.sv", "benches/model_codes.sv"]
+_MODEL_CODE = re.compile(r"^model_code (-?\d+) (\d+)$")
+
+
+# block DC runs
+
+def dac_at(folder, vdd):
+    """The mismatch bench's DAC deck at one supply: bits, numerator, sinks and bank with every
+    bit on, and the off array's leakage, in rising temperature."""
+    folder = Path(folder)
+    value = f"{vdd:.6g}"
+    header, netlist = decks.signoff_inputs()
+    circuit = (ROOT / "benches" / "mismatch_dac.cir").read_text().replace("{vdd}", value)
+    sources = {old.replace("{vdd}", value): new.replace("{vdd}", value) for old, new in mismatch.SOURCES.items()}
+
+    failures = []
+    for options, largest in mismatch.DAC_STARTS:
+        text = options + decks.settle_text(circuit, sources, mismatch.DAC_SETTLE_US, mismatch.DAC_SETTLE_US - 1,
+                                           step="0.1u", largest=largest)
+        try:
+            decks.run(folder, decks.compose(f"phorvo model dac settle at {value} V", header, netlist, text,
+                                            temp_c=mismatch.TEMPS[0]), "dac_settle")
+        except RuntimeError as error:
+            failures.append(str(error))
+            continue
+        names, data = decks.read_ascii_raw(folder / "settle.raw")
+        nodesets = decks.nodesets_at(names, data, mismatch.DAC_SETTLE_US * 1e-6)
+        break
+    else:
+        raise RuntimeError(f"DAC at {value} V: every start stalled: " + "; ".join(failures))
+
+    columns = " ".join(mismatch_post.DAC_ON_COLUMNS)
+    control = f"""
+.control
+{mismatch.sweep_temps()}
+wrdata dac_off.txt i(VOUT)
+alter VB dc = {value}
+{mismatch.sweep_temps()}
+wrdata dac_on.txt {columns}
+.endc
+"""
+    text = decks.compose(f"phorvo model dac at {value} V", header, netlist, circuit + nodesets + mismatch.NEWTON + control)
+    decks.refuse_fallback(decks.run(folder, text, "model_dac"), f"DAC at {value} V")
+
+    on = mismatch_post.read_sweep(folder / "dac_on.txt", len(mismatch_post.DAC_ON_COLUMNS), mismatch_post.DECK_TEMPS_C)
+    off = mismatch_post.read_sweep(folder / "dac_off.txt", 1, mismatch_post.DECK_TEMPS_C)[:, 0]
+    on, off = on[::-1], off[::-1]
+    # the sinks draw current out of their ammeters and the numerator's holding source
+    currents = {
+        "bits": on[:, : measure.CODE_BITS].T,
+        "numerator": -on[:, 9],
+        "ptat": -on[:, 10],
+        "ctat": -on[:, 11],
+        "bank": on[:, 12],
+        "leakage": off,
+    }
+    mismatch_post.check_operating_point(currents["bits"], currents["bank"], currents["numerator"],
+                                        currents["ptat"], currents["ctat"], currents["leakage"])
+    return currents
+
+
+def trip_at(folder, temp_c, supply):
+    """The mismatch bench's comparator trip deck at one temperature."""
+    folder = Path(folder)
+    mismatch.trip(folder, temp_c)
+    x, _ = mismatch_post.trip_sweep()
+    level = mismatch_post.read_sweep(folder / mismatch_post.trip_file(temp_c), 1, x)[:, 0]
+    return mismatch_post.trip_current(level, supply)
+
+
+def block_runs(folder, supply):
+    """Every DC run of the model's figures, WORKERS at a time; any failure stops the bench."""
+    supplies = {"nominal": supply, "low": supply * (1 - SUPPLY_SPREAD), "high": supply * (1 + SUPPLY_SPREAD)}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        dac_jobs = {name: pool.submit(dac_at, folder / f"dac_{name}", vdd) for name, vdd in supplies.items()}
+        trip_jobs = [pool.submit(trip_at, folder / f"trip_{t:g}", t, supply) for t in TEMPS_C]
+        dac = {name: job.result() for name, job in dac_jobs.items()}
+        trips = np.array([job.result() for job in trip_jobs])
+    return supplies, dac, trips
+
+
+def model_parameters(supplies, dac, trips):
+    nominal = dac["nominal"]
+    supply = (supplies["low"], supplies["high"], dac["low"]["ptat"], dac["high"]["ptat"],
+              dac["low"]["ctat"], dac["high"]["ctat"])
+    return model_fit.parameters(TEMPS_C, nominal["ptat"], nominal["ctat"], nominal["numerator"], nominal["bits"],
+                                nominal["bank"], nominal["leakage"], trips, supply=supply)
+
+
+# model in Icarus
+
+def read_model_codes(text):
+    """Codes printed by benches/model_codes.sv, one at each of TEMPS_C in order."""
+    found = []
+    for line in text.splitlines():
+        match = _MODEL_CODE.match(line.strip())
+        if match:
+            found.append((float(match.group(1)), int(match.group(2))))
+    temps = [t for t, _ in found]
+    if temps != list(TEMPS_C):
+        raise ValueError(f"model codes at {temps}, expected {list(TEMPS_C)}")
+    return np.array([code for _, code in found], dtype=float)
+
+
+def run_icarus(folder, params, testbench_sources, plusargs=()):
+    """Compile the model with the parameter file in folder and run it; returns the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_params.svh").write_text(model_fit.defparams(params, "dut.analog"))
+    sources = [str(ROOT / path) for path in testbench_sources]
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "model.vvp"), *sources],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {compiled.stderr.strip()}")
+    ran = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), *plusargs], cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise RuntimeError(f"vvp failed in {folder}: {(ran.stdout + ran.stderr).strip()[-500:]}")
+    return ran.stdout
+
+
+def code_errors(model_codes, transistor_codes):
+    """Model minus transistor code at each temperature, and the worst of them with its sign."""
+    model_codes = np.asarray(model_codes, dtype=float)
+    transistor_codes = np.asarray(transistor_codes, dtype=float)
+    if model_codes.shape != transistor_codes.shape or model_codes.size != len(TEMPS_C):
+        raise ValueError(f"need {len(TEMPS_C)} codes of each")
+    errors = model_codes - transistor_codes
+    return errors, measure.worst(errors)
+
+
+def label(temp_c):
+    return f"m{-temp_c:g}" if temp_c < 0 else f"{temp_c:g}"
+
+
+def print_cpu_time():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    blocks_only = sys.argv[1:] == ["--blocks"]
+    if sys.argv[1:] and not blocks_only:
+        raise SystemExit(f"unknown arguments {sys.argv[1:]}")
+
+    supplies, dac, trips = block_runs(folder, supply)
+    params = model_parameters(supplies, dac, trips)
+    (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    for name, value in params.items():
+        print(f"fit_{name.lower()} = {value:.6g}")
+
+    model_codes = read_model_codes(run_icarus(folder / "model", params, MODEL_SOURCES))
+    nominal = dac["nominal"]
+    equation_codes = mismatch_post.codes_from_currents(nominal["bits"], nominal["numerator"], nominal["leakage"], trips)
+    print(f"equation_err_lsb = {measure.worst(model_codes - equation_codes):g}")
+    if blocks_only:
+        for temp_c, model_code in zip(TEMPS_C, model_codes):
+            print(f"model_code_{label(temp_c)} = {int(model_code)}")
+        print_cpu_time()
+        return
+
+    sweep.WORKERS = WORKERS
+    results = sweep.convert_all("conversion.cir", ["code", "t_done_us"], folder)
+    transistor_codes = np.array([figures["code"] for figures in results])
+
+    _, worst = code_errors(model_codes, transistor_codes)
+    for temp_c, model_code, equation_code, transistor_code in zip(TEMPS_C, model_codes, equation_codes,
+                                                                  transistor_codes):
+        print(f"model_code_{label(temp_c)} = {int(model_code)}")
+        print(f"equation_code_{label(temp_c)} = {int(equation_code)}")
+        print(f"code_{label(temp_c)} = {int(transistor_code)}")
+    print(f"restarted_decks = {sum(1 for figures in results if figures['retries'] > 0)}")
+    print(f"code_err_lsb = {worst:g}")
+    print_cpu_time()
+
+
+if __name__ == "__main__":
+    main()
