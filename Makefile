@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/phorvo.toml
 SEQ_SOURCES := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all setup seq test sweep signoff crossings clean
+.PHONY: all setup seq test sweep model records signoff crossings clean
 
 all: seq
 
@@ -25,6 +25,15 @@ test: setup seq
 
 sweep: setup seq layout
 	signoff sim $(CONFIG) sweep --corner tt
+
+# real-number model against the transistors at typical
+model: setup seq layout
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model
+
+# long runs of the model on parameters fitted to block runs at typical, into doc/records.md
+records: setup seq layout
+	signoff sim $(CONFIG) model_blocks --corner tt -j 1 --out build/records
+	$(PYTHON) benches/records.py build/records/spec/model_blocks/tt doc/records.md
 
 signoff: setup seq layout
 	signoff run $(CONFIG)

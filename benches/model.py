@@ -128,17 +128,18 @@ def read_model_codes(text):
     return np.array([code for _, code in found], dtype=float)
 
 
-def run_icarus(folder, params, testbench_sources, plusargs=()):
-    """Compile the model with the parameter file in folder and run it; returns the log."""
+def run_icarus(folder, params, testbench_sources, instances=("dut.analog",)):
+    """Compile the testbench with a parameter file for each model instance in folder, and run it;
+    returns the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_params.svh").write_text(model_fit.defparams(params, "dut.analog"))
+    (folder / "model_params.svh").write_text("".join(model_fit.defparams(params, name) for name in instances))
     sources = [str(ROOT / path) for path in testbench_sources]
     compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "model.vvp"), *sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise RuntimeError(f"iverilog failed: {compiled.stderr.strip()}")
-    ran = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), *plusargs], cwd=folder, capture_output=True, text=True)
+    ran = subprocess.run(["vvp", "-n", str(folder / "model.vvp")], cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise RuntimeError(f"vvp failed in {folder}: {(ran.stdout + ran.stderr).strip()[-500:]}")

@@ -19,7 +19,6 @@ module model_codes;
     always #500 clk = ~clk;
 
     initial begin
-        if ($value$plusargs("vdd=%f", vdd)) ;
         #2000 rst_n = 1'b1;
         for (int t = -20; t <= 110; t += 10) begin
             pd = 1'b1;
