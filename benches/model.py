@@ -30,13 +30,26 @@ _MODEL_CODE = re.compile(r"^model_code (-?\d+) (\d+)$")
 
 # block DC runs
 
-def dac_at(folder, vdd):
-    """The mismatch bench's DAC deck at one supply: bits, numerator, sinks and bank with every
-    bit on, and the off array's leakage, in rising temperature."""
+def hold_sources(circuit, level):
+    """The DAC deck with its output and numerator held at the comparator's level, a polynomial
+    in temperature (ref, slope, curve about T_REF_C), in place of 0.5 V."""
+    ref, slope, curve = level
+    dt = f"(temper - {model_fit.T_REF_C:g})"
+    hold = f"VOUT out hold 0\nVNUM numerator hold 0\nBHOLD hold 0 V = {ref:.6g} + {slope:.6g} * {dt} + {curve:.6g} * {dt} * {dt}"
+    for line in ("VOUT out 0 0.5\n", "VNUM numerator 0 0.5\n"):
+        if line not in circuit:
+            raise ValueError(f"the DAC deck no longer has '{line.strip()}'")
+    return circuit.replace("VOUT out 0 0.5\n", hold + "\n").replace("VNUM numerator 0 0.5\n", "")
+
+
+def dac_at(folder, vdd, level):
+    """The mismatch bench's DAC deck at one supply, its output and numerator held at the
+    comparator's level: bits, numerator, sinks and bank with every bit on, and the off array's
+    leakage, in rising temperature."""
     folder = Path(folder)
     value = f"{vdd:.6g}"
     header, netlist = decks.signoff_inputs()
-    circuit = (ROOT / "benches" / "mismatch_dac.cir").read_text().replace("{vdd}", value)
+    circuit = hold_sources((ROOT / "benches" / "mismatch_dac.cir").read_text().replace("{vdd}", value), level)
     sources = {old.replace("{vdd}", value): new.replace("{vdd}", value) for old, new in mismatch.SOURCES.items()}
 
     failures = []
@@ -86,23 +99,41 @@ wrdata dac_on.txt {columns}
 
 
 def trip_at(folder, temp_c, supply):
-    """The mismatch bench's comparator trip deck at one temperature."""
+    """The mismatch bench's comparator trip deck at one temperature, with the sum node's level
+    written too; returns the trip current and the sum node's level at it."""
     folder = Path(folder)
-    mismatch.trip(folder, temp_c)
-    x, _ = mismatch_post.trip_sweep()
-    level = mismatch_post.read_sweep(folder / mismatch_post.trip_file(temp_c), 1, x)[:, 0]
-    return mismatch_post.trip_current(level, supply)
+    header, netlist = decks.signoff_inputs()
+    span = mismatch_post.TRIP_SPAN_NA
+    circuit = f".param trip_span_na={span}\n"
+    circuit += (ROOT / "benches" / "mismatch_trip.cir").read_text()
+    nodesets, _ = mismatch.settled(folder, "trip_settle", circuit, temp_c, mismatch.TRIP_SETTLE_US,
+                                   mismatch.TRIP_STARTS)
+    control = f"""
+.control
+dc VX 0 {4 * span} {mismatch_post.TRIP_STEP_NA}
+wrdata trip.txt v(cmp) v(sum)
+.endc
+"""
+    text = decks.compose(f"phorvo model trip at {temp_c:g} C", header, netlist,
+                         circuit + nodesets + mismatch.TRIP_NEWTON + control, temp_c=temp_c)
+    decks.refuse_fallback(decks.run(folder, text, "model_trip"), f"trip at {temp_c:g} C")
+    x, current = mismatch_post.trip_sweep()
+    data = mismatch_post.read_sweep(folder / "trip.txt", 2, x)
+    trip = mismatch_post.trip_current(data[:, 0], supply)
+    return trip, model_fit.level_at(current, data[:, 1], trip)
 
 
 def block_runs(folder, supply):
-    """Every DC run of the model's figures, WORKERS at a time; any failure stops the bench."""
+    """Every DC run of the model's figures, WORKERS at a time; any failure stops the bench. The
+    trip decks come first, because the DAC decks hold the sum node at the comparator's level."""
     supplies = {"nominal": supply, "low": supply * (1 - SUPPLY_SPREAD), "high": supply * (1 + SUPPLY_SPREAD)}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        dac_jobs = {name: pool.submit(dac_at, folder / f"dac_{name}", vdd) for name, vdd in supplies.items()}
         trip_jobs = [pool.submit(trip_at, folder / f"trip_{t:g}", t, supply) for t in TEMPS_C]
+        trips, levels = np.array([job.result() for job in trip_jobs]).T
+        level = model_fit.fit_level(TEMPS_C, levels)
+        dac_jobs = {name: pool.submit(dac_at, folder / f"dac_{name}", vdd, level) for name, vdd in supplies.items()}
         dac = {name: job.result() for name, job in dac_jobs.items()}
-        trips = np.array([job.result() for job in trip_jobs])
-    return supplies, dac, trips
+    return supplies, dac, trips, levels
 
 
 def model_parameters(supplies, dac, trips):
@@ -172,8 +203,10 @@ def main():
     if sys.argv[1:] and not blocks_only:
         raise SystemExit(f"unknown arguments {sys.argv[1:]}")
 
-    supplies, dac, trips = block_runs(folder, supply)
+    supplies, dac, trips, levels = block_runs(folder, supply)
     params = model_parameters(supplies, dac, trips)
+    for temp_c, level in zip(TEMPS_C, levels):
+        print(f"sum_level_{label(temp_c)} = {level:.4f}")
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     for name, value in params.items():
         print(f"fit_{name.lower()} = {value:.6g}")

@@ -104,6 +104,33 @@ def fit_trip(temps_c, trip):
     return float(ref), float(slope), float(curve)
 
 
+def level_at(current, level, trip):
+    """A node's level where a triangle sweep of current (up, then back down) passes trip, the
+    mean of the two halves."""
+    current = np.asarray(current, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if current.shape != level.shape or current.size < 5 or not np.all(np.isfinite(level)):
+        raise ValueError("level: need one finite level at each point of the sweep")
+    middle = int(np.argmax(current))
+    rising, falling = current[: middle + 1], current[middle:][::-1]
+    if not (np.all(np.diff(rising) > 0) and np.all(np.diff(falling) > 0)):
+        raise ValueError("level: the sweep must rise, then fall")
+    if not (rising[0] <= trip <= rising[-1] and falling[0] <= trip <= falling[-1]):
+        raise ValueError("level: the trip lies outside the sweep")
+    up = np.interp(trip, rising, level[: middle + 1])
+    down = np.interp(trip, falling, level[middle:][::-1])
+    return float((up + down) / 2)
+
+
+def fit_level(temps_c, levels):
+    """The comparator's input level as ref + slope dT + curve dT^2; returns (ref, slope, curve)."""
+    temps_c, levels = _series(temps_c, levels, "level")
+    if not np.all((levels > 0) & (levels < 2)):
+        raise ValueError("level: outside 0 to 2 V")
+    curve, slope, ref = np.polyfit(temps_c - T_REF_C, levels, 2)
+    return float(ref), float(slope), float(curve)
+
+
 def parameters(temps_c, ptat, ctat, numerator, bits, bank, leakage, trip, supply=None):
     """Every parameter of phorvo_analog from the block currents at the nominal supply (PTAT and
     CTAT sinks, numerator, bits, bank, off leakage, trip), each one a temperature. supply, when

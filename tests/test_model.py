@@ -183,3 +183,44 @@ def test_model_heavy_msb_lowers_codes(tmp_path):
     heavy = model.read_model_codes(model.run_icarus(tmp_path / "b", fitted(block_currents(bit_gains=gains)),
                                                     model.MODEL_SOURCES))
     assert np.all(heavy <= light) and np.any(heavy < light)
+
+
+# the comparator's level at its trip, and the DAC deck held there
+
+SWEEP_CURRENT = 1e-9 * (96 - np.abs(np.arange(0, 385, 2.0) - 192))
+
+
+def test_level_at_trip_known_answer():
+    # the input rises 1 mV a nA, 10 mV higher on the way down
+    level = 0.6 + 1e6 * SWEEP_CURRENT
+    level[SWEEP_CURRENT.size // 2 + 1:] += 0.01
+    assert model_fit.level_at(SWEEP_CURRENT, level, 13e-9) == pytest.approx(0.6 + 0.013 + 0.005, abs=1e-9)
+    assert model_fit.level_at(SWEEP_CURRENT, level, -13e-9) == pytest.approx(0.6 - 0.013 + 0.005, abs=1e-9)
+
+
+def test_level_at_refuses_bad_sweep():
+    level = np.full(SWEEP_CURRENT.size, 0.6)
+    with pytest.raises(ValueError):
+        model_fit.level_at(SWEEP_CURRENT, level, 120e-9)
+    with pytest.raises(ValueError):
+        model_fit.level_at(SWEEP_CURRENT, level[:-1], 0.0)
+    level[5] = np.nan
+    with pytest.raises(ValueError):
+        model_fit.level_at(SWEEP_CURRENT, level, 0.0)
+
+
+def test_level_fit_known_answer():
+    ref, slope, curve = model_fit.fit_level(TEMPS, 0.587 + 1e-3 * DT + 2e-6 * DT**2)
+    assert (ref, slope, curve) == pytest.approx((0.587, 1e-3, 2e-6), rel=1e-6)
+    with pytest.raises(ValueError):
+        model_fit.fit_level(TEMPS, -0.5 + 0 * DT)
+
+
+def test_hold_sources_replace_both_holds():
+    circuit = "VOUT out 0 0.5\nVNUM numerator 0 0.5\nXIBL ib ib vdda vdda sg13_lv_pmos w=2u l=2u\n"
+    held = model.hold_sources(circuit, (0.587, 1e-3, 2e-6))
+    assert "VOUT out hold 0" in held and "VNUM numerator hold 0" in held
+    assert "0.5\n" not in held
+    assert "BHOLD hold 0 V = 0.587 + 0.001 * (temper - 27)" in held
+    with pytest.raises(ValueError):
+        model.hold_sources(circuit.replace("VNUM numerator 0 0.5\n", ""), (0.587, 1e-3, 2e-6))
