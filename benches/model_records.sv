@@ -1,6 +1,7 @@
 // Long runs of the model: temperature ramps, supply steps and a duty-cycled run with sleeps.
 // Every code load is compared with the code that a second, static instance of the analog model
-// settles on at the temperature and supply of that clock edge.
+// settles on at the temperature and supply of that clock edge, and with the band between the
+// static codes at the start and at the end of its conversion.
 
 `timescale 1ns/1ps
 
@@ -34,7 +35,7 @@ module model_records;
     // per-run tallies
     string  run_name = "";
     int     loads, worst_error, error_counts [-3:3], wild_errors;
-    int     missed, stale, done_faults, first_code_worst, first_code_best;
+    int     missed, stale, done_faults, outside, first_code_worst, first_code_best;
     int     since_release, since_load;
     logic   awaiting_first;
     real    worst_temp;
@@ -47,6 +48,7 @@ module model_records;
         missed           = 0;
         stale            = 0;
         done_faults      = 0;
+        outside          = 0;
         first_code_worst = 0;
         first_code_best  = 1 << 30;
         worst_temp       = 0.0;
@@ -54,9 +56,9 @@ module model_records;
     endtask
 
     task automatic end_run;
-        $display("record %s loads %0d worst_error %0d at_temp %.2f errors %0d %0d %0d %0d %0d wild %0d missed %0d stale %0d done_faults %0d first_code_cycles %0d %0d",
+        $display("record %s loads %0d worst_error %0d at_temp %.2f errors %0d %0d %0d %0d %0d wild %0d outside %0d missed %0d stale %0d done_faults %0d first_code_cycles %0d %0d",
                  run_name, loads, worst_error, worst_temp, error_counts[-2], error_counts[-1], error_counts[0],
-                 error_counts[1], error_counts[2], wild_errors, missed, stale, done_faults,
+                 error_counts[1], error_counts[2], wild_errors, outside, missed, stale, done_faults,
                  (first_code_best > first_code_worst) ? 0 : first_code_best, first_code_worst);
     endtask
 
@@ -74,13 +76,19 @@ module model_records;
     endtask
 
     // checks at every rising edge, taken just after it
-    logic       load_edge, was_done, pd_synced;
-    logic [8:0] code_before, expected;
-    int         error;
+    logic       load_edge, start_edge, was_done, pd_synced;
+    logic [8:0] code_before, expected, at_start;
+    real        start_temp, start_vdd;
+    int         error, low, high;
 
     always @(posedge clk) begin
         // the sequencer loads CODE on this edge when its last trial ends
         load_edge   = rst_n && !dut.sequencer.pd_meta && dut.sequencer.state == 2'd2 && dut.sequencer.bit_index == 0;
+        start_edge  = rst_n && !dut.sequencer.pd_meta && dut.sequencer.state == 2'd2 && dut.sequencer.bit_index == 8;
+        if (start_edge) begin
+            start_temp = temp_c;
+            start_vdd  = vdd;
+        end
         code_before = code;
         was_done    = done;
         pd_synced   = dut.sequencer.pd_meta;
@@ -89,8 +97,12 @@ module model_records;
         since_load++;
         if (run_name != "" && rst_n) begin
             if (load_edge) begin
+                static_code(start_temp, start_vdd, at_start);
                 static_code(temp_c, vdd, expected);
                 error = int'(code) - int'(expected);
+                low   = (at_start < expected) ? int'(at_start) : int'(expected);
+                high  = (at_start < expected) ? int'(expected) : int'(at_start);
+                if (int'(code) < low - 1 || int'(code) > high + 1) outside++;
                 loads++;
                 if (error > 2 || error < -2) wild_errors++;
                 else error_counts[error]++;

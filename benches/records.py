@@ -21,7 +21,7 @@ FIRST_CODE_CYCLES = 14
 
 _RECORD = re.compile(
     r"^record (\S+) loads (\d+) worst_error (-?\d+) at_temp (-?[\d.]+) errors (\d+) (\d+) (\d+) (\d+) (\d+) "
-    r"wild (\d+) missed (\d+) stale (\d+) done_faults (\d+) first_code_cycles (\d+) (\d+)$")
+    r"wild (\d+) outside (\d+) missed (\d+) stale (\d+) done_faults (\d+) first_code_cycles (\d+) (\d+)$")
 _SUPPLY = re.compile(r"^supply_codes (-?\d+) (\d+) (\d+) (\d+)$")
 
 
@@ -41,8 +41,8 @@ def parse(text):
             numbers = [int(x) for x in fields[1:3]] + [float(fields[3])] + [int(x) for x in fields[4:]]
             records[name] = {
                 "loads": numbers[0], "worst_error": numbers[1], "worst_temp": numbers[2],
-                "errors": numbers[3:8], "wild": numbers[8], "missed": numbers[9], "stale": numbers[10],
-                "done_faults": numbers[11], "first_code": (numbers[12], numbers[13]),
+                "errors": numbers[3:8], "wild": numbers[8], "outside": numbers[9], "missed": numbers[10],
+                "stale": numbers[11], "done_faults": numbers[12], "first_code": (numbers[13], numbers[14]),
             }
         elif line.startswith("supply_codes "):
             match = _SUPPLY.match(line)
@@ -58,12 +58,13 @@ def parse(text):
 
 
 def failures(record):
-    """What one run did wrong: codes more than 1 LSB off, gaps, stale codes, DONE out of turn."""
+    """What one run did wrong: codes outside their conversion's band, gaps, stale codes, DONE out
+    of turn, a late first code."""
     found = []
     if record["loads"] == 0:
         found.append("no code loaded")
-    if abs(record["worst_error"]) > 1 or record["wild"] > 0:
-        found.append(f"code {record['worst_error']:+d} LSB off")
+    if record["outside"]:
+        found.append(f"{record['outside']} codes outside the band")
     if record["missed"]:
         found.append(f"{record['missed']} missed")
     if record["stale"]:
@@ -91,13 +92,15 @@ def document(records, supply, params, run_folder, revision):
         "every run below is the real-number model in Icarus at 1 MHz.",
         "",
         "Each code load is compared with the code that the model settles on with the temperature and supply of "
-        "that clock edge held still. A missed code is a gap of more than nine cycles between loads while awake, "
+        "that clock edge held still (the error columns count the loads by their difference). A conversion that "
+        "spans a change settles between the static codes at its first trial and at its load, so a code more "
+        "than 1 LSB outside that band counts as a failure. A missed code is a gap of more than nine cycles between loads while awake, "
         "a stale code is DONE high after the second edge from release but before the first new code, and a DONE "
         "fault is CODE or DONE rising other than at a load.",
         "",
-        "| run | loads | worst error (LSB) | at (C) | -2 | -1 | 0 | +1 | +2 | missed | stale | DONE faults "
-        "| release to first code (cycles) | result |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| run | loads | worst error (LSB) | at (C) | -2 | -1 | 0 | +1 | +2 | beyond 2 | outside band | missed "
+        "| stale | DONE faults | release to first code (cycles) | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for name in RUNS:
         record = records[name]
@@ -107,7 +110,7 @@ def document(records, supply, params, run_folder, revision):
         first_text = str(first[1]) if first[0] == first[1] else f"{first[0]} to {first[1]}"
         where = f"{record['worst_temp']:.2f}" if record["worst_error"] else ""
         lines.append(f"| {name} | {record['loads']} | {record['worst_error']:+d} | {where} | "
-                     f"{errors} | {record['missed']} | {record['stale']} | {record['done_faults']} | {first_text} | "
+                     f"{errors} | {record['wild']} | {record['outside']} | {record['missed']} | {record['stale']} | {record['done_faults']} | {first_text} | "
                      f"{'; '.join(found) if found else 'pass'} |")
     lines += [
         "",

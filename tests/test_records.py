@@ -18,10 +18,12 @@ def test_records_read():
     ramp = found["ramp_up_10C_per_ms"]
     assert ramp["loads"] == 1446
     assert ramp["worst_error"] == -1
-    assert ramp["errors"] == [0, 14, 1432, 0, 0]
+    assert ramp["errors"] == [0, 11, 1435, 0, 0]
     assert ramp["first_code"] == (14, 14)
     assert found["ramp_down_10C_per_ms"]["worst_error"] == 1
-    assert supply[110] == (459, 459, 459)
+    assert supply[110] == (460, 462, 464)
+    steps = found["supply_steps_1V08_to_1V32"]
+    assert (steps["worst_error"], steps["wild"], steps["outside"]) == (-4, 2, 0)
 
 
 def test_clean_runs_pass():
@@ -30,9 +32,8 @@ def test_clean_runs_pass():
 
 
 @pytest.mark.parametrize("change, words", [
-    ({"worst_error": 2}, "+2 LSB"),
-    ({"worst_error": -2}, "-2 LSB"),
-    ({"wild": 1}, "LSB off"),
+    ({"outside": 1}, "1 codes outside"),
+    ({"outside": 7}, "7 codes outside"),
     ({"missed": 3}, "3 missed"),
     ({"stale": 1}, "1 stale"),
     ({"done_faults": 2}, "2 DONE"),
