@@ -46,7 +46,8 @@ schematic, so each figure below is "extracted array". Figures without a mark com
 clean-clone CI run of commit cc16156, on the earlier design (0.15/18 um units, the first
 second-form dac_ref). Figures marked (B) come from single `signoff sim` runs outside CI on the
 present design (0.15/22 um units, reworked dac_ref, delayed comparator preset); the wake and
-mismatch figures are described below the table. The present design's whole-run figures come
+mismatch figures are described below the table. The figure marked (C) is put together from two
+single runs outside CI, as described under Model. The present design's whole-run figures come
 from the next CI run. A figure marked "not met" stands in `signoff/pending` with its cause.
 
 | row | limit | tt | ss_cold | ff_hot | state |
@@ -70,7 +71,8 @@ from the next CI run. A figure marked "not met" stands in `signoff/pending` with
 | comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 11 ns | 173 ns | 10 ns | met |
 | dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 15.8 (B) | 18.4 (B) | 10.48 (B) | met (B) |
 | array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | | | 0.210 LSB (B) | met (B) |
-| model_agreement, seq_bench, seq_reset, flow rows | | | | | not built |
+| model_agreement: model code minus transistor code, 14 temperatures | +-1 LSB | +1 LSB (C) | | | met (C) |
+| seq_bench, seq_reset, flow rows | | | | | not built |
 
 At ss_cold with every bit off, the comparator's input loop has a gain of -12 dB, because the
 NMOS follower can't source the whole numerator there (the input moves about 130 mV). A loop
@@ -92,7 +94,9 @@ terminal on VDDA) and 2888 capacitors, 6.53 pF of wiring in all.
 Two commands do the set-up and the work on a fresh machine with the tools below:
 
     make sweep     # the whole converter on transistors at typical, -20 to 110 C
-    make test      # tests of the measurement code and the layout script
+    make model     # the real-number model against the transistors at typical
+    make records   # long runs of the model into doc/records.md
+    make test      # tests of the measurement code, the model and the layout script
 
 `make sweep` installs the Python packages, builds the sequencer library with Verilator, draws
 the DAC array (`make layout`, into `build/layout/`) and runs the `sweep` bench at the typical
@@ -101,7 +105,7 @@ configuration in `signoff/`: `phorvo.toml` (kind models, the whole IP) and `dac_
 (kind analog, the drawn array alone with DRC, LVS and its leakage row).
 
 The project needs `signoff`, the sign-off tool of this flow, as well as ngspice 45 with
-d_cosim, Verilator, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 PDK under
+d_cosim, Verilator, Icarus Verilog 13, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and Python 3 with numpy, pytest and klayout.
 Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met the
 verdict is SIGNOFF OPEN, with the open items listed in `signoff/pending`.
@@ -156,16 +160,67 @@ blocks, extracted array), not from the CI run. In all, a CI run takes about 350 
 | `mismatch` | a sample is two DC decks, one for each bit's current, the numerator, full scale and the off leakage at 14 temperatures, one for the comparator's trip; then the conversion equation (`benches/mismatch_post.py`); 30 seeded samples | tt | about 1 min a sample, 30 min in all |
 | `ptat_check`, `ctat_check`, `comparator_check` | each block alone on its real next stage: DC figures over temperature, restart after sleeps of 1, 4 and 50 us, power-down; no row, so `signoff run` leaves them out and `make crossings` runs them | on request | 2, 0.5 and 1.2 min a corner |
 | `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, extracted: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 10 s a corner |
+| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks three at a time | tt | 78 min (4671 CPU-s, 29 min of wall time) |
+| `model_blocks` | the block runs and fit alone; no row, so `signoff run` leaves it out and `make records` runs it | on request | 9 min (535 CPU-s) |
 
 `make crossings` runs the block benches at the crossings of the specification's ranges and
 records them in `doc/crossings.md`.
+
+## Model
+
+`rtl/phorvo_analog.sv` is a real-number model of the analog side for Icarus (`iverilog -g2012`).
+It holds the design's equations with fitted coefficients, and every current settles at once.
+
+| port | type | function |
+|---|---|---|
+| `temp_c` | real in | die temperature in C |
+| `vdd` | real in | supply in V |
+| `pd` | in | power-down: every current is zero and `cmp` low |
+| `b[8:0]` | in | DAC bits |
+| `cmp` | out | high when the DAC current and the off units' leakage exceed the numerator and the comparator's trip |
+
+With dT = T - 27 C and dV = VDD - 1.2 V, the model computes
+
+    I_P   = a T_K (1 + s_P dT + c_P dT^2) (1 + v_P dV)
+    I_C   = I_C0 (1 + s_C dT + c_C dT^2) (1 + v_C dV)
+    unit  = g_bank(T) (8 I_P + I_C) / 512,   bit k = g_k (1 + s_bit dT) 2^k unit
+    numerator = r_num(T) I_P
+    leakage   = I_L0 exp(dT / T_L) (511 - units on) / 511
+    trip      = t0 + t1 dT + t2 dT^2
+
+where g_bank and r_num are quadratics in dT about 1 and 11. The defaults are the ideal design
+(I_P of 2.865 nA/K, I_C falling linearly from 6.06 uA at 27 C, exact ratios, no leakage or
+trip), so a testbench can take it with no parameters. `rtl/phorvo_model.sv` wires it to the
+sequencer, with the sequencer's `sleep` on the model's `pd`, as on the chip.
+
+The `model` bench makes the parameters at its corner. It runs the mismatch bench's comparator
+trip deck at each of the 14 temperatures, and reads the trip current and the sum node's level
+at the trip. It then runs the mismatch bench's DAC deck at 1.08, 1.2 and 1.32 V, with the DAC
+output and the numerator held at that level (a quadratic in temperature through a B source on
+`temper`). The comparator holds the sum node at 0.556 V at -20 C and 0.686 V at 110 C (tt), and
+the DAC deck's own 0.5 V left the model 2 LSB below the transistors. `benches/model_fit.py` fits
+the coefficients, the model runs in Icarus with a generated `defparam` file
+(`benches/model_codes.sv`, the first code after each release), and 14 conversion decks give the
+transistors' codes. A block run that fails stops the bench.
+
+At tt the model agrees within +1 LSB (C: the model side from a `model_blocks` run of a00612a,
+the transistor codes from a `model` run of its parent, whose circuits and conversion decks are
+the same; that run's model still held the DAC deck at 0.5 V and gave -2 LSB). The model's code
+is one above the transistors' at -20, 50, 80, 90 and 110 C and equal elsewhere (329 to 462).
+Schematic blocks, extracted array.
+
+`make records` runs `model_blocks` at tt and then the model through long runs at 1 MHz
+(`benches/model_records.sv`): temperature ramps of 1 and 10 C/ms across -20 to 110 C, supply
+steps across 1.08 to 1.32 V at -20, 27 and 110 C, and a duty-cycled run with sleeps of 1 to 500
+cycles during a 10 C/ms ramp. `doc/records.md` holds the result. Note that the model's code
+moves by 2 LSB between 1.2 V and either end of the supply at a fixed temperature.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `cells/` | leaf subcircuits and the top |
-| `rtl/` | the sequencer and its d_cosim wrapper |
+| `rtl/` | the sequencer, its d_cosim wrapper and the real-number model |
 | `benches/` | ngspice decks, the conversion harness and the Python measurements |
 | `signoff/` | the configuration, the copy of the locked limits, the pending list |
 | `layout/` | the array's klayout.db script and its plot |

@@ -374,3 +374,21 @@ sits 1.2 to 3.2% off the sinks from dac_ref's mismatch, which the two-point fit 
 operating point is now judged by the currents' directions, binary order and dac_ref's 32/512
 share. Sample 3's trip deck at -20 C still finds no Newton point.
 
+## Model
+
+**Sum node held at the wrong level.** The model's first DC runs held the DAC output and the
+numerator at 0.5 V, as the mismatch bench's DAC deck does, and the model's codes came out 1 to
+2 LSB below the transistors' (-2 LSB at 60, 70, 80, 100 and 110 C, `model` bench at tt). The
+comparator holds the sum node at its input device's V_GS, 0.556 V at -20 C and 0.686 V at 110 C,
+and at that level the numerator sink draws 0.3% more (10.97 I_P at 27 C against 10.94 at
+0.5 V), while the bank's ratio to the sinks stays within 0.01%. The bench now reads the sum node's level at each temperature's trip and holds both there,
+and the model agrees within +1 LSB. The mismatch bench's DAC deck still holds 0.5 V.
+
+**PTAT not proportional to absolute temperature.** I_P / T_K falls from 3.05 to 2.81 nA/K
+between -20 and 110 C (tt). A model a T_K (1 + s dT) missed the DC currents by up to 0.45%, and
+its ideal code was 0.66 LSB off at -20 C. With a quadratic term the model's ideal code stays within
+0.07 LSB of the one from the DC currents.
+
+**Code moves with the supply.** At a fixed temperature the model's code moves by 2 LSB between
+1.2 V and either end of the supply (`doc/records.md`), because I_P rises by 5.3% a volt and I_C
+falls by 4.3% a volt. That is about 2 C at 1.08 or 1.32 V for a part trimmed at 1.2 V.
