@@ -1,8 +1,8 @@
-// Real-number model of the Phorvo analog side: PTAT and CTAT sources, the 512-unit DAC and the
-// current comparator on the sum node. The DAC's bits are fractions of I_FS = 8 I_P + I_C, and
+// Real-number model of the Phorvo analog side (PTAT and CTAT sources, the 512-unit DAC and the
+// current comparator on the sum node). The DAC's bits are fractions of I_FS = 8 I_P + I_C, and
 // CMP is high when they (with the off units' leakage) beat the numerator 11 I_P plus the
-// comparator's trip current. Every current settles at once, and PD high draws nothing.
-// The defaults are the ideal design; benches/model.py fits the parameters to block runs.
+// comparator's trip current. Every current settles at once, and PD high draws nothing. The
+// defaults are the ideal design, and benches/model.py fits the parameters to block runs.
 
 `timescale 1ns/1ps
 
