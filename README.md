@@ -209,6 +209,12 @@ the same; that run's model still held the DAC deck at 0.5 V and gave -2 LSB). Th
 is one above the transistors' at -20, 50, 80, 90 and 110 C and equal elsewhere (329 to 462).
 Schematic blocks, extracted array.
 
+The planted fault `tests/faults/dac_switch_bit7_on_b6.patch` puts bit 7's input inverter on B6.
+The DC runs tie every bit input together and can't see it, so the model keeps its codes, while
+the converter gives 447 from -20 to 90 C. The `model` bench then prints -118 LSB (single run
+with the patch applied, 4311 CPU-s, 27 minutes of wall time), and the fault's rerun of the row
+costs about as much as the bench itself.
+
 `make records` runs `model_blocks` at tt and then the model through long runs at 1 MHz
 (`benches/model_records.sv`): temperature ramps of 1 and 10 C/ms across -20 to 110 C, supply
 steps across 1.08 to 1.32 V at -20, 27 and 110 C, and a duty-cycled run with sleeps of 1 to 500
