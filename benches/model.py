@@ -162,7 +162,7 @@ def read_model_codes(text):
 def run_icarus(folder, params, testbench_sources, instances=("dut.analog",)):
     """Compile the testbench with a parameter file for each model instance in folder, and run it;
     returns the log."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_params.svh").write_text("".join(model_fit.defparams(params, name) for name in instances))
     sources = [str(ROOT / path) for path in testbench_sources]
