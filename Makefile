@@ -5,7 +5,7 @@ CONFIG := signoff/phorvo.toml
 SEQ_SOURCES := rtl/seq.sv rtl/seq_cosim.sv
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup seq seq-bench test sweep signoff crossings flow clean
+.PHONY: all setup seq seq-bench test sweep model records signoff crossings flow clean
 
 all: seq
 
@@ -30,6 +30,15 @@ seq-bench:
 
 sweep: setup seq layout
 	signoff sim $(CONFIG) sweep --corner tt
+
+# real-number model against the transistors at typical
+model: setup seq layout
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model
+
+# long runs of the model on parameters fitted to block runs at typical, into doc/records.md
+records: setup seq layout
+	signoff sim $(CONFIG) model_blocks --corner tt -j 1 --out build/records
+	$(PYTHON) benches/records.py build/records/spec/model_blocks/tt doc/records.md
 
 signoff: setup seq layout
 	signoff run $(CONFIG)

@@ -46,7 +46,8 @@ schematic, so each figure below is "extracted array". Figures without a mark com
 clean-clone CI run of commit cc16156, on the earlier design (0.15/18 um units, the first
 second-form dac_ref). Figures marked (B) come from single `signoff sim` runs outside CI on the
 present design (0.15/22 um units, reworked dac_ref, delayed comparator preset); the wake and
-mismatch figures are described below the table. The present design's whole-run figures come
+mismatch figures are described below the table. The figure marked (C) is put together from two
+single runs outside CI, as described under Model. The present design's whole-run figures come
 from the next CI run. A figure marked "not met" stands in `signoff/pending` with its cause.
 
 | row | limit | tt | ss_cold | ff_hot | state |
@@ -75,7 +76,7 @@ from the next CI run. A figure marked "not met" stands in `signoff/pending` with
 | flow_route: detailed-routing violations of the sequencer (F) | 0 | 0 | | | met |
 | flow_setup: worst setup slack, slow and fast Liberty, 5% derate (F) | 0 ns | 248.55 ns | | | met |
 | flow_hold: worst hold slack, the same (F) | 0 ns | 0.117 ns | | | met |
-| model_agreement | | | | | not built |
+| model_agreement: model code minus transistor code, 14 temperatures | +-1 LSB | +1 LSB (C) | | | met (C) |
 
 The two sequencer rows come from a single `signoff sim` run of the `seq` bench in Icarus, on the
 real-number model at its ideal defaults and not on transistors, so they are marked model. The
@@ -110,6 +111,10 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 
 `make flow` places and routes the sequencer on its own (see Sequencer layout).
 
+    make model     # the real-number model against the transistors at typical
+    make records   # long runs of the model into doc/records.md
+    make test      # tests of the measurement code, the model and the layout script
+
 `make sweep` installs the Python packages, builds the sequencer library with Verilator, draws
 the DAC array (`make layout`, into `build/layout/`) and runs the `sweep` bench at the typical
 corner on the extracted array. CI runs `.ci/run`, which also runs `signoff run` on every
@@ -120,6 +125,9 @@ The project needs `signoff`, the sign-off tool of this flow, as well as ngspice 
 d_cosim, Verilator, Icarus Verilog 13, KLayout with its Python module, Magic and Netgen, the IHP
 SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts with its ihp-sg13g2 platform under
 `$FLOW_HOME` (OpenROAD and Yosys on the path), and Python 3 with numpy, pytest and klayout.
+
+d_cosim, Verilator, Icarus Verilog 13, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and Python 3 with numpy, pytest and klayout.
 Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met the
 verdict is SIGNOFF OPEN, with the open items listed in `signoff/pending`.
 
@@ -175,6 +183,8 @@ blocks, extracted array), not from the CI run. In all, a CI run takes about 350 
 | `seq` | the sequencer in Icarus around the real-number model (`tb/seq_tb.sv`): conversions at six temperatures, PD in every wait and trial cycle, PD pulses of 0.2, 0.5 and 1.5 us, PD within 1 ns of the loading edge, reset in every state | none | 0.5 s |
 | `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 90 CPU-s, 80 s on two cores |
 | `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, extracted: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 10 s a corner |
+| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks three at a time | tt | 78 min (4671 CPU-s, 29 min of wall time) |
+| `model_blocks` | the block runs and fit alone; no row, so `signoff run` leaves it out and `make records` runs it | on request | 9 min (535 CPU-s) |
 
 The `seq` bench drives `rtl/seq.sv` and `rtl/phorvo_analog.sv` in Icarus with the temperature
 as a real. A second copy of the model, always awake, gives the reference SAR result at each
@@ -247,6 +257,61 @@ The plot below is drawn by `flow/plot.py` (`$PYTHON_EXE flow/plot.py`) from the 
 
 ![Routed sequencer](doc/seq_layout.png)
 
+## Model
+
+`rtl/phorvo_analog.sv` is a real-number model of the analog side for Icarus (`iverilog -g2012`).
+It holds the design's equations with fitted coefficients, and every current settles at once.
+
+| port | type | function |
+|---|---|---|
+| `temp_c` | real in | die temperature in C |
+| `vdd` | real in | supply in V |
+| `pd` | in | power-down: every current is zero and `cmp` low |
+| `b[8:0]` | in | DAC bits |
+| `cmp` | out | high when the DAC current and the off units' leakage exceed the numerator and the comparator's trip |
+
+With dT = T - 27 C and dV = VDD - 1.2 V, the model computes
+
+    I_P   = a T_K (1 + s_P dT + c_P dT^2) (1 + v_P dV)
+    I_C   = I_C0 (1 + s_C dT + c_C dT^2) (1 + v_C dV)
+    unit  = g_bank(T) (8 I_P + I_C) / 512,   bit k = g_k (1 + s_bit dT) 2^k unit
+    numerator = r_num(T) I_P
+    leakage   = I_L0 exp(dT / T_L) (511 - units on) / 511
+    trip      = t0 + t1 dT + t2 dT^2
+
+where g_bank and r_num are quadratics in dT about 1 and 11. The defaults are the ideal design
+(I_P of 2.865 nA/K, I_C falling linearly from 6.06 uA at 27 C, exact ratios, no leakage or
+trip), so a testbench can take it with no parameters. `rtl/phorvo_model.sv` wires it to the
+sequencer, with the sequencer's `sleep` on the model's `pd`, as on the chip.
+
+The `model` bench makes the parameters at its corner. It runs the mismatch bench's comparator
+trip deck at each of the 14 temperatures, and reads the trip current and the sum node's level
+at the trip. It then runs the mismatch bench's DAC deck at 1.08, 1.2 and 1.32 V, with the DAC
+output and the numerator held at that level (a quadratic in temperature through a B source on
+`temper`). The comparator holds the sum node at 0.556 V at -20 C and 0.686 V at 110 C (tt), and
+the DAC deck's own 0.5 V left the model 2 LSB below the transistors. `benches/model_fit.py` fits
+the coefficients, the model runs in Icarus with a generated `defparam` file
+(`benches/model_codes.sv`, the first code after each release), and 14 conversion decks give the
+transistors' codes. A block run that fails stops the bench.
+
+At tt the model agrees within +1 LSB (C: the model side from a `model_blocks` run of a00612a,
+the transistor codes from a `model` run of its parent, whose circuits and conversion decks are
+the same; that run's model still held the DAC deck at 0.5 V and gave -2 LSB). The model's code
+is one above the transistors' at -20, 50, 80, 90 and 110 C and equal elsewhere (329 to 462).
+Schematic blocks, extracted array.
+
+The planted fault `tests/faults/dac_switch_bit7_on_b6.patch` puts bit 7's input inverter on B6.
+The DC runs tie every bit input together and can't see it, so the model keeps its codes, while
+the converter gives 447 from -20 to 90 C. The `model` bench then prints -118 LSB (single run
+with the patch applied, 4311 CPU-s, 27 minutes of wall time), and the fault's rerun of the row
+costs about as much as the bench itself.
+
+`make records` runs `model_blocks` at tt and then the model through long runs at 1 MHz
+(`benches/model_records.sv`): temperature ramps of 1 and 10 C/ms across -20 to 110 C, supply
+steps across 1.08 to 1.32 V at -20, 27 and 110 C, and a duty-cycled run with sleeps of 1 to 500
+cycles during a 10 C/ms ramp. `doc/records.md` holds the result. Note that the model's code
+moves by 2 LSB between 1.2 V and either end of the supply at a fixed temperature.
+
 ## Files
 
 | folder | contents |
@@ -254,6 +319,8 @@ The plot below is drawn by `flow/plot.py` (`$PYTHON_EXE flow/plot.py`) from the 
 | `cells/` | leaf subcircuits and the top |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `tb/` | the sequencer's self-checking Icarus bench |
+
+| `rtl/` | the sequencer, its d_cosim wrapper and the real-number model |
 | `benches/` | ngspice decks, the conversion harness and the Python measurements |
 | `signoff/` | the configuration, the copy of the locked limits, the pending list |
 | `layout/` | the array's klayout.db script and its plot |
