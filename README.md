@@ -55,7 +55,7 @@ from the next CI run. A figure marked "not met" stands in `signoff/pending` with
 | conversion_tt: error after the two-point fit | +-2.5 C | -0.78 C | | | met |
 | temp_error: the same at every corner | +-2.5 C | -0.78 C | -1.30 C | -1.49 C | met |
 | monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | met |
-| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 27 of 30 samples (B, run cut short): -4.29 to +4.68 C | | | not met |
+| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 26 of 30 samples (B): -3.49 to +2.61 C | | | not met (4 samples stop) |
 | wake_time: release to the first code within 1 LSB | 15 us | 13.80 us (B) | void run (B) | 13.80 us (B) | not met (ss_cold void) |
 | wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | 13.30 us (B) | void run (B) | 13.30 us (B) | not met (ss_cold void) |
 | ptat_startup: to 1% of the final current, worst of four starts | 3 us | 0.59 us (B) | void run (B) | 0.49 us (B) | not met (ss_cold void) |

@@ -446,3 +446,38 @@ its ideal code was 0.66 LSB off at -20 C. With a quadratic term the model's idea
 **Code moves with the supply.** At a fixed temperature the model's code moves by 2 LSB between
 1.2 V and either end of the supply (`doc/records.md`), because I_P rises by 5.3% a volt and I_C
 falls by 4.3% a volt. That is about 2 C at 1.08 or 1.32 V for a part trimmed at 1.2 V.
+
+## Fifth round (mismatch decks, crossings)
+
+Figures in this section come from single `signoff sim` runs outside CI, on the extracted array.
+
+**Mismatch decks that lose Newton.** Each sample's DC decks start from its own settled
+transient, and Newton still loses some samples at a few points. The four tries so far, each on
+all samples of one run:
+
+| DAC deck | trip deck | samples that stop |
+|---|---|---|
+| settled at 110 C, both sweeps down in 10 C steps | settled nodesets | 2 of 4 tried (sample 2's bits-off sweep at -5 C, sample 9's trip at -20 C) |
+| settled at 110 C, both down in 5 C steps | the same | sample 2 again |
+| settled at -20 C, both up in 5 C steps | 1 Tohm shunt on every node | samples 17 and 20 at their first bits-on point, -20 C, straight after the bits-off sweep ended at 110 C |
+| settled at -20 C, bits off up and bits on down | the same | 4 of 30: samples 6 and 10 in the DAC deck, 22 and 29 in the trip decks at -10 and -20 C |
+
+Each change mends the samples it aimed at and loses others, so the stops are not one cause in
+the sweep's order. The 26 samples of the last run give mean -0.44 C and sigma 1.02 C (-3.49 to
++2.61 C at 3 sigma). The next step is to take each temperature from its own settled transient
+where the sweep stops, rather than to reorder the sweep again.
+
+**Crossings of the DAC benches.** At the five crossings, stab, cmp_loop and leak run and meet
+their rows at 13 of 15, and sleep meets its row at both hot crossings (75.9 and 82.9 nA). The
+sleep deck gives no figure at the three cold crossings. At ss, 1.08 V it had not finished after
+20 minutes, and at ss, 1.32 V and with best-case passives it stops with "timestep too small" at
+0.6 us in the comparator's probe branch, all while every block sits in power-down. A 1 Tohm
+shunt on every node did not let the ss, 1.08 V run finish in 20 minutes either. At ss, 1.32 V,
+-20 C cmp_loop's all-bits-off point finds no Newton solution from its nodesets, although that
+deck already has the shunt, and leak's start stalls in the CTAT bipolar at 0.17 us.
+
+**Wake bench stopped at tt.** With a `wrdata` of its waveform added after the transient and
+`v(pd_source)` saved, the wake run at tt stopped at 121 us in the CTAT bipolar, after every
+code had been read (13.80 and 13.30 us). The same deck without those two lines met its rows in
+the last CI run. The bench is back in that form, and the cause is not known.
+
