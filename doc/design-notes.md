@@ -455,12 +455,13 @@ Figures in this section come from single `signoff sim` runs outside CI, on the e
 transient, and Newton still loses some samples at a few points. The four tries so far, each on
 all samples of one run:
 
-| DAC deck | trip deck | samples that stop |
-|---|---|---|
-| settled at 110 C, both sweeps down in 10 C steps | settled nodesets | 2 of 4 tried (sample 2's bits-off sweep at -5 C, sample 9's trip at -20 C) |
-| settled at 110 C, both down in 5 C steps | the same | sample 2 again |
-| settled at -20 C, both up in 5 C steps | 1 Tohm shunt on every node | samples 17 and 20 at their first bits-on point, -20 C, straight after the bits-off sweep ended at 110 C |
-| settled at -20 C, bits off up and bits on down | the same | 4 of 30: samples 6 and 10 in the DAC deck, 22 and 29 in the trip decks at -10 and -20 C |
+| DAC deck | trip deck | samples run | samples that stop |
+|---|---|---|---|
+| settled at 110 C, both sweeps down in 10 C steps | settled nodesets | 1 to 4 | sample 2, bits off below 0 C |
+| settled at 110 C, both down in 5 C steps | the same | 2 (its deck alone) | sample 2 again |
+| settled at -20 C, both up in 5 C steps | the same | 1 to 12 | sample 9, trip at -20 C |
+| the same | 1 Tohm shunt on every node | 1 to 27 | samples 17 and 20, first bits-on point (-20 C) after the bits-off sweep ended at 110 C |
+| settled at -20 C, bits off up and bits on down | the same | 1 to 30 | samples 6 and 10 in the DAC deck, 22 and 29 in the trip decks at -10 and -20 C |
 
 Each change mends the samples it aimed at and loses others, so the stops are not one cause in
 the sweep's order. The 26 samples of the last run give mean -0.44 C and sigma 1.02 C (-3.49 to
