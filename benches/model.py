@@ -42,6 +42,12 @@ def hold_sources(circuit, level):
     return circuit.replace("VOUT out 0 0.5\n", hold + "\n").replace("VNUM numerator 0 0.5\n", "")
 
 
+def deck_sweep():
+    """Both DAC sweeps run down from the state settled at 110 C in the deck's 10 C steps."""
+    temps = mismatch_post.DECK_TEMPS_C
+    return f"dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}"
+
+
 def dac_at(folder, vdd, level):
     """The mismatch bench's DAC deck at one supply, its output and numerator held at the
     comparator's level: bits, numerator, sinks and bank with every bit on, and the off array's
@@ -71,10 +77,10 @@ def dac_at(folder, vdd, level):
     columns = " ".join(mismatch_post.DAC_ON_COLUMNS)
     control = f"""
 .control
-{mismatch.sweep_temps()}
+{deck_sweep()}
 wrdata dac_off.txt i(VOUT)
 alter VB dc = {value}
-{mismatch.sweep_temps()}
+{deck_sweep()}
 wrdata dac_on.txt {columns}
 .endc
 """
