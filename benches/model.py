@@ -22,7 +22,9 @@ import sweep  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS_C = mismatch_post.TEMPS_C
-WORKERS = 3
+# 14 decks in two waves: the bench and its planted fault run near the end of CI, when most
+# cores are free, and three at a time made them the longest part of the run
+WORKERS = 7
 SUPPLY_SPREAD = 0.1
 MODEL_SOURCES = ["rtl/seq.sv", "rtl/phorvo_analog.sv", "rtl/phorvo_model.sv", "benches/model_codes.sv"]
 _MODEL_CODE = re.compile(r"^model_code (-?\d+) (\d+)$")
