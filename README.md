@@ -183,7 +183,7 @@ blocks, extracted array), not from the CI run. In all, a CI run takes about 350 
 | `seq` | the sequencer in Icarus around the real-number model (`tb/seq_tb.sv`): conversions at six temperatures, PD in every wait and trial cycle, PD pulses of 0.2, 0.5 and 1.5 us, PD within 1 ns of the loading edge, reset in every state | none | 0.5 s |
 | `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 90 CPU-s, 80 s on two cores |
 | `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, extracted: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 10 s a corner |
-| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks three at a time | tt | 78 min (4671 CPU-s, 29 min of wall time) |
+| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks seven at a time | tt | 78 min (4671 CPU-s, 29 min of wall time three at a time) |
 | `model_blocks` | the block runs and fit alone; no row, so `signoff run` leaves it out and `make records` runs it | on request | 9 min (535 CPU-s) |
 
 The `seq` bench drives `rtl/seq.sv` and `rtl/phorvo_analog.sv` in Icarus with the temperature
