@@ -482,3 +482,11 @@ deck already has the shunt, and leak's start stalls in the CTAT bipolar at 0.17 
 code had been read (13.80 and 13.30 us). The same deck without those two lines met its rows in
 the last CI run. The bench is back in that form, and the cause is not known.
 
+
+**CI run of f36581e.** Two benches failed there, and both are mended in later commits that have
+had no CI run. The first was the model bench. It called the mismatch bench's sweep helper, whose
+form had changed, so it stopped with a TypeError. It now writes its own DAC sweep, down from
+110 C in 10 C steps as when it was measured. With that, a `model_blocks` run at tt gives the
+same model codes as before (329 to 462). Against that CI run's sweep codes at tt, the worst
+difference is +1 LSB. The second was the sleep bench at ff_hot. It ran past its 20-minute
+time-out on a machine loaded twice over, and its time-out is now 60 minutes.
