@@ -56,10 +56,10 @@ from the next CI run. A figure marked "not met" stands in `signoff/pending` with
 | temp_error: the same at every corner | +-2.5 C | -0.78 C | -1.30 C | -1.49 C | met |
 | monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | met |
 | mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 26 of 30 samples (B): -3.49 to +2.61 C | | | not met (4 samples stop) |
-| wake_time: release to the first code within 1 LSB | 15 us | 13.80 us (B) | void run (B) | 13.80 us (B) | not met (ss_cold void) |
-| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | 13.30 us (B) | void run (B) | 13.30 us (B) | not met (ss_cold void) |
-| ptat_startup: to 1% of the final current, worst of four starts | 3 us | 0.59 us (B) | void run (B) | 0.49 us (B) | not met (ss_cold void) |
-| ctat_startup: the same | 3 us | 1.18 us (B) | void run (B) | 1.74 us (B) | not met (ss_cold void) |
+| wake_time: release to the first code within 1 LSB | 15 us | void run (13.80 us read) | 13.80 us (CI f36581e) | 13.80 us (CI f36581e) | not met (tt void) |
+| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | void run (13.30 us read) | 13.30 us (CI f36581e) | 13.30 us (CI f36581e) | not met (tt void) |
+| ptat_startup: to 1% of the final current, worst of four starts | 3 us | void run (0.61 us read) | 0.72 us (CI f36581e) | 0.50 us (CI f36581e) | not met (tt void) |
+| ctat_startup: the same | 3 us | void run (1.17 us read) | 1.30 us (CI f36581e) | 1.74 us (CI f36581e) | not met (tt void) |
 | ptat_stability: return-ratio peak below 0 dB | 6 dB | 10.61 dB | 11.61 dB | 10.55 dB | met |
 | ctat_stability: phase margin | 45 deg | 70.1 deg | 84.0 deg | 58.7 deg | met |
 | gref_stability: least of bank alone and every unit on | 45 deg | 52.4 deg (CI 95cc7f6) | 52.9 deg (B) | 51.0 deg (CI 95cc7f6) | met |
@@ -86,8 +86,9 @@ At ss_cold with every bit off, the comparator's input loop has a gain of -12 dB,
 NMOS follower can't source the whole numerator there (the input moves about 130 mV). A loop
 below 0 dB at every frequency can't ring, and `cmp_loop` counts that state as 180 deg. The
 stretch row (mismatch within +-2 C) is printed with the mismatch row and gates nothing. The
-wake run at ss_cold is void: ngspice stopped with "timestep too small" at 16.19 us in the
-converter's CTAT bipolar during the first conversion. The block benches alone restart both sources at ss_cold in 0.7 to 1.3 us
+wake run at tt is void: ngspice stopped with "timestep too small" at 121.35 us in the
+converter's CTAT bipolar, after the last code had been read, in the CI run of f36581e. That CI
+run's wake runs at ss_cold and ff_hot met every wake row. The block benches alone restart both sources at ss_cold in 0.7 to 1.3 us
 (`doc/crossings.md`, slow and cold).
 
 The drawn array is 115.89 x 241.72 um (28,013 um2): 1024 units and a ring of 276 dummies on a

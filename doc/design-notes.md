@@ -477,10 +477,12 @@ shunt on every node did not let the ss, 1.08 V run finish in 20 minutes either. 
 -20 C cmp_loop's all-bits-off point finds no Newton solution from its nodesets, although that
 deck already has the shunt, and leak's start stalls in the CTAT bipolar at 0.17 us.
 
-**Wake bench stopped at tt.** With a `wrdata` of its waveform added after the transient and
-`v(pd_source)` saved, the wake run at tt stopped at 121 us in the CTAT bipolar, after every
-code had been read (13.80 and 13.30 us). The same deck without those two lines met its rows in
-the last CI run. The bench is back in that form, and the cause is not known.
+**Wake bench stopped at tt.** The wake run at tt stops with "timestep too small" at 121.35 us
+in the converter's CTAT bipolar, after every code has been read (13.80 and 13.30 us). It does so
+with a waveform dump added and without it (the CI run of f36581e), so the dump is not the cause.
+The wake rows were on the pending list in the CI run before that, which therefore never showed
+the stop. In the same CI run the ss_cold wake run finished for the first time and met every wake
+row. The stop at tt is open.
 
 
 **CI run of f36581e.** Two benches failed there, and both are mended in later commits that have
