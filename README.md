@@ -304,8 +304,9 @@ Schematic blocks, extracted array.
 The planted fault `tests/faults/dac_switch_bit7_on_b6.patch` puts bit 7's input inverter on B6.
 The DC runs tie every bit input together and can't see it, so the model keeps its codes, while
 the converter gives 447 from -20 to 90 C. The `model` bench then prints -118 LSB (single run
-with the patch applied, 4311 CPU-s, 27 minutes of wall time), and the fault's rerun of the row
-costs about as much as the bench itself.
+with the patch applied, 4311 CPU-s, 27 minutes of wall time). Its rerun of the row costs about as
+much as the bench itself and would put CI past its 120 minutes, so it is not yet a `[[fault]]`
+entry and stands in `signoff/pending`.
 
 `make records` runs `model_blocks` at tt and then the model through long runs at 1 MHz
 (`benches/model_records.sv`): temperature ramps of 1 and 10 C/ms across -20 to 110 C, supply
