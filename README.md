@@ -144,7 +144,7 @@ PMOS devices partly on.
 | `ctat` | VDDA VSS PD IFS | V_BE loop on npn13G2 and rppd with start-up; sinks I_C (IFS) |
 | `dac_array` | VDDA GREF DREF G0..G8 D0..D8 | 512-unit bank and 511 units, each two series PMOS segments of 0.15/11 um (inversion coefficient 10.5 to 18), a tree of subcircuits; drawn by `layout/dac_array.py` |
 | `dac_switch` | VDDA VSS PD GREF DREF B0..B8 G0..G8 D0..D8 OUT | SCM gate drivers, switched cascodes and their bias (DREF is no longer used inside) |
-| `dac_ref` | VDDA VSS PD GREF DREF | regulated diode of the bank: senses DREF and drives GREF through a class-AB sink against a bank-copy pull-up, with an integral path on DREF; GREF to VDDA in power-down |
+| `dac_ref` | VDDA VSS PD GREF DREF | regulated diode of the bank: a flipped follower holds DREF at the bits' drain level and drives a supply device through a level shift, whose shortfall copy sets a class-AB sink on GREF against a bank-copy pull-up; GREF to VDDA and DREF to VSS in power-down |
 | `comparator` | VDDA VSS PD PRE IB IN OUT | class-AB current comparator, preset while PRE is high |
 | `phorvo` (top) | VDDA VDDD VSS PD CLK B0..B8 CMP | wires the leaves; PD here is the sequencer's `sleep` |
 | `seq` (rtl/) | clk rst_n pd cmp / b code done sleep | SAR sequencer |
