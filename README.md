@@ -42,43 +42,43 @@ PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
 ## Results
 
 Every bench simulates the DAC array from its extracted layout and every other block from its
-schematic, so each figure below is "extracted array". Figures without a mark come from the
-clean-clone CI run of commit cc16156, on the earlier design (0.15/18 um units, the first
-second-form dac_ref). Figures marked (B) come from single `signoff sim` runs outside CI on the
-present design (0.15/22 um units, reworked dac_ref, delayed comparator preset); the wake and
-mismatch figures are described below the table. The figure marked (C) is put together from two
-single runs outside CI, as described under Model. The present design's whole-run figures come
-from the next CI run. A figure marked "not met" stands in `signoff/pending` with its cause.
+schematic, so each transistor figure below is "extracted array". Figures without a mark come
+from the clean-clone CI run of commit f36581e. That run ended SIGNOFF FAIL on two benches that
+later commits mend (see the design notes), and the rows below are from its own run folders.
+Figures marked (B) come from single `signoff sim` runs outside CI on the same circuits, and the
+figure marked (C) is put together from two single runs outside CI, as described under Model. The
+sequencer rows are model (Icarus) or routed layout (F). A figure marked "not met" stands in
+`signoff/pending` with its cause.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| conversion_tt: error after the two-point fit | +-2.5 C | -0.78 C | | | met |
-| temp_error: the same at every corner | +-2.5 C | -0.78 C | -1.30 C | -1.49 C | met |
+| conversion_tt: error after the two-point fit | +-2.5 C | -0.98 C | | | met |
+| temp_error: the same at every corner | +-2.5 C | -0.98 C | -2.02 C | +0.89 C | met |
 | monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | met |
 | mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 26 of 30 samples (B): -3.49 to +2.61 C | | | not met (4 samples stop) |
-| wake_time: release to the first code within 1 LSB | 15 us | void run (13.80 us read) | 13.80 us (CI f36581e) | 13.80 us (CI f36581e) | not met (tt void) |
-| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | void run (13.30 us read) | 13.30 us (CI f36581e) | 13.30 us (CI f36581e) | not met (tt void) |
-| ptat_startup: to 1% of the final current, worst of four starts | 3 us | void run (0.61 us read) | 0.72 us (CI f36581e) | 0.50 us (CI f36581e) | not met (tt void) |
-| ctat_startup: the same | 3 us | void run (1.17 us read) | 1.30 us (CI f36581e) | 1.74 us (CI f36581e) | not met (tt void) |
+| wake_time: release to the first code within 1 LSB | 15 us | void run (13.80 us read) | 13.80 us | 13.80 us | not met (tt void) |
+| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | void run (13.30 us read) | 13.30 us | 13.30 us | not met (tt void) |
+| ptat_startup: to 1% of the final current, worst of four starts | 3 us | void run (0.61 us read) | 0.72 us | 0.50 us | not met (tt void) |
+| ctat_startup: the same | 3 us | void run (1.17 us read) | 1.30 us | 1.74 us | not met (tt void) |
 | ptat_stability: return-ratio peak below 0 dB | 6 dB | 10.61 dB | 11.61 dB | 10.55 dB | met |
-| ctat_stability: phase margin | 45 deg | 70.1 deg | 84.0 deg | 58.7 deg | met |
-| gref_stability: least of bank alone and every unit on | 45 deg | 52.4 deg (CI 95cc7f6) | 52.9 deg (B) | 51.0 deg (CI 95cc7f6) | met |
-| comparator_loop_stability (own row) | 45 deg | 64.4 deg | 84.3 deg | 82.3 deg | met |
-| active_current | 45 uA | 35.6 uA | | | met |
-| powerdown_current | 100 nA | | | 82.9 nA (CI 95cc7f6) | met |
-| dac_off_leakage | 0.25 LSB | 0.0019 LSB | 0.0009 LSB | 0.073 LSB | met |
-| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.238 LSB (CI 95cc7f6) | 0.312 LSB (CI 95cc7f6) | 0.071 LSB (B) | not met (ss_cold) |
-| comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 11 ns | 173 ns | 10 ns | met |
-| dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 15.8 (B) | 18.4 (B) | 10.48 (B) | met (B) |
-| array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | | | 0.210 LSB (B) | met (B) |
-| seq_bench: failed checks of the sequencer's bench | 0 | 0 (B, model) | | | met (B) |
-| seq_reset: outputs unknown during and after reset | 0 | 0 (B, model) | | | met (B) |
+| ctat_stability: phase margin | 45 deg | 70.1 deg | 84.0 deg | 58.8 deg | met |
+| gref_stability: least of bank alone and every unit on | 45 deg | 52.4 deg | 53.0 deg | 51.0 deg | met |
+| comparator_loop_stability (own row) | 45 deg | 63.0 deg | 84.2 deg | 81.7 deg | met |
+| active_current | 45 uA | 35.07 uA | | | met |
+| powerdown_current | 100 nA | | | 82.9 nA (CI 95cc7f6; in f36581e it ran past its time-out) | met |
+| dac_off_leakage | 0.25 LSB | 0.0013 LSB | 0.0023 LSB | 0.073 LSB | met |
+| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.238 LSB | 0.312 LSB | 0.075 LSB | not met (ss_cold) |
+| comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 12.3 ns | 177 ns | 8.2 ns | met |
+| dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 15.8 | 18.4 | 10.5 | met |
+| array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | | | 0.210 LSB | met |
+| seq_bench: failed checks of the sequencer's bench | 0 | 0 (model) | | | met |
+| seq_reset: outputs unknown during and after reset | 0 | 0 (model) | | | met |
 | flow_route: detailed-routing violations of the sequencer (F) | 0 | 0 | | | met |
 | flow_setup: worst setup slack, slow and fast Liberty, 5% derate (F) | 0 ns | 248.55 ns | | | met |
 | flow_hold: worst hold slack, the same (F) | 0 ns | 0.117 ns | | | met |
 | model_agreement: model code minus transistor code, 14 temperatures | +-1 LSB | +1 LSB (C) | | | met (C) |
 
-The two sequencer rows come from a single `signoff sim` run of the `seq` bench in Icarus, on the
+The two sequencer rows come from the `seq` bench in Icarus in the CI run of f36581e, on the
 real-number model at its ideal defaults and not on transistors, so they are marked model. The
 bench runs once, with no process corner.
 
