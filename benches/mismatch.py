@@ -49,13 +49,13 @@ def solve(folder, name, text):
     return log.count("Starting source stepping")
 
 
-def settled(folder, name, circuit, temp_c, stop_us, starts):
+def settled(folder, name, circuit, temp_c, stop_us, starts, sources=SOURCES):
     """Nodesets of every node at the end of a transient from a cold supply at temp_c, and
     how many starts stalled before it."""
     header, netlist = decks.signoff_inputs()
     failures = []
     for options, largest in starts:
-        text = options + decks.settle_text(circuit, SOURCES, stop_us, stop_us - 1, step="0.1u", largest=largest)
+        text = options + decks.settle_text(circuit, sources, stop_us, stop_us - 1, step="0.1u", largest=largest)
         try:
             decks.run(folder, decks.compose(f"phorvo mismatch {name}", header, netlist, text, temp_c=temp_c), name)
         except RuntimeError as error:

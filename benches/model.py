@@ -22,8 +22,8 @@ import sweep  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS_C = mismatch_post.TEMPS_C
-# 14 decks in two waves: the bench and its planted fault run near the end of CI, when most
-# cores are free, and three at a time made them the longest part of the run
+# 14 decks in two waves: the bench runs near the end of CI, when most cores are free, and
+# three at a time made it the longest part of the run
 WORKERS = 7
 SUPPLY_SPREAD = 0.1
 MODEL_SOURCES = ["rtl/seq.sv", "rtl/phorvo_analog.sv", "rtl/phorvo_model.sv", "benches/model_codes.sv"]
@@ -44,12 +44,6 @@ def hold_sources(circuit, level):
     return circuit.replace("VOUT out 0 0.5\n", hold + "\n").replace("VNUM numerator 0 0.5\n", "")
 
 
-def deck_sweep():
-    """Both DAC sweeps run down from the state settled at 110 C in the deck's 10 C steps."""
-    temps = mismatch_post.DECK_TEMPS_C
-    return f"dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}"
-
-
 def dac_at(folder, vdd, level):
     """The mismatch bench's DAC deck at one supply, its output and numerator held at the
     comparator's level: bits, numerator, sinks and bank with every bit on, and the off array's
@@ -60,29 +54,18 @@ def dac_at(folder, vdd, level):
     circuit = hold_sources((ROOT / "benches" / "mismatch_dac.cir").read_text().replace("{vdd}", value), level)
     sources = {old.replace("{vdd}", value): new.replace("{vdd}", value) for old, new in mismatch.SOURCES.items()}
 
-    failures = []
-    for options, largest in mismatch.DAC_STARTS:
-        text = options + decks.settle_text(circuit, sources, mismatch.DAC_SETTLE_US, mismatch.DAC_SETTLE_US - 1,
-                                           step="0.1u", largest=largest)
-        try:
-            decks.run(folder, decks.compose(f"phorvo model dac settle at {value} V", header, netlist, text,
-                                            temp_c=mismatch.TEMPS[0]), "dac_settle")
-        except RuntimeError as error:
-            failures.append(str(error))
-            continue
-        names, data = decks.read_ascii_raw(folder / "settle.raw")
-        nodesets = decks.nodesets_at(names, data, mismatch.DAC_SETTLE_US * 1e-6)
-        break
-    else:
-        raise RuntimeError(f"DAC at {value} V: every start stalled: " + "; ".join(failures))
+    nodesets, _ = mismatch.settled(folder, "dac_settle", circuit, mismatch.TEMPS[0], mismatch.DAC_SETTLE_US,
+                                   mismatch.DAC_STARTS, sources)
 
     columns = " ".join(mismatch_post.DAC_ON_COLUMNS)
+    # both sweeps run down from the state settled at 110 C in the deck's 10 C steps
+    temps = mismatch.sweep_temps(mismatch_post.DECK_TEMPS_C)
     control = f"""
 .control
-{deck_sweep()}
+{temps}
 wrdata dac_off.txt i(VOUT)
 alter VB dc = {value}
-{deck_sweep()}
+{temps}
 wrdata dac_on.txt {columns}
 .endc
 """
@@ -229,8 +212,7 @@ def main():
         print_cpu_time()
         return
 
-    sweep.WORKERS = WORKERS
-    results = sweep.convert_all("conversion.cir", ["code", "t_done_us"], folder)
+    results = sweep.convert_all("conversion.cir", ["code", "t_done_us"], folder, workers=WORKERS)
     transistor_codes = np.array([figures["code"] for figures in results])
 
     _, worst = code_errors(model_codes, transistor_codes)

@@ -27,7 +27,7 @@ STARTS = [
 ]
 
 
-def convert_all(body_file, names, run_dir):
+def convert_all(body_file, names, run_dir, workers=WORKERS):
     library = ROOT / "build" / "seq" / "seq_cosim.so"
     if not library.exists():
         raise FileNotFoundError(f"{library} is missing: run make seq")
@@ -54,7 +54,7 @@ def convert_all(body_file, names, run_dir):
             failures.append(f"{start}: no conversion finished")
         raise RuntimeError(f"every start failed at {temp_c} C: " + "; ".join(failures))
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, TEMPS_C))
 
 
