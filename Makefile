@@ -28,29 +28,34 @@ test: setup seq
 seq-bench:
 	$(PYTHON) benches/seq.py
 
-sweep: setup seq layout
+sweep: setup seq merged
 	signoff sim $(CONFIG) sweep --corner tt
 
 # real-number model against the transistors at typical
-model: setup seq layout
+model: setup seq merged
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model
 
 # long runs of the model on parameters fitted to block runs at typical, into doc/records.md
-records: setup seq layout
+records: setup seq merged
 	signoff sim $(CONFIG) model_blocks --corner tt -j 1 --out build/records
 	$(PYTHON) benches/records.py build/records/spec/model_blocks/tt doc/records.md
 
-signoff: setup seq layout
+signoff: setup seq merged
 	signoff run $(CONFIG)
 
 # each block's own benches where the corners cross, recorded in doc/crossings.md
-crossings: setup seq layout
+crossings: setup seq merged
 	$(PYTHON) benches/crossings.py $(BENCHES)
 
 # the DAC unit array's layout; the script takes a second, so it always runs
-.PHONY: layout
+.PHONY: layout merged
 layout:
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/dac_array.py --out build/layout/dac_array.gds
+
+# Magic's netlist of the array with each bit's parallel devices merged, which the whole IP simulates
+merged: layout
+	signoff extract signoff/dac_array.toml dac_array
+	$(PYTHON) layout/merge.py build/extracted/dac_array.spice build/layout/dac_array.merged.spice
 
 # the sequencer through the stock ORFS flow, into build/flow
 flow: setup

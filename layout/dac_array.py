@@ -18,6 +18,7 @@ BITS = 9
 UNITS = 2 ** (BITS + 1)
 GATES = ["GREF"] + [f"G{bit}" for bit in reversed(range(BITS))]
 DRAINS = ["DREF"] + [f"D{bit}" for bit in reversed(range(BITS))]
+INNERS = ["SB"] + [f"S{bit}" for bit in reversed(range(BITS))]
 
 # kit rules used below (um), by rule name
 ENDCAP = 0.18            # Gat.c
@@ -37,7 +38,8 @@ PAD = CONT + 2 * CONT_IN_ACTIVE
 GAP = 2 * POLY_TO_ACTIVE + PAD     # between two segments: room for a dummy's inner contact
 JUMPER = 0.21                      # Metal1 under Via1 (V1.c)
 RAIL = 0.24                        # Metal2
-RAIL_PITCH = 0.80
+RAIL_PITCH = 0.80                  # gate rails, below the contact gap
+UPPER_PITCH = 0.50                 # inner and drain rails, above it
 STRAP = 0.30                       # Metal3
 TIE_METAL = 0.28
 
@@ -137,7 +139,7 @@ class Unit:
         self.drain_pad = self.gates[-1] + length + POLY_TO_ACTIVE
         self.height = self.drain_pad + PAD + TIE_TO_PAD
         self.contact_gap = self.gaps[(segments - 2) // 2] if self.gaps else None
-        self.gate_rails, self.drain_rails = self.rails()
+        self.gate_rails, self.inner_rails, self.drain_rails = self.rails()
 
     def rails(self):
         if self.contact_gap is None:
@@ -145,14 +147,17 @@ class Unit:
         low = (self.source_pad + PAD + 0.5, self.contact_gap - 0.3)
         high = (self.contact_gap + GAP + 0.6, self.drain_pad - 0.4)
         tracks = []
-        for start, stop in (low, high):
-            span = (len(GATES) - 1) * RAIL_PITCH
+        for (start, stop), count, pitch in ((low, len(GATES), RAIL_PITCH), (high, len(INNERS) + len(DRAINS), UPPER_PITCH)):
+            span = (count - 1) * pitch
             if stop - start < span:
-                raise Refused(f"{len(GATES)} rails need {span:.2f} um, but a {self.length} um segment leaves "
+                raise Refused(f"{count} rails need {span:.2f} um, but a {self.length} um segment leaves "
                               f"{stop - start:.2f} um for them")
             first = (start + stop - span) / 2
-            tracks.append([snap(first + index * RAIL_PITCH) for index in range(len(GATES))])
-        return tracks
+            tracks.append([snap(first + index * pitch) for index in range(count)])
+
+        # inner rails below the drain rails, so that a unit's two jumpers never meet
+        gates, upper = tracks
+        return gates, upper[:len(INNERS)], upper[len(INNERS):]
 
 
 class Drawing:
@@ -244,11 +249,19 @@ def draw_unit(drawing, unit, x, y, net, rails):
 
     # source to the tie, drain and gate to their rails
     drawing.box("Metal1.drawing", left, below, left + JUMPER, source_top)
-    gate_rail, drain_rail = y + rails[0], y + rails[1]
+    gate_rail, inner_rail, drain_rail = (y + rail for rail in rails)
     drawing.box("Metal1.drawing", left, drain_rail - VIA / 2 - 0.05, left + JUMPER, y + u.drain_pad + PAD - CONT_IN_ACTIVE + 0.05)
     drawing.box("Metal1.drawing", gate_contact[0] - JUMPER / 2, gate_rail - VIA / 2 - 0.05, right, gate_contact[1] + CONT / 2 + 0.05)
     drawing.square("Via1.drawing", centre, drain_rail, VIA)
     drawing.square("Via1.drawing", gate_contact[0], gate_rail, VIA)
+
+    # the inner node of the contact gap up to its bit's rail, in a jumper of minimum width that
+    # keeps Metal1 space from the gate contact's landing beside it
+    inner_x, middle = (inner[0] + inner[1]) / 2, y + u.contact_gap + GAP / 2
+    drawing.square("Cont.drawing", inner_x, middle, CONT)
+    drawing.box("Metal1.drawing", inner_x - CONT / 2, middle - CONT / 2 - 0.05, inner_x + CONT / 2, inner_rail)
+    drawing.box("Metal1.drawing", inner_x - VIA / 2 - 0.01, inner_rail - VIA / 2 - 0.05, inner_x + VIA / 2 + 0.01, inner_rail + VIA / 2 + 0.05)
+    drawing.square("Via1.drawing", inner_x, inner_rail, VIA)
 
 
 def build(args):
@@ -278,7 +291,7 @@ def build(args):
             rails = None
             if net not in ("dummy", "spare"):
                 track = 0 if net == "bank" else BITS - net
-                rails = (unit.gate_rails[track], unit.drain_rails[track])
+                rails = (unit.gate_rails[track], unit.inner_rails[track], unit.drain_rails[track])
             draw_unit(drawing, unit, column * pitch, row * height, net, rails)
     expected = {"bank": 512, "spare": 1, **{bit: 2 ** bit for bit in range(BITS)}}
     for net, count in expected.items():
@@ -308,17 +321,20 @@ def build(args):
     # rails in every row of units, one Metal3 strap a net across the rows
     for row in range(1, rows + 1):
         y = row * height
-        for track in unit.gate_rails + unit.drain_rails:
+        for track in unit.gate_rails + unit.inner_rails + unit.drain_rails:
             drawing.box("Metal2.drawing", tie[0], y + track - RAIL / 2, tie[1] + PAD, y + track + RAIL / 2)
+    # the inner rails get straps but no label, since they are no ports of the array
     ports = list(zip(GATES, unit.gate_rails)) + list(zip(DRAINS, unit.drain_rails))
-    for index, (name, track) in enumerate(ports):
+    straps = ports + list(zip(INNERS, unit.inner_rails))
+    for index, (name, track) in enumerate(straps):
         # between one column's gate via and the next column's drain via
-        column = 1 + int((index + 0.5) * columns / len(ports))
+        column = 1 + int((index + 0.5) * columns / len(straps))
         x = (column + 1) * pitch - 0.08
         drawing.box("Metal3.drawing", x - STRAP / 2, height + track - 0.5, x + STRAP / 2, top + PAD)
         for row in range(1, rows + 1):
             drawing.square("Via2.drawing", x, row * height + track, VIA)
-        drawing.label("Metal3", name, x, top + PAD - 0.4, STRAP, 0.6)
+        if name not in INNERS:
+            drawing.label("Metal3", name, x, top + PAD - 0.4, STRAP, 0.6)
     drawing.label("Metal1", "VDDA", tie[0] + PAD / 2, top / 2, TIE_METAL, 1.0)
 
     devices = args.rows * args.columns * args.segments

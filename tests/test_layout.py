@@ -68,8 +68,8 @@ def test_good_build(tmp_path):
 def test_four_segments(tmp_path):
     schematic = (ROOT / "cells" / "dac_array.sp").read_text()
     unit = re.search(r"^\.subckt dac_unit.*?^\.ends", schematic, re.M | re.S).group(0)
-    chain = ["XMA D G S1 VDDA", "XMB S1 G S2 VDDA", "XMC S2 G S3 VDDA", "XMD S3 G VDDA VDDA"]
-    longer = "\n".join([".subckt dac_unit D G VDDA"] + [f"{nodes} sg13_lv_pmos w=0.15u l=5.5u ng=1" for nodes in chain]
+    chain = ["XMA D G N1 VDDA", "XMB N1 G S VDDA", "XMC S G N2 VDDA", "XMD N2 G VDDA VDDA"]
+    longer = "\n".join([".subckt dac_unit D G S VDDA"] + [f"{nodes} sg13_lv_pmos w=0.15u l=5.5u ng=1" for nodes in chain]
                        + [".ends dac_unit"])
     (tmp_path / "four.sp").write_text(schematic.replace(unit, longer))
     result, out = draw(tmp_path, "--schematic", str(tmp_path / "four.sp"), "--segments", "4", "--length", "5.5")
