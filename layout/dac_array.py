@@ -38,8 +38,8 @@ PAD = CONT + 2 * CONT_IN_ACTIVE
 GAP = 2 * POLY_TO_ACTIVE + PAD     # between two segments: room for a dummy's inner contact
 JUMPER = 0.21                      # Metal1 under Via1 (V1.c)
 RAIL = 0.24                        # Metal2
-RAIL_PITCH = 0.80                  # gate rails, below the contact gap
-UPPER_PITCH = 0.50                 # inner and drain rails, above it
+RAIL_PITCH = 0.80                  # gate and drain rails
+INNER_PITCH = 0.50                 # inner rails, which sit still while their bit settles
 STRAP = 0.30                       # Metal3
 TIE_METAL = 0.28
 
@@ -146,18 +146,31 @@ class Unit:
             raise Refused("a single-segment unit has no gap for its gate contact")
         low = (self.source_pad + PAD + 0.5, self.contact_gap - 0.3)
         high = (self.contact_gap + GAP + 0.6, self.drain_pad - 0.4)
-        tracks = []
-        for (start, stop), count, pitch in ((low, len(GATES), RAIL_PITCH), (high, len(INNERS) + len(DRAINS), UPPER_PITCH)):
-            span = (count - 1) * pitch
-            if stop - start < span:
-                raise Refused(f"{count} rails need {span:.2f} um, but a {self.length} um segment leaves "
-                              f"{stop - start:.2f} um for them")
-            first = (start + stop - span) / 2
-            tracks.append([snap(first + index * pitch) for index in range(count)])
 
-        # inner rails below the drain rails, so that a unit's two jumpers never meet
-        gates, upper = tracks
-        return gates, upper[:len(INNERS)], upper[len(INNERS):]
+        # Half the inner rails go over each segment, next to the contact gap, so that the gate
+        # and drain rails keep their wide pitch: at 0.5 um the drain rails' coupling doubled,
+        # and the small bits' drains then settled too slowly for the comparator.
+        half = len(INNERS) // 2
+        pitches = [RAIL_PITCH] * (len(GATES) - 1) + [RAIL_PITCH] + [INNER_PITCH] * (len(INNERS) - half - 1)
+        below = self.place(low, pitches)
+        pitches = [INNER_PITCH] * (half - 1) + [RAIL_PITCH] + [RAIL_PITCH] * (len(DRAINS) - 1)
+        above = self.place(high, pitches)
+        gates, inner_low = below[:len(GATES)], below[len(GATES):]
+        inner_high, drains = above[:half], above[half:]
+        return gates, inner_high + inner_low, drains
+
+    def place(self, span, pitches):
+        """Tracks at the given steps, centred in span."""
+        start, stop = span
+        length = sum(pitches)
+        if stop - start < length:
+            raise Refused(f"{len(pitches) + 1} rails need {length:.2f} um, but a {self.length} um segment "
+                          f"leaves {stop - start:.2f} um for them")
+        first = (start + stop - length) / 2
+        tracks = [first]
+        for pitch in pitches:
+            tracks.append(tracks[-1] + pitch)
+        return [snap(track) for track in tracks]
 
 
 class Drawing:
@@ -255,13 +268,15 @@ def draw_unit(drawing, unit, x, y, net, rails):
     drawing.square("Via1.drawing", centre, drain_rail, VIA)
     drawing.square("Via1.drawing", gate_contact[0], gate_rail, VIA)
 
-    # the inner node of the contact gap up to its bit's rail, in a jumper of minimum width that
-    # keeps Metal1 space from the gate contact's landing beside it
+    # the inner node of the contact gap to its bit's rail, up or down, in a jumper of minimum
+    # width; the via sits off centre to keep Metal1 space from the gate jumper beside it
     inner_x, middle = (inner[0] + inner[1]) / 2, y + u.contact_gap + GAP / 2
+    via_x = inner_x - 0.03
     drawing.square("Cont.drawing", inner_x, middle, CONT)
-    drawing.box("Metal1.drawing", inner_x - CONT / 2, middle - CONT / 2 - 0.05, inner_x + CONT / 2, inner_rail)
-    drawing.box("Metal1.drawing", inner_x - VIA / 2 - 0.01, inner_rail - VIA / 2 - 0.05, inner_x + VIA / 2 + 0.01, inner_rail + VIA / 2 + 0.05)
-    drawing.square("Via1.drawing", inner_x, inner_rail, VIA)
+    drawing.box("Metal1.drawing", inner_x - CONT / 2, min(middle - CONT / 2 - 0.05, inner_rail),
+                inner_x + CONT / 2, max(middle + CONT / 2 + 0.05, inner_rail))
+    drawing.box("Metal1.drawing", via_x - VIA / 2 - 0.01, inner_rail - VIA / 2 - 0.05, via_x + VIA / 2 + 0.01, inner_rail + VIA / 2 + 0.05)
+    drawing.square("Via1.drawing", via_x, inner_rail, VIA)
 
 
 def build(args):
