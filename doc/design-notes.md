@@ -100,6 +100,17 @@ from each row's middle in point-mirrored pairs.
 point needed dynamic gmin stepping and took 7.7 min with the SPARSE solver, against 1.5 min for
 the schematic. KLU takes about 10 s for the same solution, so every configuration uses KLU.
 
+**Inner rails at the drain rails' pitch.** The first drawing with one inner node a bit put the
+ten inner rails beside the ten drain rails above the contact gap, all at 0.5 um pitch. The
+coupling between neighbouring drain rails went from 75 to 168 fF a side, so D0 to D7 carried
+about 380 fF in place of 200 fF, and the small bits' drains charged too slowly for the
+comparator: at tt the codes at -20 and 110 C moved from 328 and 461 to 329 and 463 (merged
+extraction, single `signoff sim` runs of two sweep decks). The same merged devices with the
+previous drawing's capacitors gave 328 and 461 again, so the wiring and not the merge moved
+them. Half the inner rails now sit over each segment, next to the contact gap, at 0.5 um pitch
+among themselves, and the gate and drain rails keep 0.8 um. The drain rails are back at 160 to
+514 fF, and the same two decks give 328 and 462.
+
 **Thin leakage margin at ff_hot.** The 0.15/18 um unit leaks about 12.5 pA when off at ff and
 110 C (I_u/2160), more than the I_u/3000 of the plan, which leaves 6% of margin on the array's
 own row (0.236 LSB against 0.25) before the switch and cascodes are counted.
