@@ -57,6 +57,11 @@ merged: layout
 	signoff extract signoff/dac_array.toml dac_array
 	$(PYTHON) layout/merge.py build/extracted/dac_array.spice build/layout/dac_array.merged.spice
 
+# Magic's own netlist of the array against the merged one, on sweep, dac_step and stab, into doc/array_equivalence.md
+.PHONY: equivalence
+equivalence: setup seq merged
+	$(PYTHON) benches/array_equivalence.py doc/array_equivalence.md
+
 # the sequencer through the stock ORFS flow, into build/flow
 flow: setup
 	$(PYTHON) benches/flow.py

@@ -1,5 +1,6 @@
 """Whole converter across temperature: one deck a temperature, four at a time, then the two-point fit."""
 
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,7 +28,7 @@ STARTS = [
 ]
 
 
-def convert_all(body_file, names, run_dir, workers=WORKERS):
+def convert_all(body_file, names, run_dir, workers=WORKERS, temps=TEMPS_C):
     library = ROOT / "build" / "seq" / "seq_cosim.so"
     if not library.exists():
         raise FileNotFoundError(f"{library} is missing: run make seq")
@@ -55,19 +56,38 @@ def convert_all(body_file, names, run_dir, workers=WORKERS):
         raise RuntimeError(f"every start failed at {temp_c} C: " + "; ".join(failures))
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, TEMPS_C))
+        return list(pool.map(one, temps))
 
 
-def main():
+def chosen_temps(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--temps", help="some of the sweep's temperatures in C, with commas between them, "
+                                        "for their codes alone (no fit)")
+    args = parser.parse_args(argv)
+    if args.temps is None:
+        return TEMPS_C
+    try:
+        temps = [int(text) for text in args.temps.split(",")]
+    except ValueError:
+        parser.error(f"--temps {args.temps}: not whole degrees")
+    stray = [temp_c for temp_c in temps if temp_c not in TEMPS_C]
+    if stray or len(set(temps)) != len(temps):
+        parser.error(f"--temps {args.temps}: each must be one of {TEMPS_C}, once")
+    return sorted(temps)
+
+
+def main(argv=None):
+    temps = chosen_temps(argv)
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    results = convert_all("conversion.cir", ["code", "t_done_us"], run_dir)
+    results = convert_all("conversion.cir", ["code", "t_done_us"], run_dir, temps=temps)
     codes = [figures["code"] for figures in results]
-    for temp_c, code in zip(TEMPS_C, codes):
+    for temp_c, code in zip(temps, codes):
         label = f"m{-temp_c}" if temp_c < 0 else str(temp_c)
         print(f"code_{label} = {int(code)}")
-    errors = measure.two_point_errors(TEMPS_C, codes)
-    print(f"err_c = {measure.worst(errors):.4f}")
-    print(f"code_falls = {measure.code_falls(TEMPS_C, codes)}")
+    if temps == TEMPS_C:
+        errors = measure.two_point_errors(TEMPS_C, codes)
+        print(f"err_c = {measure.worst(errors):.4f}")
+        print(f"code_falls = {measure.code_falls(TEMPS_C, codes)}")
     print(f"restarted_decks = {sum(1 for figures in results if figures['retries'] > 0)}")
 
 
