@@ -104,33 +104,32 @@ fast Liberty corners of the standard cells.
 
 ## Use
 
-Two commands do the set-up and the work on a fresh machine with the tools below:
+The project needs `signoff`, the sign-off tool of this flow. Only a run whose last line reads
+SIGNOFF PASS is signed off; while any row stands in `signoff/pending` the verdict is SIGNOFF
+OPEN. Besides it, the project uses ngspice 45 with d_cosim, Verilator, Icarus Verilog 13,
+KLayout with its Python module, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`,
+OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME` (OpenROAD and Yosys on the
+path), and Python 3 with numpy and pytest.
 
-    make sweep     # the whole converter on transistors at typical, -20 to 110 C
-    make test      # tests of the measurement code and the layout script
-    make seq-bench # the sequencer's self-checking bench in Icarus
+| command | what it does |
+|---|---|
+| `make test` | pytest of the measurement code, the model fit, the array merge and the layout script |
+| `make layout` | draws the DAC array into `build/layout/dac_array.gds` |
+| `make merged` | Magic's netlist of the drawn array, and its merged form `build/layout/dac_array.merged.spice` |
+| `make sweep` | the whole converter on transistors at typical, -20 to 110 C |
+| `make seq-bench` | the sequencer's self-checking bench in Icarus |
+| `make model` | the real-number model against the transistors at typical |
+| `make records` | long runs of the model into `doc/records.md` |
+| `make equivalence` | Magic's netlist of the array against the merged one, into `doc/array_equivalence.md` |
+| `make crossings` | block benches at the crossings of the specification's ranges, into `doc/crossings.md` |
+| `make flow` | the sequencer through the stock ORFS flow, into `build/flow` |
+| `make signoff` | `signoff run` on the whole IP |
 
-`make flow` places and routes the sequencer on its own (see Sequencer layout).
-
-    make model     # the real-number model against the transistors at typical
-    make records   # long runs of the model into doc/records.md
-    make test      # tests of the measurement code, the model and the layout script
-
-`make sweep` installs the Python packages, builds the sequencer library with Verilator, draws
-the DAC array (`make layout`, into `build/layout/`) and runs the `sweep` bench at the typical
-corner on the extracted array. CI runs `.ci/run`, which also runs `signoff run` on every
-configuration in `signoff/`: `phorvo.toml` (kind models, the whole IP) and `dac_array.toml`
-(kind analog, the drawn array alone with DRC, LVS and its leakage row).
-
-The project needs `signoff`, the sign-off tool of this flow, as well as ngspice 45 with
-d_cosim, Verilator, Icarus Verilog 13, KLayout with its Python module, Magic and Netgen, the IHP
-SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts with its ihp-sg13g2 platform under
-`$FLOW_HOME` (OpenROAD and Yosys on the path), and Python 3 with numpy, pytest and klayout.
-
-d_cosim, Verilator, Icarus Verilog 13, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and Python 3 with numpy, pytest and klayout.
-Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met the
-verdict is SIGNOFF OPEN, with the open items listed in `signoff/pending`.
+Each target installs the Python packages and builds what it needs (the sequencer library with
+Verilator, the array and its merged netlist). CI runs `.ci/run`, which builds everything from
+a clean tree, runs `make test`, and then `signoff run` on every configuration in `signoff/`:
+`phorvo.toml` (kind models, the whole IP) and `dac_array.toml` (kind analog, the drawn array
+alone with DRC, LVS and its two rows).
 
 VDDA and VDDD must be one supply, joined at the macro. The switch and power-down inputs are
 driven from the logic supply straight onto VDDA gates, so a split supply would leave their
@@ -319,16 +318,11 @@ moves by 2 LSB between 1.2 V and either end of the supply at a fixed temperature
 | folder | contents |
 |---|---|
 | `cells/` | leaf subcircuits and the top |
-| `rtl/` | the sequencer and its d_cosim wrapper |
-| `tb/` | the sequencer's self-checking Icarus bench |
-
 | `rtl/` | the sequencer, its d_cosim wrapper and the real-number model |
+| `tb/` | the sequencer's self-checking Icarus bench |
 | `benches/` | ngspice decks, the conversion harness and the Python measurements |
-| `signoff/` | the configuration, the copy of the locked limits, the pending list |
-| `layout/` | the array's klayout.db script and its plot |
-| `tests/` | pytest of the measurements and the layout script, `tests/cases/` their inputs, `tests/faults/` planted faults |
-| `doc/` | design review table, design notes, crossings record, layout plot |
-
+| `layout/` | the array's klayout.db script, its merge script and its plot |
 | `flow/` | the sequencer's ORFS configuration, SDC, tracks, report script and layout plot |
-| `tests/` | pytest of the measurements and the layout script, `tests/cases/` report snippets, `tests/faults/` planted faults |
-| `doc/` | design review table, design notes, crossings record, layout plots |
+| `signoff/` | the configurations, the copies of the locked limits, the pending list |
+| `tests/` | pytest of the measurements, the merge and the layout script; `tests/cases/` their inputs, `tests/faults/` planted faults |
+| `doc/` | design review table, design notes, records of the crossings, the model and the array merge, plots |

@@ -503,3 +503,16 @@ form had changed, so it stopped with a TypeError. It now writes its own DAC swee
 same model codes as before (329 to 462). Against that CI run's sweep codes at tt, the worst
 difference is +1 LSB. The second was the sleep bench at ff_hot. It ran past its 20-minute
 time-out on a machine loaded twice over, and its time-out is now 60 minutes.
+
+## Sixth round (merged array, CI time)
+
+Figures in this section come from single `signoff sim` runs outside CI, with the array from its
+merged extraction and every other block from its schematic.
+
+**Looser charge tolerance rejected.** A conversion deck at tt, 50 C took 21.8 s with
+`chgtol=1e-13` against 35.5 s at the default (2087 time points against 3931, the same code), so
+we tried it on every bench. It moved the tt codes at 40, 60, 70, 80 and 90 C by one, one deck at
+tt and one at ss_cold had to be restarted, every start of the ff_hot deck at 10 C stopped, and
+the wake run stopped in the CTAT bipolar at all three corners (8.8 to 38 us). The benches keep
+the default tolerance.
+
