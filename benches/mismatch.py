@@ -1,6 +1,8 @@
 """One mismatch sample: DC currents of the DAC and of the comparator's trip, then the conversion equation."""
 
 import os
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -38,6 +40,121 @@ NEWTON = ".option method=gear gminsteps=0 itl2=200\n"
 # nodesets, because nodes between two off devices carry only femtoamperes there.
 TRIP_NEWTON = ".option method=gear gminsteps=0 itl2=400 rshunt=1e12\n"
 
+# The merged extraction that signoff hands us gives each bit one device with m, and copies made
+# with m share one width and length draw. So every deck here takes the schematic array, one
+# device a segment, in its place. The extraction only adds capacitance, which DC never sees.
+ARRAY = "dac_array"
+ARRAY_SCHEMATIC = ROOT / "cells" / "dac_array.sp"
+TRANSISTOR_KINDS = ("PSP103VA", "PSPNQS103VA")
+PASSIVE_KINDS = ("Capacitor", "Resistor")
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b\s*([^\s;$]*)", re.IGNORECASE)
+INVENTORY_LINE = re.compile(r"^\s*(\w+):\s*(\d+)\s*$")
+
+
+# array swap
+
+def subcircuits(lines):
+    """Top-level subcircuit definitions of a netlist as (lowercase name, first line, .ends line)."""
+    found, open_blocks = [], []
+    for index, line in enumerate(lines):
+        if match := SUBCKT.match(line):
+            open_blocks.append((match[1].lower(), index))
+        elif match := ENDS.match(line):
+            if not open_blocks:
+                raise ValueError(f"line {index + 1}: .ends outside any subcircuit")
+            name, first = open_blocks.pop()
+            if match[1] and match[1].lower() != name:
+                raise ValueError(f"line {index + 1}: .ends {match[1]} closes subcircuit {name}")
+            if not open_blocks:
+                found.append((name, first, index))
+    if open_blocks:
+        raise ValueError(f"subcircuit {open_blocks[-1][0]} has no .ends")
+    return found
+
+
+def swap_array(text, schematic):
+    """The netlist text with its one dac_array definition replaced by an .include of schematic."""
+    lines = text.splitlines()
+    blocks = subcircuits(lines)
+    arrays = [block for block in blocks if block[0] == ARRAY]
+    if len(arrays) != 1:
+        raise ValueError(f"the netlist holds {len(arrays)} {ARRAY} subcircuits, not one")
+
+    # ngspice keeps a subcircuit's first definition, so a name that the schematic shares with
+    # the rest of the netlist would quietly take the other one
+    own = {name for name, _, _ in subcircuits(Path(schematic).read_text().splitlines())}
+    if ARRAY not in own:
+        raise ValueError(f"{schematic} defines no {ARRAY}")
+    shared = own & {name for name, _, _ in blocks if name != ARRAY}
+    if shared:
+        raise ValueError(f"{schematic} and the netlist both define {', '.join(sorted(shared))}")
+
+    _, first, last = arrays[0]
+    swapped = ["* dac_array: the schematic, one device a segment, in place of the extraction", f".include {schematic}"]
+    return "\n".join(lines[:first] + swapped + lines[last + 1:]) + "\n"
+
+
+def unmerged_netlist(folder):
+    """signoff's netlist with the schematic array swapped in, written into folder."""
+    _, netlist = decks.signoff_inputs()
+    path = Path(folder) / "cells_unmerged.spice"
+    path.write_text(swap_array(Path(netlist).read_text(), ARRAY_SCHEMATIC))
+    return path
+
+
+# array device count
+
+def read_inventory(log):
+    """Device counts by kind from the output of ngspice's inventory command."""
+    lines = log.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == "Circuit Inventory"]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} circuit inventories in the log, not one")
+    counts = {}
+    for line in lines[starts[0] + 1:]:
+        if not line.strip():
+            if counts:
+                break
+            continue
+        match = INVENTORY_LINE.match(line)
+        if not match or match[1] in counts:
+            raise ValueError(f"unreadable inventory line '{line.strip()}'")
+        counts[match[1]] = int(match[2])
+    if not counts:
+        raise ValueError("the circuit inventory is empty")
+    return counts
+
+
+def transistors(counts):
+    """Transistors in an inventory; a device kind that is neither one nor a wiring element is refused
+    rather than left out of the count."""
+    unknown = set(counts) - set(TRANSISTOR_KINDS) - set(PASSIVE_KINDS)
+    if unknown:
+        raise ValueError(f"unexpected device kinds {', '.join(sorted(unknown))}")
+    total = sum(counts.get(kind, 0) for kind in TRANSISTOR_KINDS)
+    if total == 0:
+        raise ValueError("no transistors in the inventory")
+    return total
+
+
+def array_instance(circuit):
+    lines = [line for line in circuit.splitlines() if re.match(rf"(?i)^x\S*\s.*\s{ARRAY}\s*$", line)]
+    if len(lines) != 1:
+        raise ValueError(f"the DAC deck holds {len(lines)} {ARRAY} instances, not one")
+    return lines[0]
+
+
+def array_devices(folder, netlist):
+    """ngspice's own count of the transistors in the DAC deck's array instance, built from the same
+    header and netlist as the decks. No analysis runs, so the deck quits by itself."""
+    header, _ = decks.signoff_inputs()
+    instance = array_instance((ROOT / "benches" / "mismatch_dac.cir").read_text())
+    body = f"{instance}\n.control\ninventory\nquit 0\n.endc\n"
+    log = decks.run(folder, decks.compose("phorvo mismatch array inventory", header, netlist, body), "array_inventory")
+    return transistors(read_inventory(log))
+
 
 def sweep_temps(sweep):
     return f"dc temp {sweep[0]:g} {sweep[-1]:g} {sweep[1] - sweep[0]:g}"
@@ -49,10 +166,11 @@ def solve(folder, name, text):
     return log.count("Starting source stepping")
 
 
-def settled(folder, name, circuit, temp_c, stop_us, starts, sources=SOURCES):
+def settled(folder, name, circuit, temp_c, stop_us, starts, sources=SOURCES, netlist=None):
     """Nodesets of every node at the end of a transient from a cold supply at temp_c, and
-    how many starts stalled before it."""
-    header, netlist = decks.signoff_inputs()
+    how many starts stalled before it; on signoff's netlist unless another is given."""
+    header, given = decks.signoff_inputs()
+    netlist = netlist or given
     failures = []
     for options, largest in starts:
         text = options + decks.settle_text(circuit, sources, stop_us, stop_us - 1, step="0.1u", largest=largest)
@@ -66,12 +184,13 @@ def settled(folder, name, circuit, temp_c, stop_us, starts, sources=SOURCES):
     raise RuntimeError(f"{name}: every start stalled: " + "; ".join(failures))
 
 
-def dac(folder, supply):
+def dac(folder, supply, netlist):
     # Every bit off first, from the settled state, then every bit on from the off solution.
     # Newton failed the other way round, from on-state nodesets to every bit off.
-    header, netlist = decks.signoff_inputs()
+    header, _ = decks.signoff_inputs()
     circuit = (ROOT / "benches" / "mismatch_dac.cir").read_text()
-    nodesets, retries = settled(folder, "dac_settle", circuit, mismatch_post.DAC_SWEEP_C[0], DAC_SETTLE_US, DAC_STARTS)
+    nodesets, retries = settled(folder, "dac_settle", circuit, mismatch_post.DAC_SWEEP_C[0], DAC_SETTLE_US, DAC_STARTS,
+                                netlist=netlist)
     columns = " ".join(mismatch_post.DAC_ON_COLUMNS)
     control = f"""
 .control
@@ -86,14 +205,14 @@ wrdata dac_on.txt {columns}
     return solve(folder, "mismatch_dac", text), retries
 
 
-def trip(folder, temp_c):
+def trip(folder, temp_c, netlist):
     # One deck a temperature: a nested sweep restarts every outer step from the nodesets,
     # which are only right at the temperature they were settled at.
-    header, netlist = decks.signoff_inputs()
+    header, _ = decks.signoff_inputs()
     span = mismatch_post.TRIP_SPAN_NA
     circuit = f".param trip_span_na={span}\n"
     circuit += (ROOT / "benches" / "mismatch_trip.cir").read_text()
-    nodesets, retries = settled(folder, "trip_settle", circuit, temp_c, TRIP_SETTLE_US, TRIP_STARTS)
+    nodesets, retries = settled(folder, "trip_settle", circuit, temp_c, TRIP_SETTLE_US, TRIP_STARTS, netlist=netlist)
     control = f"""
 .control
 dc VX 0 {4 * span} {mismatch_post.TRIP_STEP_NA}
@@ -108,14 +227,22 @@ wrdata {mismatch_post.trip_file(temp_c)} v(cmp)
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    stepped, retries = dac(folder, supply)
-    for temp_c in TEMPS:
-        more_stepped, more_retries = trip(folder, temp_c)
-        stepped += more_stepped
-        retries += more_retries
-    print(f"source_stepping = {stepped}")
-    print(f"settle_retries = {retries}")
-    mismatch_post.main()
+    netlist = unmerged_netlist(folder)
+    print(f"array_devices = {array_devices(folder, netlist)}", flush=True)
+
+    # the time goes to the log of a failed sample too
+    try:
+        stepped, retries = dac(folder, supply, netlist)
+        for temp_c in TEMPS:
+            more_stepped, more_retries = trip(folder, temp_c, netlist)
+            stepped += more_stepped
+            retries += more_retries
+        print(f"source_stepping = {stepped}")
+        print(f"settle_retries = {retries}")
+        mismatch_post.main()
+    finally:
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}", flush=True)
 
 
 if __name__ == "__main__":
