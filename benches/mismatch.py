@@ -22,7 +22,7 @@ SOURCES = {
 }
 
 # The transient only guides Newton, which then solves to the usual tolerances, so the DAC's
-# first try runs loose (12 s in place of 21 s for 4 us of the extracted array). The CTAT's
+# first try runs loose (12 s in place of 21 s for 4 us, measured on the extracted array). The CTAT's
 # bipolar can stall a transient just after release, and which start stalls is hard to
 # foresee, so a stalled one is run again from the next start: options, largest step.
 LOOSE = ".option reltol=1e-2 vntol=1e-4\n"

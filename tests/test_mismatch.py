@@ -112,6 +112,28 @@ def test_swap_refuses_a_missing_schematic(tmp_path):
         mismatch.swap_array(MERGED, tmp_path / "none.sp")
 
 
+def test_unmerged_netlist_written_beside_the_run(tmp_path, monkeypatch):
+    run = tmp_path / "run"
+    run.mkdir()
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(MERGED)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+    path = mismatch.unmerged_netlist(run)
+    assert path == run / "cells_unmerged.spice"
+    assert f".include {mismatch.ARRAY_SCHEMATIC}" in path.read_text()
+
+    netlist.write_text(MERGED.split("* ptat")[1])
+    with pytest.raises(ValueError, match="0 dac_array"):
+        mismatch.unmerged_netlist(run)
+    netlist.unlink()
+    with pytest.raises(FileNotFoundError):
+        mismatch.unmerged_netlist(run)
+
+
 def test_project_schematic_fits_the_project_netlist():
     cells = Path(__file__).resolve().parents[1] / "cells"
     text = "\n".join((cells / f"{name}.sp").read_text() for name in ("ptat", "ctat", "dac_switch", "dac_ref", "comparator"))
