@@ -234,3 +234,80 @@ Third review: the DAC revision
      - A figure that can't show a fault
      - The ratio is compared with 11/8.
      - ``ptat_check`` (``ratio_err_max_pct``: 1.0 to 3.4%, worst with IN at 0.4 V). Closed.
+
+Fourth review: the drawn array simulated merged
+-----------------------------------------------
+
+F1 to F6 were found in the plan to simulate the drawn array with its parallel devices merged.
+M1 and M5 were found in the landed design, from its clean-clone CI run and its README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - F1
+     - ``rfmode=1`` on a 0.15/22 um unit selects the kit's RF card, whose charge model is
+       0.48 um wider: 235 fF of gate against 52 fF, so GREF's heaviest load goes from about
+       25 to 110 pF and ``dac_settling`` would read about 25 LSB at ff_hot.
+     - Blocks dac_settling, temp_error
+     - The quasi-static card is kept with two segments a unit, and the inner nodes of each bit
+       are joined instead, so that the parallel devices merge exactly. No deck sets ``rfmode``.
+     - ``make equivalence`` (``doc/array_equivalence.md``) and ``stab`` and ``dac_step`` at every
+       corner. Closed.
+   * - F2
+     - A merged bank with m = 512 and the sum of its 512 junction areas counts each area 512
+       times: about 31 pF on DREF where the layout has about 67 fF.
+     - Hides DREF's dip, moves GREF's loop pole
+     - ``layout/merge.py`` gives each merged device the mean junction area and perimeter of
+       its members, and refuses a netlist whose per-net sums differ from Magic's.
+     - The script's printed sums per net on every ``make merged``, and
+       ``tests/test_merge.py`` on a known four-unit netlist. Closed.
+   * - F3
+     - Once the whole IP names the merged netlist, ``mismatch`` would read it too, so bit 7's
+       128 units would share one 2.7% width draw: 10.4 LSB at 3 sigma at the 384 step.
+     - Blocks mismatch_error
+     - ``benches/mismatch.py`` swaps the schematic array (one instance a segment) into every
+       deck and prints the number of array devices it simulated.
+     - ``mismatch`` prints ``array_devices = 2048`` in every sample; ``tests/test_mismatch.py``.
+       Closed.
+   * - F4
+     - One device a unit in place of two segments averages one width draw, not two: unit sigma
+       2.13% becomes 2.86%.
+     - Moves mismatch_error
+     - Two 0.15/11 um segments a unit are kept in the schematic and the layout.
+     - ``mismatch`` at tt, 30 samples, on the schematic array. The row itself is open for other
+       causes (``signoff/pending``).
+   * - F5
+     - 150 core-minutes of CI would take at least 75 minutes on a 2-core machine.
+     - Blocks landing on a small machine
+     - The whole-IP benches simulate the merged array, and each bench's CPU time is recorded.
+     - The README's bench table, from the CI run.
+   * - F6
+     - LVS compares sizes within 1% after merging, so one bit-7 unit on bit 8's rails (257
+       against 256) passes it and puts a 1 LSB step at 384.
+     - Blocks temp_error, monotonic
+     - A row of the drawn array alone, ``array_bit_ratio``, reads each bit's current against
+       2^k bank units at tt (limit 0.1%).
+     - ``signoff/dac_array.toml``: the row, and the planted fault
+       ``tests/faults/dac_array_bit7_on_bit8.patch``, which LVS passes and the row catches
+       (-0.78% on bit 7). Closed.
+   * - M1
+     - A whole-converter deck on the 2600-device extracted array took 207 CPU-s idle and about
+       550 CPU-s loaded. CI ran about 350 core-minutes, so the model's planted fault was left
+       out.
+     - Blocks landing
+     - Revision 3 (one inner node a bit, merged extraction). A conversion deck now takes about
+       35 CPU-s, and the model fault is a ``[[fault]]`` of ``model_agreement``.
+     - The CI run's CPU time in the README's bench table.
+   * - M5
+     - The README's results mixed a CI run that failed with single runs and a model figure put
+       together from two runs, and its Use and Files sections repeated themselves.
+     - Misleads a reader
+     - Every figure in the results table comes from the CI run of the landed commit, with its
+       corner and its source, and Use and Files say each thing once.
+     - Read against that run's report.
