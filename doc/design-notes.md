@@ -516,3 +516,15 @@ tt and one at ss_cold had to be restarted, every start of the ff_hot deck at 10 
 the wake run stopped in the CTAT bipolar at all three corners (8.8 to 38 us). The benches keep
 the default tolerance.
 
+**Mismatch on the schematic array: the cascode bias mirror.** With the schematic array swapped
+into every mismatch deck (2048 segment devices), 25 of 30 samples gave a figure, with mean
+0.99 C and sigma 3.77 C (-10.3 to +12.3 C at 3 sigma). Sample 23 reads 16.8 C, with every bit
+14% low against the bank at -20 C. The cause is in `dac_switch`: the minimum-size mirror
+XBN1/XBN2 (0.3/0.13 um) that feeds the cascode bias diode passed 41 nA of its 172 nA in that
+sample (90 of 168 nA in sample 3), so VCP sat at 0.669 V against 0.582 V, the bits' drains rose
+to about 1.06 V, and each bit's upper segment kept only 85 mV (230 mV in the bank). The upper
+segments leave saturation and every bit falls together. Sample 3 already has only 157 mV there
+at -20 C. The mirror needs sizing for matching, or VCP a lower level, without opening a leakage
+path in power-down (the pair is short because it is VCP's only path out when asleep). Not yet
+mended. Moving the array from 22 to 2048 devices also moved every later instance's draw, so
+samples can't be compared one by one with earlier runs.
