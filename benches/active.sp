@@ -13,5 +13,6 @@ let t_next = t_first + 9e-6
 meas tran idd avg i(VDDA) from=$&t_first to=$&t_next
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -30,5 +30,6 @@ echo "off_lsb = $&off_lsb"
 echo "lsb_na = $&lsb_na"
 echo "off_pa = $&off_pa"
 echo "vsg_ref = $vsg"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -46,5 +46,6 @@ let bank_na = bank_unit * 1e9
 echo "worst_error = $&worst"
 echo "bank_unit_na = $&bank_na"
 echo "dref = $drain_level"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

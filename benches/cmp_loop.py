@@ -51,6 +51,7 @@ def main():
             print(f"{kind}_{label}_{unit} = {value:.4g}")
         margins.append(figures["loop_margin_deg"])
     print(f"phase_margin_deg = {min(margins):.4g}")
+    decks.print_cpu_time()
 
 
 if __name__ == "__main__":

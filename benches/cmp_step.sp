@@ -56,5 +56,6 @@ echo "t_c3_ns = $&t_c3"
 echo "t_decide_ns = $&t_decide_ns"
 echo "sum_max_v = $&sum_max"
 echo "sum_min_v = $&sum_min"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -169,5 +169,6 @@ echo "pd_iin_in_low_na = $&pd_iin_low_na"
 echo "pd_iin_in_mid_na = $&pd_iin_mid_na"
 echo "pd_iin_in_high_na = $&pd_iin_high_na"
 echo "pd_out_max_v = $&pd_out_max"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -135,5 +135,6 @@ foreach v 108 132
   let x = ic_v * 1e6
   echo "ic_t27_v{$name}_ua = $&x"
 end
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -109,5 +109,6 @@ echo "num_ua_256 = $&num_ua_256"
 echo "ifs_ua = $&ifs_ua"
 echo "ifs_drift_lsb = $&ifs_drift_lsb"
 wrdata dac_step_wave.dat v(gref) v(dref) iout ifs inum
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

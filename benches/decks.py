@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -163,3 +164,12 @@ echo "{margin} = $&margin"
 echo "{prefix}_gain_db = $&gain_db"
 echo "{prefix}_unity_mhz = $&unity_mhz"
 """
+
+
+def print_cpu_time():
+    """The CPU time of this bench and every simulation it ran, as the figure cpu_s."""
+    used = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        used += usage.ru_utime + usage.ru_stime
+    print(f"cpu_s = {used:.1f}", flush=True)

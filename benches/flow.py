@@ -178,6 +178,7 @@ def main():
     print(f"area_um2 = {core_area:.1f}")
     print(f"cell_area_um2 = {cell_area:.1f}")
     print(f"idd_ua = {power / POWER_SUPPLY_V * 1e6:.3f}")
+    print(f"cpu_s = {cpu_s:.1f}")
 
 
 if __name__ == "__main__":

@@ -45,5 +45,6 @@ echo "off_lsb = $&off_lsb"
 echo "off_pa = $&off_pa"
 echo "lsb_na = $&lsb_na"
 echo "iu_na = $&iu_na"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

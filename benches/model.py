@@ -4,7 +4,6 @@ and the codes of the whole converter at the same 14 temperatures."""
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -182,11 +181,6 @@ def label(temp_c):
     return f"m{-temp_c:g}" if temp_c < 0 else f"{temp_c:g}"
 
 
-def print_cpu_time():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -209,7 +203,7 @@ def main():
     if blocks_only:
         for temp_c, model_code in zip(TEMPS_C, model_codes):
             print(f"model_code_{label(temp_c)} = {int(model_code)}")
-        print_cpu_time()
+        decks.print_cpu_time()
         return
 
     results = sweep.convert_all("conversion.cir", ["code", "t_done_us"], folder, workers=WORKERS)
@@ -223,7 +217,7 @@ def main():
         print(f"code_{label(temp_c)} = {int(transistor_code)}")
     print(f"restarted_decks = {sum(1 for figures in results if figures['retries'] > 0)}")
     print(f"code_err_lsb = {worst:g}")
-    print_cpu_time()
+    decks.print_cpu_time()
 
 
 if __name__ == "__main__":

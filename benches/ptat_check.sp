@@ -235,5 +235,6 @@ tran 10n 4u
 meas tran i132 find i(vfsc) at=3.9u
 let ip_supply_pct = (i132/$i108 - 1)*100
 echo "ip_supply_pct = $&ip_supply_pct"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -74,6 +75,9 @@ def main():
         print(line, file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -75,5 +75,6 @@ echo "cmp_out_mv = $&cmp_out_mv"
 echo "sum_v = $&v_sum"
 echo "dref_v = $&v_dref"
 echo "ib_v = $&v_ib"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -91,6 +91,7 @@ def main():
         if label.startswith("gref"):
             gref_margins.append(found["gref_margin_deg"])
     print(f"gref_phase_margin_deg = {min(gref_margins):.4g}")
+    decks.print_cpu_time()
 
 
 if __name__ == "__main__":

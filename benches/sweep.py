@@ -89,6 +89,7 @@ def main(argv=None):
         print(f"err_c = {measure.worst(errors):.4f}")
         print(f"code_falls = {measure.code_falls(TEMPS_C, codes)}")
     print(f"restarted_decks = {sum(1 for figures in results if figures['retries'] > 0)}")
+    decks.print_cpu_time()
 
 
 if __name__ == "__main__":

@@ -35,5 +35,6 @@ echo "gm_id_high = $&gm_id_high"
 echo "gm_id_low = $&gm_id_low"
 echo "vsg_on = $&vsg_on"
 echo "ic = $&ic"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -143,5 +143,6 @@ echo "t_wake50_us = $&t_wake50_us"
 echo "t_wake_us = $&t_wake_us"
 echo "t_ptat_us = $&t_ptat_us"
 echo "t_ctat_us = $&t_ctat_us"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end
