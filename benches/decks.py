@@ -98,7 +98,21 @@ def nodesets_at(names, data, time):
     rows = [row for row in data if row[0] <= time * (1 + 1e-9)]
     if not rows:
         raise ValueError(f"no point at or before {time}")
-    row = rows[-1]
+    return nodesets_of(names, rows[-1])
+
+
+def sweep_nodesets(path, sweep):
+    """.nodeset lines from the first point of a DC sweep's ascii raw file, whose scale must be
+    sweep exactly; a sweep cut short is refused."""
+    names, data = read_ascii_raw(path)
+    scale = [row[0] for row in data]
+    if not names[0].endswith(("-sweep", "-sweep)")) or len(scale) != len(sweep) or \
+            any(abs(a - b) > 1e-9 * max(1.0, abs(b)) for a, b in zip(scale, sweep)):
+        raise ValueError(f"{path}: not the sweep expected")
+    return nodesets_of(names, data[0])
+
+
+def nodesets_of(names, row):
     lines = []
     for name, value in zip(names[1:], row[1:]):
         if "#" in name or name.startswith("i("):

@@ -28,8 +28,19 @@ SOURCES = {
 LOOSE = ".option reltol=1e-2 vntol=1e-4\n"
 DAC_STARTS = [(LOOSE, "200n"), ("", "50n"), ("", "20n")]
 TRIP_STARTS = [("", "50n"), ("", "20n")]
+# The mismatch DAC decks settle on signoff's merged netlist, where the 20 ns start stalled in
+# none of 30 samples, bits off at -20 C or bits on at 110 C, and took no longer than the others.
+DAC_COLD_STARTS = [("", "20n"), ("", "50n"), (LOOSE, "200n")]
 DAC_SETTLE_US = 4
 TRIP_SETTLE_US = 4
+
+# Every bit on gets a deck of its own. From the bits-off nodesets, half of the samples found no
+# Newton point at the first bits-on point (110 C); source stepping then took 20 to 130 s on the
+# schematic array and fell back to a transient in one sample. A bits-on settle of 4 us is no
+# better, because DREF and the switch's VCP still drift then (1.04 V against 0.68 V for DREF in
+# one sample), but from 12 us Newton converges at once.
+BITS_ON = {"VB b 0 0": "VB b 0 pwl(0 0 0.5u {vdd})"}
+DAC_ON_SETTLE_US = 12
 
 # Some 10 C steps of the DAC sweep and the comparator's flip between two points of the trip
 # sweep take Newton more than the default 50 iterations a point, and ngspice then falls back
@@ -41,16 +52,33 @@ NEWTON = ".option method=gear gminsteps=0 itl2=200\n"
 TRIP_NEWTON = ".option method=gear gminsteps=0 itl2=400 rshunt=1e12\n"
 
 # The merged extraction that signoff hands us gives each bit one device with m, and copies made
-# with m share one width and length draw. So every deck here takes the schematic array, one
+# with m share one width and length draw. So every DC deck here takes the schematic array, one
 # device a segment, in its place. The extraction only adds capacitance, which DC never sees.
+# The DAC's settling transient only guides Newton, so it runs on the merged netlist, whose node
+# names (the inner rails S0 to S8 and SB among them) are those of the schematic array.
 ARRAY = "dac_array"
 ARRAY_SCHEMATIC = ROOT / "cells" / "dac_array.sp"
-TRANSISTOR_KINDS = ("PSP103VA", "PSPNQS103VA")
-PASSIVE_KINDS = ("Capacitor", "Resistor")
+ARRAY_INSTANCE = "xarray"
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b\s*([^\s;$]*)", re.IGNORECASE)
-INVENTORY_LINE = re.compile(r"^\s*(\w+):\s*(\d+)\s*$")
+
+# the DAC deck lists its devices before it sweeps, between these two lines of its log
+LISTING_START = "device listing start"
+LISTING_END = "device listing end"
+LISTING = f"""echo {LISTING_START}
+set altshow
+show all : w
+echo {LISTING_END}
+"""
+DEVICE_LINE = re.compile(r"^([a-z]\S*):$")
+MODEL_LINE = re.compile(r"^\s+model\s+=\s+(\S+)$")
+PARAMETER_LINE = re.compile(r"^\s+\w+\s+\S+$")
+TRANSISTOR_CARD = re.compile(r"(^|:)sg13g2_(lv|hv)_[np]mos_psp(_rf)?$")
+WIRING_KINDS = ("c", "r")
+
+# each trip deck writes its sweep for the next deck's nodesets
+TRIP_RAW = "trip_sweep.raw"
 
 
 # array swap
@@ -106,54 +134,45 @@ def unmerged_netlist(folder):
 
 # array device count
 
-def read_inventory(log):
-    """Device counts by kind from the output of ngspice's inventory command."""
+def read_devices(log):
+    """Each device of ngspice's listing in the log (show with altshow) with its model."""
     lines = log.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip() == "Circuit Inventory"]
-    if len(starts) != 1:
-        raise ValueError(f"{len(starts)} circuit inventories in the log, not one")
-    counts = {}
-    for line in lines[starts[0] + 1:]:
+    starts = [index for index, line in enumerate(lines) if line.strip() == LISTING_START]
+    ends = [index for index, line in enumerate(lines) if line.strip() == LISTING_END]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise ValueError(f"{len(starts)} device listing starts and {len(ends)} ends in the log, not one each")
+    devices, name = {}, None
+    for line in lines[starts[0] + 1:ends[0]]:
         if not line.strip():
-            if counts:
-                break
             continue
-        match = INVENTORY_LINE.match(line)
-        if not match or match[1] in counts:
-            raise ValueError(f"unreadable inventory line '{line.strip()}'")
-        counts[match[1]] = int(match[2])
-    if not counts:
-        raise ValueError("the circuit inventory is empty")
-    return counts
+        if match := DEVICE_LINE.match(line):
+            name = match[1]
+            if name in devices:
+                raise ValueError(f"device {name} listed twice")
+            devices[name] = None
+        elif (match := MODEL_LINE.match(line)) and name and devices[name] is None:
+            devices[name] = match[1]
+        elif not (PARAMETER_LINE.match(line) and name and devices[name]):
+            raise ValueError(f"unreadable device listing line '{line.strip()}'")
+    if not devices or None in devices.values():
+        raise ValueError("the device listing is empty or a device has no model")
+    return devices
 
 
-def transistors(counts):
-    """Transistors in an inventory; a device kind that is neither one nor a wiring element is refused
-    rather than left out of the count."""
-    unknown = set(counts) - set(TRANSISTOR_KINDS) - set(PASSIVE_KINDS)
-    if unknown:
-        raise ValueError(f"unexpected device kinds {', '.join(sorted(unknown))}")
-    total = sum(counts.get(kind, 0) for kind in TRANSISTOR_KINDS)
-    if total == 0:
-        raise ValueError("no transistors in the inventory")
-    return total
-
-
-def array_instance(circuit):
-    lines = [line for line in circuit.splitlines() if re.match(rf"(?i)^x\S*\s.*\s{ARRAY}\s*$", line)]
-    if len(lines) != 1:
-        raise ValueError(f"the DAC deck holds {len(lines)} {ARRAY} instances, not one")
-    return lines[0]
-
-
-def array_devices(folder, netlist):
-    """ngspice's own count of the transistors in the DAC deck's array instance, built from the same
-    header and netlist as the decks. No analysis runs, so the deck quits by itself."""
-    header, _ = decks.signoff_inputs()
-    instance = array_instance((ROOT / "benches" / "mismatch_dac.cir").read_text())
-    body = f"{instance}\n.control\ninventory\nquit 0\n.endc\n"
-    log = decks.run(folder, decks.compose("phorvo mismatch array inventory", header, netlist, body), "array_inventory")
-    return transistors(read_inventory(log))
+def array_transistors(devices, instance=ARRAY_INSTANCE):
+    """Transistors inside the array instance. A device there that is neither one nor a wiring
+    element is refused rather than left out of the count."""
+    count = 0
+    for name, model in devices.items():
+        if not name.lower().startswith(f"{name[0]}.{instance}."):
+            continue
+        if TRANSISTOR_CARD.search(model.lower()):
+            count += 1
+        elif name[0].lower() not in WIRING_KINDS:
+            raise ValueError(f"unexpected device {name} ({model}) in the array")
+    if count == 0:
+        raise ValueError(f"no transistors in {instance}")
+    return count
 
 
 def sweep_temps(sweep):
@@ -184,61 +203,106 @@ def settled(folder, name, circuit, temp_c, stop_us, starts, sources=SOURCES, net
     raise RuntimeError(f"{name}: every start stalled: " + "; ".join(failures))
 
 
+def swept(folder, name, text, printed=None):
+    """Run one DC deck of the DAC, whose device listing comes before its sweeps; returns how
+    often it went to source stepping and the array's transistors. The first deck prints that
+    count, even when its sweep loses Newton, and a later one must list the same."""
+    try:
+        log = decks.run(folder, text, name)
+    except RuntimeError:
+        log = (Path(folder) / f"{name}.log").read_text()
+        if printed is None and LISTING_END in log:
+            print(f"array_devices = {array_transistors(read_devices(log))}", flush=True)
+        raise
+    count = array_transistors(read_devices(log))
+    if printed is None:
+        print(f"array_devices = {count}", flush=True)
+    elif count != printed:
+        raise ValueError(f"{name}: {count} array transistors against {printed} in the first deck")
+    return decks.refuse_fallback(log, name).count("Starting source stepping"), count
+
+
 def dac(folder, supply, netlist):
-    # Every bit off first, from the settled state, then every bit on from the off solution.
-    # Newton failed the other way round, from on-state nodesets to every bit off.
+    # Every bit off, swept up from its state settled at -20 C; Newton lost one sample's bits-off
+    # solution below 0 C coming down. Every bit on, swept down from its own state settled at 110 C.
     header, _ = decks.signoff_inputs()
     circuit = (ROOT / "benches" / "mismatch_dac.cir").read_text()
-    nodesets, retries = settled(folder, "dac_settle", circuit, mismatch_post.DAC_SWEEP_C[0], DAC_SETTLE_US, DAC_STARTS,
-                                netlist=netlist)
-    columns = " ".join(mismatch_post.DAC_ON_COLUMNS)
+
+    nodesets, retries = settled(folder, "dac_settle", circuit, mismatch_post.DAC_SWEEP_C[0], DAC_SETTLE_US,
+                                DAC_COLD_STARTS)
     control = f"""
 .control
-{sweep_temps(mismatch_post.DAC_SWEEP_C)}
+{LISTING}{sweep_temps(mismatch_post.DAC_SWEEP_C)}
 wrdata dac_off.txt i(VOUT)
-alter VB dc = {supply}
-{sweep_temps(mismatch_post.DAC_ON_SWEEP_C)}
-wrdata dac_on.txt {columns}
 .endc
 """
-    text = decks.compose("phorvo mismatch dac", header, netlist, circuit + nodesets + NEWTON + control)
-    return solve(folder, "mismatch_dac", text), retries
+    text = decks.compose("phorvo mismatch dac, bits off", header, netlist, circuit + nodesets + NEWTON + control)
+    stepped, count = swept(folder, "mismatch_dac_off", text)
+
+    nodesets, more = settled(folder, "dac_settle_on", circuit, mismatch_post.DAC_ON_SWEEP_C[0], DAC_ON_SETTLE_US,
+                             DAC_COLD_STARTS, sources=SOURCES | BITS_ON)
+    control = f"""
+.control
+{LISTING}alter VB dc = {supply}
+{sweep_temps(mismatch_post.DAC_ON_SWEEP_C)}
+wrdata dac_on.txt {" ".join(mismatch_post.DAC_ON_COLUMNS)}
+.endc
+"""
+    text = decks.compose("phorvo mismatch dac, bits on", header, netlist, circuit + nodesets + NEWTON + control)
+    more_stepped, _ = swept(folder, "mismatch_dac_on", text, printed=count)
+    return stepped + more_stepped, retries + more
 
 
-def trip(folder, temp_c, netlist):
+def trip_circuit():
+    span = mismatch_post.TRIP_SPAN_NA
+    return f".param trip_span_na={span}\n" + (ROOT / "benches" / "mismatch_trip.cir").read_text()
+
+
+def trip(folder, temp_c, netlist, nodesets):
     # One deck a temperature: a nested sweep restarts every outer step from the nodesets,
     # which are only right at the temperature they were settled at.
     header, _ = decks.signoff_inputs()
     span = mismatch_post.TRIP_SPAN_NA
-    circuit = f".param trip_span_na={span}\n"
-    circuit += (ROOT / "benches" / "mismatch_trip.cir").read_text()
-    nodesets, retries = settled(folder, "trip_settle", circuit, temp_c, TRIP_SETTLE_US, TRIP_STARTS, netlist=netlist)
+    (Path(folder) / TRIP_RAW).unlink(missing_ok=True)
     control = f"""
 .control
 dc VX 0 {4 * span} {mismatch_post.TRIP_STEP_NA}
 wrdata {mismatch_post.trip_file(temp_c)} v(cmp)
+set filetype=ascii
+write {TRIP_RAW}
 .endc
 """
     text = decks.compose(f"phorvo mismatch trip at {temp_c:g} C", header, netlist,
-                         circuit + nodesets + TRIP_NEWTON + control, temp_c=temp_c)
-    return solve(folder, f"mismatch_trip_{temp_c:g}", text), retries
+                         trip_circuit() + nodesets + TRIP_NEWTON + control, temp_c=temp_c)
+    return solve(folder, f"mismatch_trip_{temp_c:g}", text)
+
+
+def trips(folder, netlist):
+    """The trip decks from hot to cold; returns how often they went to source stepping and how
+    many settling starts stalled. Only the first deck starts from a settled transient. Each later
+    one starts from the first point of the deck before, an operating point at the same input
+    current 10 C warmer, which saves 13 settles (13 CPU-s a sample)."""
+    nodesets, retries = settled(folder, "trip_settle", trip_circuit(), TEMPS[0], TRIP_SETTLE_US, TRIP_STARTS,
+                                netlist=netlist)
+    x, _ = mismatch_post.trip_sweep()
+    stepped = 0
+    for temp_c in TEMPS:
+        stepped += trip(folder, temp_c, netlist, nodesets)
+        nodesets = decks.sweep_nodesets(Path(folder) / TRIP_RAW, x)
+    return stepped, retries
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     netlist = unmerged_netlist(folder)
-    print(f"array_devices = {array_devices(folder, netlist)}", flush=True)
 
     # the time goes to the log of a failed sample too
     try:
         stepped, retries = dac(folder, supply, netlist)
-        for temp_c in TEMPS:
-            more_stepped, more_retries = trip(folder, temp_c, netlist)
-            stepped += more_stepped
-            retries += more_retries
-        print(f"source_stepping = {stepped}")
-        print(f"settle_retries = {retries}")
+        more_stepped, more_retries = trips(folder, netlist)
+        print(f"source_stepping = {stepped + more_stepped}")
+        print(f"settle_retries = {retries + more_retries}")
         mismatch_post.main()
     finally:
         children = resource.getrusage(resource.RUSAGE_CHILDREN)

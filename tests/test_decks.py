@@ -78,6 +78,50 @@ def test_nodesets_refuse_a_time_before_the_first_point(tmp_path):
         decks.nodesets_at(names, data, 0.5e-6)
 
 
+SWEEP = """Title: * trip
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 3
+No. Points: 3
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(xcmp.sum)\tvoltage
+\t2\tvx#branch\tcurrent
+Values:
+ 0\t0
+\t0.41
+\t-2e-12
+ 1\t2
+\t0.52
+\t-3e-12
+ 2\t4
+\t1.19
+\t-4e-12
+"""
+
+
+def test_sweep_nodesets_take_the_first_point(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text(SWEEP)
+    nodesets = decks.sweep_nodesets(path, [0, 2, 4])
+    assert nodesets == decks.SPARSE + ".nodeset v(xcmp.sum)=0.41\n"
+
+
+@pytest.mark.parametrize("sweep", [[0, 2], [0, 2, 4, 6], [0, 2, 5]], ids=["longer", "cut short", "other steps"])
+def test_sweep_nodesets_refuse_another_sweep(tmp_path, sweep):
+    path = tmp_path / "sweep.raw"
+    path.write_text(SWEEP)
+    with pytest.raises(ValueError, match="not the sweep"):
+        decks.sweep_nodesets(path, sweep)
+
+
+def test_sweep_nodesets_refuse_a_transient(tmp_path):
+    path = tmp_path / "settle.raw"
+    path.write_text(RAW)
+    with pytest.raises(ValueError, match="not the sweep"):
+        decks.sweep_nodesets(path, [1e-6, 2e-6])
+
+
 def test_raw_reader_refuses_a_short_file(tmp_path):
     path = tmp_path / "short.raw"
     path.write_text(RAW.rsplit("\t0.55", 1)[0])

@@ -32,16 +32,43 @@ Xbit0 D0 G0 S0 VDDA dac_unit
 .ends dac_array
 """
 
-INVENTORY = """
-Note: No compatibility mode selected!
+LISTING = """
+Circuit: * phorvo mismatch dac
 
-Circuit: * phorvo mismatch array inventory
+device listing start
+c.xctat.xcm.c1:
+    model              = cmim_core
+          w                    18
+vnum:
+    model              = V
+          w             ?????????
+n.xarray.xbit0.xmb.nsg13_lv_pmos:
+    model              = xarray.xbit0.xmb:sg13g2_lv_pmos_psp
+          w           1.47084e-07
+n.xarray.xbit0.xma.nsg13_lv_pmos:
+    model              = xarray.xbit0.xma:sg13g2_lv_pmos_psp
+          w            1.4449e-07
+n.xarray.xbank0.x1.xma.nsg13_lv_pmos:
+    model              = xarray.xbank0.x1.xma:sg13g2_lv_pmos_psp
+          w           1.52311e-07
+n.xptat.xrp1.nr1:
+    model              = xptat.xrp1:res_rppd
+          w              5.06e-07
+n.xref.xm1.nsg13_lv_nmos:
+    model              = xref.xm1:sg13g2_lv_nmos_psp
+          w                 1e-06
+device listing end
+ Reference value : -2.00000e+01
+"""
 
-Circuit Inventory
-
-PSP103VA: 2048
-
-ngspice-45 done
+MERGED_ARRAY = """device listing start
+n.xarray.x0.nsg13_lv_pmos:
+    model              = xarray.x0:sg13g2_lv_pmos_psp
+          w              1.5e-07
+c.xarray.cw0:
+    model              = C
+          w                     0
+device listing end
 """
 
 
@@ -143,45 +170,150 @@ def test_project_schematic_fits_the_project_netlist():
 
 # array device count
 
-def test_inventory_read():
-    assert mismatch.read_inventory(INVENTORY) == {"PSP103VA": 2048}
-    assert mismatch.transistors(mismatch.read_inventory(INVENTORY)) == 2048
+def test_listing_read_with_each_model():
+    devices = mismatch.read_devices(LISTING)
+    assert len(devices) == 7
+    assert devices["vnum"] == "V"
+    assert devices["n.xarray.xbit0.xma.nsg13_lv_pmos"] == "xarray.xbit0.xma:sg13g2_lv_pmos_psp"
 
 
-def test_inventory_of_the_merged_array_counts_its_devices_not_their_copies():
-    log = INVENTORY.replace("PSP103VA: 2048", "Capacitor: 498\nResistor: 2\nPSP103VA: 22")
-    assert mismatch.transistors(mismatch.read_inventory(log)) == 22
-
-
-def test_inventory_adds_every_transistor_kind():
-    log = INVENTORY.replace("PSP103VA: 2048", "PSP103VA: 1024\nPSPNQS103VA: 1024")
-    assert mismatch.transistors(mismatch.read_inventory(log)) == 2048
+def test_array_transistors_counted_inside_the_array_alone():
+    assert mismatch.array_transistors(mismatch.read_devices(LISTING)) == 3
+    assert mismatch.array_transistors(mismatch.read_devices(MERGED_ARRAY)) == 1
 
 
 @pytest.mark.parametrize("log", [
     "",
-    INVENTORY.replace("Circuit Inventory", "Circuit inventory follows"),
-    INVENTORY.replace("PSP103VA: 2048", "PSP103VA 2048"),
-    INVENTORY.replace("PSP103VA: 2048", "PSP103VA: 2048\nPSP103VA: 2048"),
-    INVENTORY.replace("PSP103VA: 2048\n", ""),
-    INVENTORY + INVENTORY,
-], ids=["empty", "no section", "garbled", "repeated kind", "no devices", "two inventories"])
-def test_inventory_refuses_a_missing_or_garbled_log(log):
+    LISTING.replace("device listing end", ""),
+    LISTING + LISTING,
+    LISTING.replace("vnum:", "vnum"),
+    LISTING.replace("    model              = V\n", ""),
+    LISTING.replace("c.xctat.xcm.c1:", "c.xctat.xcm.c1:\nn.xarray.xbit0.xma.nsg13_lv_pmos:"),
+    "device listing start\ndevice listing end\n",
+], ids=["empty", "unterminated", "two listings", "garbled name", "no model", "repeated device", "no devices"])
+def test_listing_refuses_a_missing_or_garbled_log(log):
     with pytest.raises(ValueError):
-        mismatch.read_inventory(log)
+        mismatch.read_devices(log)
 
 
-@pytest.mark.parametrize("counts", [{"Capacitor": 498}, {"PSP103VA": 2048, "Mos1": 4}, {"PSP103VA": 0}])
-def test_transistors_refuse_an_unknown_kind_or_none(counts):
+@pytest.mark.parametrize("listing", [
+    LISTING.replace("n.xarray.xbit0.xmb.nsg13_lv_pmos:\n    model              = xarray.xbit0.xmb:sg13g2_lv_pmos_psp",
+                    "d.xarray.xbit0.d1:\n    model              = xarray:dantenna"),
+    LISTING.replace("xarray", "xother"),
+], ids=["unknown kind", "no array"])
+def test_array_transistors_refuse_an_unknown_device_or_none(listing):
     with pytest.raises(ValueError):
-        mismatch.transistors(counts)
+        mismatch.array_transistors(mismatch.read_devices(listing))
 
 
-def test_array_instance_found_in_the_dac_deck():
+def test_dac_deck_names_the_array_instance_once():
     circuit = (mismatch.ROOT / "benches" / "mismatch_dac.cir").read_text()
-    line = mismatch.array_instance(circuit)
-    assert line.startswith("Xarray ") and line.split()[-1] == "dac_array"
-    with pytest.raises(ValueError):
-        mismatch.array_instance(circuit.replace(line, ""))
-    with pytest.raises(ValueError):
-        mismatch.array_instance(circuit + line + "\n")
+    lines = [line.split() for line in circuit.splitlines() if line.split() and line.split()[-1] == mismatch.ARRAY]
+    assert len(lines) == 1 and lines[0][0].lower() == mismatch.ARRAY_INSTANCE
+
+
+def test_listing_comes_before_the_sweeps():
+    lines = mismatch.LISTING.splitlines()
+    assert lines[0] == f"echo {mismatch.LISTING_START}" and lines[-1] == f"echo {mismatch.LISTING_END}"
+    assert "show all : w" in lines and not any(line.startswith("dc ") for line in lines)
+
+
+# trip decks
+
+def sweep_raw(points, first=0.45):
+    lines = ["Title: * trip", "Plotname: DC transfer characteristic", "Flags: real", "No. Variables: 3",
+             f"No. Points: {len(points)}", "Variables:", "\t0\tv(v-sweep)\tvoltage", "\t1\tv(xcmp.sum)\tvoltage",
+             "\t2\tvx#branch\tcurrent", "Values:"]
+    for index, x in enumerate(points):
+        lines += [f" {index}\t{x:g}", f"\t{first + 0.01 * index}", "\t-1e-12"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def signoff_inputs(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(MERGED)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
+def test_trip_decks_start_from_the_first_point_of_the_deck_before(tmp_path, monkeypatch, signoff_inputs):
+    x, _ = mismatch.mismatch_post.trip_sweep()
+    decks_run = []
+
+    def settled(folder, name, circuit, temp_c, stop_us, starts, netlist=None):
+        assert temp_c == mismatch.TEMPS[0] and starts == mismatch.TRIP_STARTS
+        return "* settled\n", 1
+
+    def run(folder, text, name):
+        decks_run.append((name, text))
+        (folder / mismatch.TRIP_RAW).write_text(sweep_raw(x, first=0.4 + 0.01 * len(decks_run)))
+        return "Note: Starting source stepping\n" if name.endswith("_-20") else ""
+
+    monkeypatch.setattr(mismatch, "settled", settled)
+    monkeypatch.setattr(mismatch.decks, "run", run)
+    stepped, retries = mismatch.trips(tmp_path, "cells.spice")
+    assert (stepped, retries) == (1, 1)
+    assert [name for name, _ in decks_run] == [f"mismatch_trip_{t:g}" for t in mismatch.TEMPS]
+    assert "* settled" in decks_run[0][1] and ".nodeset" not in decks_run[0][1]
+    assert ".nodeset v(xcmp.sum)=0.41\n" in decks_run[1][1] and ".temp 100" in decks_run[1][1]
+    assert ".nodeset v(xcmp.sum)=0.42\n" in decks_run[2][1]
+    assert "branch" not in decks_run[2][1]
+
+
+@pytest.mark.parametrize("raw", [None, "cut short", "garbled"])
+def test_trip_decks_refuse_a_missing_or_short_sweep(tmp_path, monkeypatch, signoff_inputs, raw):
+    x, _ = mismatch.mismatch_post.trip_sweep()
+    texts = {None: None, "cut short": sweep_raw(x[:50]), "garbled": sweep_raw(x).replace("No. Points: 193", "")}
+
+    def run(folder, text, name):
+        if texts[raw] is not None:
+            (folder / mismatch.TRIP_RAW).write_text(texts[raw])
+        return ""
+
+    monkeypatch.setattr(mismatch, "settled", lambda *args, **kwargs: ("* settled\n", 0))
+    monkeypatch.setattr(mismatch.decks, "run", run)
+    (tmp_path / mismatch.TRIP_RAW).write_text(sweep_raw(x))
+    with pytest.raises((OSError, ValueError)):
+        mismatch.trips(tmp_path, "cells.spice")
+
+
+def test_trip_deck_refuses_the_transient_fallback(tmp_path, monkeypatch, signoff_inputs):
+    monkeypatch.setattr(mismatch.decks, "run", lambda folder, text, name: "Note: Transient op started\n")
+    with pytest.raises(RuntimeError, match="transient fallback"):
+        mismatch.trip(tmp_path, 20.0, "cells.spice", "* settled\n")
+
+
+# DAC decks
+
+def test_first_dac_deck_prints_its_array_even_when_it_loses_newton(tmp_path, monkeypatch, capsys):
+    def run(folder, text, name):
+        (folder / f"{name}.log").write_text(LISTING + "doAnalyses: iteration limit reached\n")
+        raise RuntimeError("ngspice failed")
+
+    monkeypatch.setattr(mismatch.decks, "run", run)
+    with pytest.raises(RuntimeError):
+        mismatch.swept(tmp_path, "mismatch_dac_off", "* deck\n")
+    assert capsys.readouterr().out == "array_devices = 3\n"
+
+
+def test_later_dac_deck_must_list_the_same_array(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(mismatch.decks, "run", lambda folder, text, name: LISTING)
+    assert mismatch.swept(tmp_path, "mismatch_dac_on", "* deck\n", printed=3) == (0, 3)
+    assert capsys.readouterr().out == ""
+    with pytest.raises(ValueError, match="against 2048"):
+        mismatch.swept(tmp_path, "mismatch_dac_on", "* deck\n", printed=2048)
+
+
+def test_dac_deck_refuses_the_transient_fallback(tmp_path, monkeypatch):
+    monkeypatch.setattr(mismatch.decks, "run", lambda folder, text, name: LISTING + "Note: Transient op started\n")
+    with pytest.raises(RuntimeError, match="transient fallback"):
+        mismatch.swept(tmp_path, "mismatch_dac_off", "* deck\n")
+
+
+def test_bits_on_settle_ramps_the_bits_with_the_supply():
+    circuit = (mismatch.ROOT / "benches" / "mismatch_dac.cir").read_text()
+    text = mismatch.decks.settle_text(circuit, mismatch.SOURCES | mismatch.BITS_ON, 12, 11)
+    assert "VB b 0 pwl(0 0 0.5u {vdd})" in text and "VDDA vdda 0 pwl(0 0 0.5u {vdd})" in text
