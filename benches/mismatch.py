@@ -54,8 +54,10 @@ TRIP_NEWTON = ".option method=gear gminsteps=0 itl2=400 rshunt=1e12\n"
 # The merged extraction that signoff hands us gives each bit one device with m, and copies made
 # with m share one width and length draw. So every DC deck here takes the schematic array, one
 # device a segment, in its place. The extraction only adds capacitance, which DC never sees.
-# The DAC's settling transient only guides Newton, so it runs on the merged netlist, whose node
-# names (the inner rails S0 to S8 and SB among them) are those of the schematic array.
+# The DAC's settling transients only guide Newton, so they run on the merged netlist, whose node
+# names (the inner rails S0 to S8 and SB among them) are those of the schematic array. Its one
+# node more, Magic's untied_substrate behind wiring capacitors, gets a nodeset that ngspice
+# ignores with a warning.
 ARRAY = "dac_array"
 ARRAY_SCHEMATIC = ROOT / "cells" / "dac_array.sp"
 ARRAY_INSTANCE = "xarray"

@@ -516,3 +516,45 @@ tt and one at ss_cold had to be restarted, every start of the ff_hot deck at 10 
 the wake run stopped in the CTAT bipolar at all three corners (8.8 to 38 us). The benches keep
 the default tolerance.
 
+**Mismatch bench at 141 CPU-s a sample.** With the schematic array in every deck, 30 samples
+took 5275 CPU-s. One sample's time went to a separate deck counting the array's devices (4 s,
+nearly all of it the expansion of 2048 instances), the DAC's settle on the schematic array
+(56 s, one start stalled), the DAC deck (11 s) and 14 trip decks with their settles (40 s).
+In about half of the samples the DAC deck took 20 to 135 s more: its first bits-on point
+(110 C), started from the bits-off nodesets, found no Newton point, and source stepping on
+2388 devices took about 1300 iterations. During it Sparse reordered the matrix with 240,209
+fill-ins in place of about 1000, 29 ms a factorization. In sample 10 stepping failed and the
+deck fell back to a transient. A bits-on settle of 4 us didn't help, since DREF and the
+switch's VCP still drift then (DREF 1.04 V against 0.68 V at the operating point in one
+sample). Even the exact bits-off operating point at 110 C left sample 10 without a Newton
+point, because the switch's logic has to flip.
+
+The bench now runs as follows, at these mean CPU times over 30 samples (three at a time):
+
+| step | netlist | CPU-s |
+|---|---|---|
+| bits-off settle at -20 C, 4 us | merged | 3.1 |
+| bits-off deck, device listing, -20 to 110 C | schematic array | 7.5 |
+| bits-on settle at 110 C, 12 us | merged | 4.2 |
+| bits-on deck, device listing, 110 to -20 C | schematic array | 7.9 |
+| trip settle at 110 C | | 1.0 |
+| 14 trip decks, each from the first point of the one before | | 22.1 |
+
+No DAC deck went to source stepping. The err_c of the 25 samples that gave one before is the
+same to four decimals, and samples 1, 2, 9 and 22 now give one (sample 29 still falls back to
+a transient in its trip deck at -20 C). In samples 7, 15, 23 and 25 bits_gain_pct moved by
+up to 0.007 points, and in sample 7 bank_gain_pct by 0.003, because Newton from two starts
+agrees on the DAC currents only to about 3e-5 at the default reltol (the same four moved when
+only the bits-off settle went to the merged netlist). In sample 1 that is enough to move the
+code at 60 C between 411 and 412. Of 390 trip
+decks, one (sample 5 at 20 C) reads -26.86 nA from its chained start against -25.00 nA from
+its own settle, because the comparator's output at -26 nA lies within Newton's tolerance of
+both branches.
+
+Tried and dropped: one temperature sweep of the trip from a single settle (no Newton point at
+-20 C), `itl2=100` in the trip decks (samples 8 and 13 fell back to a transient), gmin stepping
+there (twice as slow), and the bits-off sweep in the bits-on deck, whose first point needs the
+same logic flip (fallback in sample 10 at 110 C and sample 1 at -20 C). KLU still runs out of
+memory with nodesets. Settling all 14 trip temperatures in one ngspice run gives the same
+nodesets as separate runs but saves only 6 s, and a stalled transient there still writes its
+file, from a plot that holds only the time.
