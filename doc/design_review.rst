@@ -273,8 +273,8 @@ M1 and M5 were found in the landed design, from its clean-clone CI run and its R
      - Blocks mismatch_error
      - ``benches/mismatch.py`` swaps the schematic array (one instance a segment) into every
        deck and prints the number of array devices it simulated.
-     - ``mismatch`` prints ``array_devices = 2048`` in every sample; ``tests/test_mismatch.py``.
-       Closed.
+     - ``mismatch`` printed ``array_devices = 2048`` in every sample of the CI run of de784d2;
+       ``tests/test_mismatch.py``. Closed.
    * - F4
      - One device a unit in place of two segments averages one width draw, not two: unit sigma
        2.13% becomes 2.86%.
@@ -286,7 +286,8 @@ M1 and M5 were found in the landed design, from its clean-clone CI run and its R
      - 150 core-minutes of CI would take at least 75 minutes on a 2-core machine.
      - Blocks landing on a small machine
      - The whole-IP benches simulate the merged array, and each bench's CPU time is recorded.
-     - The README's bench table, from the CI run.
+     - The README's bench table, from the clean-clone CI run of de784d2: 91 CPU-minutes and
+       16 minutes on 8 cores, faults included. Closed.
    * - F6
      - LVS compares sizes within 1% after merging, so one bit-7 unit on bit 8's rails (257
        against 256) passes it and puts a 1 LSB step at 384.
@@ -303,11 +304,12 @@ M1 and M5 were found in the landed design, from its clean-clone CI run and its R
      - Blocks landing
      - Revision 3 (one inner node a bit, merged extraction). A conversion deck now takes about
        35 CPU-s, and the model fault is a ``[[fault]]`` of ``model_agreement``.
-     - The CI run's CPU time in the README's bench table.
+     - The CI run of de784d2: 91 CPU-minutes in all, a conversion deck about 37 CPU-s, and the
+       model fault caught (-118 LSB). Closed.
    * - M5
      - The README's results mixed a CI run that failed with single runs and a model figure put
        together from two runs, and its Use and Files sections repeated themselves.
      - Misleads a reader
      - Every figure in the results table comes from the CI run of the landed commit, with its
        corner and its source, and Use and Files say each thing once.
-     - Read against that run's report.
+     - The README's results table, read against the report of the CI run of de784d2. Closed.

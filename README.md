@@ -41,60 +41,86 @@ PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
 
 ## Results
 
-Every bench simulates the DAC array from its extracted layout and every other block from its
-schematic, so each transistor figure below is "extracted array". Figures without a mark come
-from the clean-clone CI run of commit f36581e. That run ended SIGNOFF FAIL on two benches that
-later commits mend (see the design notes), and the rows below are from its own run folders.
-Figures marked (B) come from single `signoff sim` runs outside CI on the same circuits, and the
-figure marked (C) is put together from two single runs outside CI, as described under Model. The
+Every figure below comes from the clean-clone CI run of commit de784d2 (`.ci/run` with an empty
+HOME on an 8-core machine: 16 minutes of wall time, 91 CPU-minutes). That run ended SIGNOFF
+PASS for `dac_array.toml` and SIGNOFF OPEN for `phorvo.toml`, every failed item being on the
+pending list. The commits after it change only documents and one comment.
+
+The transistor figures simulate the DAC array from its extracted layout, merged (each bit's
+parallel devices as one device with m, see [The drawn array](#the-drawn-array)), and every
+other block from its schematic; they are marked "extracted array". `mismatch` swaps the
+schematic array back in, one instance a segment, so its figure is marked schematic. The
 sequencer rows are model (Icarus) or routed layout (F). A figure marked "not met" stands in
 `signoff/pending` with its cause.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| conversion_tt: error after the two-point fit | +-2.5 C | -0.98 C | | | met |
-| temp_error: the same at every corner | +-2.5 C | -0.98 C | -2.02 C | +0.89 C | met |
-| monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | met |
-| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 26 of 30 samples (B): -3.49 to +2.61 C | | | not met (4 samples stop) |
-| wake_time: release to the first code within 1 LSB | 15 us | void run (13.80 us read) | 13.80 us | 13.80 us | not met (tt void) |
-| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | void run (13.30 us read) | 13.30 us | 13.30 us | not met (tt void) |
-| ptat_startup: to 1% of the final current, worst of four starts | 3 us | void run (0.61 us read) | 0.72 us | 0.50 us | not met (tt void) |
-| ctat_startup: the same | 3 us | void run (1.17 us read) | 1.30 us | 1.74 us | not met (tt void) |
-| ptat_stability: return-ratio peak below 0 dB | 6 dB | 10.61 dB | 11.61 dB | 10.55 dB | met |
-| ctat_stability: phase margin | 45 deg | 70.1 deg | 84.0 deg | 58.8 deg | met |
-| gref_stability: least of bank alone and every unit on | 45 deg | 52.4 deg | 53.0 deg | 51.0 deg | met |
-| comparator_loop_stability (own row) | 45 deg | 63.0 deg | 84.2 deg | 81.7 deg | met |
-| active_current | 45 uA | 35.07 uA | | | met |
-| powerdown_current | 100 nA | | | 82.9 nA (CI 95cc7f6; in f36581e it ran past its time-out) | met |
-| dac_off_leakage | 0.25 LSB | 0.0013 LSB | 0.0023 LSB | 0.073 LSB | met |
-| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.238 LSB | 0.312 LSB | 0.075 LSB | not met (ss_cold) |
-| comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 12.3 ns | 177 ns | 8.2 ns | met |
-| dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 15.8 | 18.4 | 10.5 | met |
-| array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | | | 0.210 LSB | met |
-| seq_bench: failed checks of the sequencer's bench | 0 | 0 (model) | | | met |
-| seq_reset: outputs unknown during and after reset | 0 | 0 (model) | | | met |
-| flow_route: detailed-routing violations of the sequencer (F) | 0 | 0 | | | met |
-| flow_setup: worst setup slack, slow and fast Liberty, 5% derate (F) | 0 ns | 248.55 ns | | | met |
-| flow_hold: worst hold slack, the same (F) | 0 ns | 0.117 ns | | | met |
-| model_agreement: model code minus transistor code, 14 temperatures | +-1 LSB | +1 LSB (C) | | | met (C) |
+| row | limit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|
+| conversion_tt: error after the two-point fit | +-2.5 C | -0.98 C | | | extracted array | met |
+| temp_error: the same at every corner | +-2.5 C | -0.98 C | -1.38 C | +0.89 C | extracted array | met |
+| monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | extracted array | met |
+| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 29 of 30 samples: -9.77 to +11.42 C | | | schematic | not met (sample 29 stops; spread) |
+| wake_time: release to the first code within 1 LSB | 15 us | 13.80 us | void run | 13.80 us | extracted array | not met (ss_cold void) |
+| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | 13.30 us | void run | 13.30 us | extracted array | not met (ss_cold void) |
+| ptat_startup: to 1% of the final current, worst of four starts | 3 us | 0.59 us | void run | 0.50 us | extracted array | not met (ss_cold void) |
+| ctat_startup: the same | 3 us | 1.16 us | void run | 1.74 us | extracted array | not met (ss_cold void) |
+| ptat_stability: return-ratio peak below 0 dB | 6 dB | 10.61 dB | 11.61 dB | 10.55 dB | extracted array | met |
+| ctat_stability: phase margin | 45 deg | 70.1 deg | 84.0 deg | 58.8 deg | extracted array | met |
+| gref_stability: least of bank alone and every unit on | 45 deg | 53.3 deg | 53.8 deg | 52.0 deg | extracted array | met |
+| comparator_loop_stability (own row) | 45 deg | 63.3 deg | 84.3 deg | 81.8 deg | extracted array | met |
+| active_current | 45 uA | 35.09 uA | | | extracted array | met |
+| powerdown_current | 100 nA | | | 82.9 nA | extracted array | met |
+| dac_off_leakage | 0.25 LSB | 0.0013 LSB | 0.0022 LSB | 0.071 LSB | extracted array | met |
+| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.258 LSB | 0.298 LSB | 0.071 LSB | extracted array | not met (tt, ss_cold) |
+| comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 12.3 ns | 177 ns | 8.2 ns | extracted array | met |
+| dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 15.8 | 18.4 | 10.5 | schematic (one unit) | met |
+| array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | 0.0009 LSB | 0.0001 LSB | 0.210 LSB | extracted array, unmerged | met |
+| array_bit_ratio (own row, `dac_array.toml`): worst bit against 2^k bank units | +-0.1% | -1.9e-7% | | | extracted array, unmerged | met |
+| model_agreement: model code minus transistor code, 14 temperatures | +-1 LSB | +1 LSB | | | model against extracted array | met |
+| seq_bench: failed checks of the sequencer's bench | 0 | 0 | | | model | met |
+| seq_reset: outputs unknown during and after reset | 0 | 0 | | | model | met |
+| flow_route: detailed-routing violations of the sequencer | 0 | 0 | | | routed layout (F) | met |
+| flow_setup: worst setup slack, slow and fast Liberty, 5% derate | 0 ns | 248.55 ns | | | routed layout (F) | met |
+| flow_hold: worst hold slack, the same | 0 ns | 0.117 ns | | | routed layout (F) | met |
 
-The two sequencer rows come from the `seq` bench in Icarus in the CI run of f36581e, on the
-real-number model at its ideal defaults and not on transistors, so they are marked model. The
-bench runs once, with no process corner.
+Every planted fault was caught in that run: `dac_switch_bit8_off_rail` by dac_off_leakage at
+ff_hot, `dac_switch_bit7_on_b6` by model_agreement (-118 LSB, the converter reading 447 from
+-20 to 90 C), `seq_done_early` by seq_bench, and in the drawn array `dac_array_bit7_on_bit6` by
+LVS and `dac_array_bit7_on_bit8` by array_bit_ratio (-0.78% on bit 7), which LVS passes.
+
+The sweep codes run 328 to 462 at tt, 320 to 461 at ss_cold and 328 to 460 at ff_hot, and no
+conversion deck had to be restarted. At ss_cold the wake run stops with "timestep too small" at
+43.08 us in the converter's CTAT bipolar, during the 4 us sleep, so its four rows are void
+there. dac_settling misses at tt and ss_cold, and its cause, the bias nodes that still drift
+after release, is open. Mismatch: 29 of 30 samples give a figure, with mean +0.82 C and sigma
+3.53 C. Sample 29's trip deck at -20 C finds no Newton point, and sample 23 reads +16.8 C,
+because the cascode bias mirror in `dac_switch` is too small for matching (see the design
+notes). Without sample 23 sigma is 1.78 C. These open rows, and the crossings and datasheet,
+are listed in `signoff/pending`.
 
 At ss_cold with every bit off, the comparator's input loop has a gain of -12 dB, because the
 NMOS follower can't source the whole numerator there (the input moves about 130 mV). A loop
 below 0 dB at every frequency can't ring, and `cmp_loop` counts that state as 180 deg. The
-stretch row (mismatch within +-2 C) is printed with the mismatch row and gates nothing. The
-wake run at tt is void: ngspice stopped with "timestep too small" at 121.35 us in the
-converter's CTAT bipolar, after the last code had been read, in the CI run of f36581e. That CI
-run's wake runs at ss_cold and ff_hot met every wake row. The block benches alone restart both sources at ss_cold in 0.7 to 1.3 us
-(`doc/crossings.md`, slow and cold).
+stretch row (mismatch within +-2 C) is printed with the mismatch row and gates nothing.
+
+### The drawn array
 
 The drawn array is 115.89 x 241.72 um (28,013 um2): 1024 units and a ring of 276 dummies on a
 grid of 10 x 130 places, each bit placed symmetric about the centre and the bank on a
-checkerboard. Its extracted netlist holds 2600 devices (552 of them dummy segments with every
-terminal on VDDA) and 2888 capacitors, 6.53 pF of wiring in all.
+checkerboard. Every unit is two 0.15/11 um segments, and the node between them is joined across
+all units of one bit (S0 to S8, SB for the bank), each on a Metal2 rail of its own. Five inner
+rails run over each segment next to the contact gap at 0.5 um pitch, so that the gate and drain
+rails keep their 0.8 um pitch. Magic's netlist holds 2600 devices (552 of them dummy segments
+with every terminal on VDDA) and 498 capacitors, 8.58 pF of wiring in all.
+
+With one inner node a bit, a bit's upper segments are parallel devices, and so are its lower
+ones. `layout/merge.py` (`make merged`) merges them into one device with m = count and the mean
+junction area and perimeter of its members, drops the dummies and keeps every capacitor: 22
+devices. It prints each net's area and perimeter sums beside Magic's and refuses a netlist it
+can't read or whose sums differ. `signoff/phorvo.toml` names the result as the array's
+`extracted` netlist, while `signoff/dac_array.toml` judges the array on Magic's own netlist.
+`make equivalence` compared the two once on the final array (`doc/array_equivalence.md`): the
+same sweep codes at tt at -20, 50 and 110 C, dac_step at ss_cold within 0.0003 LSB and the same
+GREF margins, at about a seventh of the CPU time.
 
 ![DAC array layout](doc/dac_array_layout.png)
 
@@ -162,29 +188,36 @@ decks through `benches/decks.py`. Transient decks start from a cold supply in po
 because the CTAT's VBIC bipolar stalls the operating point when cold. The AC benches (`stab`,
 `cmp_loop`) first let a transient from a cold supply settle and then set every node from its
 last point as a `.nodeset`, so that each operating point converges by Newton; a log showing
-ngspice's transient fallback is refused. Every bench runs on the extracted array. CPU times
-are from single `signoff sim` runs on a loaded 8-core machine while designing (schematic
-blocks, extracted array), not from the CI run. In all, a CI run takes about 350 core-minutes.
+ngspice's transient fallback is refused. Every bench prints its own CPU time as `cpu_s`
+(a deck through `benches/cpu_time.py`, a command from its process's usage), and CI prints
+them by bench (`benches/cpu_table.py`). The CPU times below are from the CI run of de784d2, in
+which the benches took 89 CPU-minutes of the run's 91 on 8 cores, 16 minutes of wall time.
 
-| bench | what it runs | corners | CPU time |
+| bench | what it runs | corners | CPU time in CI |
 |---|---|---|---|
-| `sweep` | whole converter, one conversion deck at each of 14 temperatures, four at a time, two-point fit at 0 and 100 C (`benches/measure.py`) | all three | 48 min a corner (2893 CPU-s at tt) |
-| `wake` | supply ramp with PD high, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 23 min at ff_hot, over 48 min at tt |
-| `active` | whole converter, supply current over one whole conversion | tt | 5 min |
-| `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | 10 min |
-| `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | 1 to 2 min a corner |
-| `unit` | lone DAC unit, DC sweep of V_SG with its drain 0.4 V below VDDA, gm/Id at 27 nA and 27 pA | all three | seconds |
-| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | about 4 min a corner |
-| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | about 4 min a corner |
-| `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | 2 min (tt) to 8 min (ss_cold) |
-| `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | about 2 min a corner |
-| `mismatch` | a sample is a DC deck with every bit off (the off leakage) and one with every bit on (each bit's current, the numerator, full scale), each on the schematic array at 27 temperatures from its own settle on the merged netlist, then 14 comparator-trip decks from hot to cold; then the conversion equation (`benches/mismatch_post.py`); 30 seeded samples | tt | 47 CPU-s a sample, 1411 CPU-s in all (8.5 min on three cores) |
-| `ptat_check`, `ctat_check`, `comparator_check` | each block alone on its real next stage: DC figures over temperature, restart after sleeps of 1, 4 and 50 us, power-down; no row, so `signoff run` leaves them out and `make crossings` runs them | on request | 2, 0.5 and 1.2 min a corner |
-| `seq` | the sequencer in Icarus around the real-number model (`tb/seq_tb.sv`): conversions at six temperatures, PD in every wait and trial cycle, PD pulses of 0.2, 0.5 and 1.5 us, PD within 1 ns of the loading edge, reset in every state | none | 0.5 s |
-| `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 90 CPU-s, 80 s on two cores |
-| `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, extracted: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 10 s a corner |
-| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks seven at a time | tt | 78 min (4671 CPU-s, 29 min of wall time three at a time) |
-| `model_blocks` | the block runs and fit alone; no row, so `signoff run` leaves it out and `make records` runs it | on request | 9 min (535 CPU-s) |
+| `sweep` | whole converter, one conversion deck at each of 14 temperatures, four at a time, two-point fit at 0 and 100 C (`benches/measure.py`); prints how many decks it had to restart | all three | 1558 CPU-s (about 37 a deck) |
+| `wake` | supply ramp with PD high, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 623 CPU-s |
+| `active` | whole converter, supply current over one whole conversion | tt | 51 CPU-s |
+| `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | 6 CPU-s |
+| `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | 22 CPU-s |
+| `unit` | lone DAC unit, DC sweep of V_SG with its drain 0.4 V below VDDA, gm/Id at 27 nA and 27 pA | all three | 1 CPU-s |
+| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | 100 CPU-s |
+| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | 112 CPU-s |
+| `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | 35 CPU-s |
+| `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | 61 CPU-s |
+| `mismatch` | a sample is a DC deck with every bit off (the off leakage) and one with every bit on (each bit's current, the numerator, full scale), each on the schematic array at 27 temperatures from its own settle on the merged netlist, then 14 comparator-trip decks from hot to cold; then the conversion equation (`benches/mismatch_post.py`); prints the array devices it simulated (2048) | tt, 30 samples | 1504 CPU-s |
+| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks seven at a time | tt | 608 CPU-s |
+| `seq` | the sequencer in Icarus around the real-number model (`tb/seq_tb.sv`): conversions at six temperatures, PD in every wait and trial cycle, PD pulses of 0.2, 0.5 and 1.5 us, PD within 1 ns of the loading edge, reset in every state | none | under 1 CPU-s |
+| `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 92 CPU-s |
+| `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 24 CPU-s |
+| `array_ratio` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bank diode-connected at the full-scale current, each bit's current against 2^k bank units with its drain at DREF's level | tt | 10 CPU-s |
+| planted faults | `model` again with `dac_switch_bit7_on_b6` (493), `leak` with `dac_switch_bit8_off_rail` (23), `array_ratio` with `dac_array_bit7_on_bit8` (9), `seq` with `seq_done_early` | as their rows | 525 CPU-s |
+| total of the bench runs | | | 5333 CPU-s (89 CPU-minutes) |
+
+Three benches have no row and are not run by `signoff run`: `ptat_check`, `ctat_check` and
+`comparator_check` (each block alone on its real next stage: DC figures over temperature,
+restart after sleeps of 1, 4 and 50 us, power-down), which `make crossings` runs, and
+`model_blocks` (the model's block runs and fit alone), which `make records` runs.
 
 The `seq` bench drives `rtl/seq.sv` and `rtl/phorvo_analog.sv` in Icarus with the temperature
 as a real. A second copy of the model, always awake, gives the reference SAR result at each
@@ -294,18 +327,14 @@ the coefficients, the model runs in Icarus with a generated `defparam` file
 (`benches/model_codes.sv`, the first code after each release), and 14 conversion decks give the
 transistors' codes. A block run that fails stops the bench.
 
-At tt the model agrees within +1 LSB (C: the model side from a `model_blocks` run of a00612a,
-the transistor codes from a `model` run of its parent, whose circuits and conversion decks are
-the same; that run's model still held the DAC deck at 0.5 V and gave -2 LSB). The model's code
-is one above the transistors' at -20, 50, 80, 90 and 110 C and equal elsewhere (329 to 462).
-Schematic blocks, extracted array.
+At tt the model agrees within +1 LSB (CI run of de784d2, model against the transistors with the
+array extracted and merged). The model's code is one above the transistors' at -20, 50, 80 and
+90 C and equal elsewhere (329 to 462).
 
 The planted fault `tests/faults/dac_switch_bit7_on_b6.patch` puts bit 7's input inverter on B6.
 The DC runs tie every bit input together and can't see it, so the model keeps its codes, while
-the converter gives 447 from -20 to 90 C. The `model` bench then prints -118 LSB (single run
-with the patch applied, 4311 CPU-s, 27 minutes of wall time). Its rerun of the row costs about as
-much as the bench itself and would put CI past its 120 minutes, so it is not yet a `[[fault]]`
-entry and stands in `signoff/pending`.
+the converter gives 447 from -20 to 90 C. It is a `[[fault]]` of model_agreement, and in the CI
+run of de784d2 the `model` bench printed -118 LSB with it (493 CPU-s).
 
 `make records` runs `model_blocks` at tt and then the model through long runs at 1 MHz
 (`benches/model_records.sv`): temperature ramps of 1 and 10 C/ms across -20 to 110 C, supply

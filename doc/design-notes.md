@@ -528,6 +528,8 @@ at -20 C. The mirror needs sizing for matching, or VCP a lower level, without op
 path in power-down (the pair is short because it is VCP's only path out when asleep). Not yet
 mended. Moving the array from 22 to 2048 devices also moved every later instance's draw, so
 samples can't be compared one by one with earlier runs.
+In the CI run of de784d2, with the faster bench below, 29 of 30 samples gave a figure (mean
++0.82 C, sigma 3.53 C), and sample 23 still read +16.8 C.
 
 **Mismatch bench at 141 CPU-s a sample.** With the schematic array in every deck, 30 samples
 took 5275 CPU-s. One sample's time went to a separate deck counting the array's devices (4 s,
