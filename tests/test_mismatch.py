@@ -139,15 +139,9 @@ def test_swap_refuses_a_missing_schematic(tmp_path):
         mismatch.swap_array(MERGED, tmp_path / "none.sp")
 
 
-def test_unmerged_netlist_written_beside_the_run(tmp_path, monkeypatch):
+def test_unmerged_netlist_written_beside_the_run(tmp_path, signoff_inputs):
     run = tmp_path / "run"
     run.mkdir()
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(MERGED)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
 
     path = mismatch.unmerged_netlist(run)
     assert path == run / "cells_unmerged.spice"
