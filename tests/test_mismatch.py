@@ -147,6 +147,7 @@ def test_unmerged_netlist_written_beside_the_run(tmp_path, signoff_inputs):
     assert path == run / "cells_unmerged.spice"
     assert f".include {mismatch.ARRAY_SCHEMATIC}" in path.read_text()
 
+    netlist = tmp_path / "cells.spice"
     netlist.write_text(MERGED.split("* ptat")[1])
     with pytest.raises(ValueError, match="0 dac_array"):
         mismatch.unmerged_netlist(run)
