@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -307,8 +306,7 @@ def main():
         print(f"settle_retries = {retries + more_retries}")
         mismatch_post.main()
     finally:
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}", flush=True)
+        decks.print_cpu_time()
 
 
 if __name__ == "__main__":

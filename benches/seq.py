@@ -2,10 +2,12 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/seq.sv", "rtl/phorvo_analog.sv", "tb/seq_tb.sv"]
@@ -75,9 +77,7 @@ def main():
         print(line, file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
-    used = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    decks.print_cpu_time()
 
 
 if __name__ == "__main__":
