@@ -44,7 +44,9 @@ PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
 Every figure below comes from the clean-clone CI run of commit de784d2 (`.ci/run` with an empty
 HOME on an 8-core machine: 16 minutes of wall time, 91 CPU-minutes). That run ended SIGNOFF
 PASS for `dac_array.toml` and SIGNOFF OPEN for `phorvo.toml`, every failed item being on the
-pending list. The commits after it change only documents and one comment.
+pending list. The commits after it change documents, comments and one test, and the sequencer
+and mismatch benches now print their CPU time through the shared helper in `benches/decks.py`
+(a `signoff sim` of each afterwards gave the same figures).
 
 The transistor figures simulate the DAC array from its extracted layout, merged (each bit's
 parallel devices as one device with m, see [The drawn array](#the-drawn-array)), and every

@@ -509,6 +509,15 @@ time-out on a machine loaded twice over, and its time-out is now 60 minutes.
 Figures in this section come from single `signoff sim` runs outside CI, with the array from its
 merged extraction and every other block from its schematic.
 
+**Two rows that read worse after the inner nodes were joined.** In the CI run of de784d2,
+dac_settling at tt reads 0.258 LSB against 0.238 LSB in the CI run of f36581e, and the wake run
+at ss_cold stops with "timestep too small" at 43.08 us in the converter's CTAT bipolar, during
+the 4 us sleep, where the run of f36581e finished. The merge is not the cause, since Magic's
+netlist and the merged one give dac_step within 0.0003 LSB (`doc/array_equivalence.md`). The
+new drawing carries 3160 fF on GREF against 2938 fF, most of it from the inner rails and their
+jumpers over the gates, but no run has yet shown that this moved the settling. Both stay open
+on the pending list, and the wake run at tt, void before, now finishes and meets its rows.
+
 **Looser charge tolerance rejected.** A conversion deck at tt, 50 C took 21.8 s with
 `chgtol=1e-13` against 35.5 s at the default (2087 time points against 3931, the same code), so
 we tried it on every bench. It moved the tt codes at 40, 60, 70, 80 and 90 C by one, one deck at
