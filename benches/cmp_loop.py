@@ -23,6 +23,8 @@ SOURCES = {
     "VBH bh 0 {bits_high}": "VBH bh 0 pwl(0 0 8u 0 8.002u {vddd})",
     "VBL bl 0 {bits_low}": "VBL bl 0 pwl(0 0 12u 0 12.002u {vddd})",
 }
+# the probe sits in the gain stage's gate lead, the input loop's one path, in this bench's own copy
+PROBES = [("comparator", "Vprobe IN INA 0", [("XMamp", 1, "IN", "INA")])]
 LOOP = decks.tian("xtop.xcmp.vprobe", "xtop.xcmp.ina", "icinj", "loop", points=20, stop="10g")
 
 
@@ -37,7 +39,8 @@ def loop_text(circuit, nodesets, high, low):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = decks.signoff_inputs()
+    header, _ = decks.signoff_inputs()
+    netlist = decks.probed_netlist(folder, PROBES)
     circuit = (ROOT / "benches" / "cmp_loop.cir").read_text()
     decks.run(folder, decks.compose("phorvo comparator loop, settling", header, netlist, settle_text(circuit)), "settle")
     names, data = decks.read_ascii_raw(folder / "settle.raw")

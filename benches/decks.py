@@ -180,6 +180,77 @@ echo "{prefix}_unity_mhz = $&unity_mhz"
 """
 
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b\s*([^\s;$]*)", re.IGNORECASE)
+
+
+def subcircuits(lines):
+    """Top-level subcircuit definitions of a netlist as (lowercase name, first line, .ends line)."""
+    found, open_blocks = [], []
+    for index, line in enumerate(lines):
+        if match := SUBCKT.match(line):
+            open_blocks.append((match[1].lower(), index))
+        elif match := ENDS.match(line):
+            if not open_blocks:
+                raise ValueError(f"line {index + 1}: .ends outside any subcircuit")
+            name, first = open_blocks.pop()
+            if match[1] and match[1].lower() != name:
+                raise ValueError(f"line {index + 1}: .ends {match[1]} closes subcircuit {name}")
+            if not open_blocks:
+                found.append((name, first, index))
+    if open_blocks:
+        raise ValueError(f"subcircuit {open_blocks[-1][0]} has no .ends")
+    return found
+
+
+def with_probe(text, cell, probe, moves):
+    """The netlist text with a zero-volt probe put into its copy of cell.
+
+    probe is the source's line (name, new node, old node, 0) and moves lists (device, pin,
+    old node, new node): each device's pin (0 for its first node) goes from the old node to
+    the new one, so that the probe carries that branch alone."""
+    lines = text.splitlines()
+    blocks = [block for block in subcircuits(lines) if block[0] == cell.lower()]
+    if len(blocks) != 1:
+        raise ValueError(f"the netlist holds {len(blocks)} {cell} subcircuits, not one")
+    _, first, last = blocks[0]
+
+    fields = probe.split()
+    if len(fields) != 4 or not fields[0].lower().startswith("v") or fields[3] != "0":
+        raise ValueError(f"not a zero-volt probe: {probe!r}")
+    ends = {fields[1].lower(), fields[2].lower()}
+    pairs = {(old.lower(), new.lower()) for _, _, old, new in moves}
+    if len(pairs) != 1 or set(*pairs) != ends:
+        raise ValueError(f"the moves {moves} do not join the probe's two nodes")
+    fresh = next(iter(pairs))[1]
+    body = [line.split() for line in lines[first + 1:last]]
+    if any(fresh in (word.lower() for word in words[1:]) for words in body if words and words[0][0] not in "*.+"):
+        raise ValueError(f"{cell} already has a node {fresh}")
+
+    for device, pin, old, new in moves:
+        found = [index for index in range(first + 1, last) if lines[index].split()[:1] == [device]]
+        if len(found) != 1:
+            raise ValueError(f"{cell} holds {len(found)} devices named {device}, not one")
+        words = lines[found[0]].split()
+        if words[pin + 1].lower() != old.lower():
+            raise ValueError(f"{device} pin {pin} is on {words[pin + 1]}, not {old}")
+        words[pin + 1] = new
+        lines[found[0]] = " ".join(words)
+    return "\n".join(lines[:last] + [probe] + lines[last:]) + "\n"
+
+
+def probed_netlist(folder, probes):
+    """signoff's netlist with each (cell, probe, moves) put in, written into folder."""
+    _, netlist = signoff_inputs()
+    text = Path(netlist).read_text()
+    for cell, probe, moves in probes:
+        text = with_probe(text, cell, probe, moves)
+    path = Path(folder) / "cells_probed.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
 def print_cpu_time():
     """The CPU time of this bench and every simulation it ran, as the figure cpu_s."""
     used = 0.0

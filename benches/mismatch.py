@@ -61,8 +61,6 @@ ARRAY = "dac_array"
 ARRAY_SCHEMATIC = ROOT / "cells" / "dac_array.sp"
 ARRAY_INSTANCE = "xarray"
 
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-ENDS = re.compile(r"^\s*\.ends\b\s*([^\s;$]*)", re.IGNORECASE)
 
 # the DAC deck lists its devices before it sweeps, between these two lines of its log
 LISTING_START = "device listing start"
@@ -84,36 +82,17 @@ TRIP_RAW = "trip_sweep.raw"
 
 # array swap
 
-def subcircuits(lines):
-    """Top-level subcircuit definitions of a netlist as (lowercase name, first line, .ends line)."""
-    found, open_blocks = [], []
-    for index, line in enumerate(lines):
-        if match := SUBCKT.match(line):
-            open_blocks.append((match[1].lower(), index))
-        elif match := ENDS.match(line):
-            if not open_blocks:
-                raise ValueError(f"line {index + 1}: .ends outside any subcircuit")
-            name, first = open_blocks.pop()
-            if match[1] and match[1].lower() != name:
-                raise ValueError(f"line {index + 1}: .ends {match[1]} closes subcircuit {name}")
-            if not open_blocks:
-                found.append((name, first, index))
-    if open_blocks:
-        raise ValueError(f"subcircuit {open_blocks[-1][0]} has no .ends")
-    return found
-
-
 def swap_array(text, schematic):
     """The netlist text with its one dac_array definition replaced by an .include of schematic."""
     lines = text.splitlines()
-    blocks = subcircuits(lines)
+    blocks = decks.subcircuits(lines)
     arrays = [block for block in blocks if block[0] == ARRAY]
     if len(arrays) != 1:
         raise ValueError(f"the netlist holds {len(arrays)} {ARRAY} subcircuits, not one")
 
     # ngspice keeps a subcircuit's first definition, so a name that the schematic shares with
     # the rest of the netlist would quietly take the other one
-    own = {name for name, _, _ in subcircuits(Path(schematic).read_text().splitlines())}
+    own = {name for name, _, _ in decks.subcircuits(Path(schematic).read_text().splitlines())}
     if ARRAY not in own:
         raise ValueError(f"{schematic} defines no {ARRAY}")
     shared = own & {name for name, _, _ in blocks if name != ARRAY}

@@ -22,12 +22,21 @@ SOURCES = {
 }
 
 
+# Each loop's zero-volt probe goes into this bench's own copy of its cell
+PROBES = [
+    ("ptat", "Vprobe VGP1 VGP 0", [("XMP1", 1, "VGP", "VGP1")]),
+    ("ctat", "Vprobe_loop pgate pmir 0", [(name, 1, "pgate", "pmir") for name in ("XMP1", "XMP2a", "XMP2b")]),
+    ("dac_ref", "Vprobe gdrive GREF 0", [("XZA", 0, "GREF", "gdrive"), ("XPUB", 0, "GREF", "gdrive")]),
+]
+
+
 def settle_text(circuit):
     return decks.settle_text(circuit, SOURCES, 12, 7.5)
 
 
-# PTAT: Middlebrook's voltage and current injection at Vprobe, in the gate lead of MP1. The
-# loop is positive feedback, so the figure is how far the return ratio's peak stays below 0 dB.
+# PTAT: Middlebrook's voltage and current injection at Vprobe, in the gate lead of MP1, where
+# the loop has a single path. The loop is positive feedback, so the figure is how far the
+# return ratio's peak stays below 0 dB.
 PTAT = """
 op
 set oplot = $curplot
@@ -74,7 +83,8 @@ checked_figures = decks.checked_figures
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = decks.signoff_inputs()
+    header, _ = decks.signoff_inputs()
+    netlist = decks.probed_netlist(folder, PROBES)
     circuit = (ROOT / "benches" / "stab.cir").read_text()
     decks.run(folder, decks.compose("phorvo loops, settling", header, netlist, settle_text(circuit)), "settle")
     names, data = decks.read_ascii_raw(folder / "settle.raw")

@@ -40,9 +40,7 @@ XMbn_off BN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch
 * inverting gain stage
 * The long, narrow input device runs in strong inversion on a PTAT current, so its
 * V_GS (the rest level of IN) stays between 0.53 and 0.62 V over all corners.
-* zero-volt probe in the gain stage's gate lead, the input loop's one path, for its return ratio
-Vprobe IN INA 0
-XMamp GN INA VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ strong inversion, flat V_GS near 0.55 V
+XMamp GN IN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ strong inversion, flat V_GS near 0.55 V
 XMload1 GN IB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1 $ 2 units, IB/2
 XMload2 GN IB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1
 XMgn_off GN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch

@@ -9,13 +9,11 @@ XINPD pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * diode, 2 units of w=1u l=4u at 0.45 uA each
 XMP0a pgate pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMP0b pgate pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
-* zero-volt probe for the return-ratio bench (benches/stab.py)
-Vprobe_loop pgate pmir 0
 * collector feed, 1 unit
-XMP1 coll pmir VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMP1 coll pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 * resistor feed, 2 units
-XMP2a base pmir VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
-XMP2b base pmir VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMP2a base pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMP2b base pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 
 * vbe core
 * Nx=8 at 0.45 uA, low density for a steeper CTAT slope. Self-heating is off

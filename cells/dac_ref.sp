@@ -54,12 +54,11 @@ XYC yt y VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 * The push-up is 80 bank units on GREF and the sink carries 2.5 times the supply device, which
 * carries the follower's 32 units, so the bank carries exactly the sinks' current as a ratio
 * of unit counts, at every corner. The sink is a stack of three, off with GREF at VDDA.
-XZA gdrive y zs VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XZA GREF y zs VSS sg13_lv_nmos w=4u l=0.13u ng=4
 XZB zs y zt VSS sg13_lv_nmos w=4u l=0.13u ng=4
 XZC zt y VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
 XPUA ps GREF VDDA VDDA sg13_lv_pmos w=12u l=11u ng=80
-XPUB gdrive GREF ps VDDA sg13_lv_pmos w=12u l=11u ng=80
-Vprobe gdrive GREF 0
+XPUB GREF GREF ps VDDA sg13_lv_pmos w=12u l=11u ng=80
 
 * start-up
 * No bias flows while GREF is at VDDA after release, so a weak pull-up on st turns on the

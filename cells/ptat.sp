@@ -6,9 +6,7 @@ XMPDBP PDB PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1
 XMPDBN PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * core PMOS mirror 1:1, unit 1u/4u in strong inversion for matching, cascode 4u/0.5u in weak inversion
-* The loop probe sits in the gate lead of MP1, where the loop has a single path.
-Vprobe VGP1 VGP 0
-XMP1 A1 VGP1 VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMP1 A1 VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMPC1 N1 VCP A1 VDDA sg13_lv_pmos w=4u l=0.5u ng=1
 XMP2 A2 VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMPC2 VGP VCP A2 VDDA sg13_lv_pmos w=4u l=0.5u ng=1

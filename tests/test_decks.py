@@ -140,3 +140,44 @@ def test_tian_names_its_figures_and_handles_a_loop_below_unity():
         assert f'echo "{name} = ' in text
     assert text.index("if peak < 1") < text.index("meas ac f_unity")
     assert 'echo "ctat_phase_margin_deg = ' in decks.tian("p", "n", "i", "ctat", margin="ctat_phase_margin_deg")
+
+
+CELL = """* two cells
+.subckt ctat VDDA VSS PD IFS
+XMP0a pgate pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMP1 coll pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMP2a base pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+.ends ctat
+.subckt other A B
+XMP1 A B A A sg13_lv_pmos w=1u l=4u ng=1
+.ends other
+"""
+CTAT_PROBE = ("ctat", "Vprobe_loop pgate pmir 0", [("XMP1", 1, "pgate", "pmir"), ("XMP2a", 1, "pgate", "pmir")])
+
+
+def test_probe_goes_into_its_own_cell_and_carries_the_moved_gates():
+    text = decks.with_probe(CELL, *CTAT_PROBE)
+    ctat = text[:text.index(".ends ctat")]
+    assert "XMP1 coll pmir VDDA VDDA" in ctat and "XMP2a base pmir VDDA VDDA" in ctat
+    assert "XMP0a pgate pgate VDDA VDDA" in ctat
+    assert ctat.rstrip().endswith("Vprobe_loop pgate pmir 0")
+    assert "XMP1 A B A A" in text[text.index(".subckt other"):]
+    assert "pmir" not in CELL
+
+
+@pytest.mark.parametrize("cell, probe, moves", [
+    ("nokit", "Vprobe_loop pgate pmir 0", [("XMP1", 1, "pgate", "pmir")]),
+    ("ctat", "Vprobe_loop pgate pmir 0", [("XMP9", 1, "pgate", "pmir")]),
+    ("ctat", "Vprobe_loop pgate pmir 0", [("XMP1", 0, "pgate", "pmir")]),
+    ("ctat", "Vprobe_loop pgate base 0", [("XMP1", 1, "pgate", "base")]),
+    ("ctat", "Rprobe pgate pmir 0", [("XMP1", 1, "pgate", "pmir")]),
+    ("ctat", "Vprobe_loop pgate pmir", [("XMP1", 1, "pgate", "pmir")]),
+])
+def test_probe_refuses_a_cell_device_pin_or_source_it_cannot_place(cell, probe, moves):
+    with pytest.raises(ValueError):
+        decks.with_probe(CELL, cell, probe, moves)
+
+
+def test_probe_refuses_a_netlist_with_the_cell_twice():
+    with pytest.raises(ValueError):
+        decks.with_probe(CELL + CELL.split("\n", 1)[1], *CTAT_PROBE)
