@@ -1,8 +1,8 @@
 // SAR sequencer of the Phorvo thermal sensor.
 // PD is taken in through two flops and stops the search synchronously, so CODE
 // always holds one whole conversion and never a blend of two. The analog blocks
-// sleep only once both PD and that stop are high (output sleep), and wake as soon
-// as PD falls. After release we wait N_W cycles, try one bit a cycle MSB first,
+// sleep only once both PD and that stop are high (output sleep), and through reset,
+// and wake as soon as PD falls. After release we wait N_W cycles, try one bit a cycle MSB first,
 // load CODE, raise DONE and start again at once while PD stays low.
 
 `timescale 1ns/1ps
@@ -34,7 +34,9 @@ module seq #(
         if (!rst_sync_n) {stopped, pd_meta} <= 2'b11;
         else             {stopped, pd_meta} <= {pd_meta, pd};
 
-    assign sleep = pd & stopped;
+    // The blocks sleep through reset, so they never wake on a half-up supply. rst_n is in
+    // the term itself because the flops only take their reset on an edge in simulation.
+    assign sleep = ~rst_n | ~rst_sync_n | (pd & stopped);
 
     state_t     state;
     logic [1:0] wait_count;

@@ -15,7 +15,7 @@ module seq_tb;
 
     // stimulus
     logic clk   = 1'b0;
-    logic rst_n = 1'b1;
+    logic rst_n = 1'b0;
     logic pd    = 1'b1;
     real  temp_c = 27.0;
     real  vdd    = 1.2;
@@ -95,7 +95,10 @@ module seq_tb;
     int         loads = 0;
     int         loads_at_wake = 0;
 
-    always @(negedge rst_n) begin
+    always @(negedge rst_n)
+        reset_model();
+
+    function automatic void reset_model();
         reset_seen       = 1'b1;
         last_reset       = $realtime;
         phase            = STOPPED;
@@ -105,7 +108,7 @@ module seq_tb;
         expected_stopped = 1'b1;
         pd_seen          = 1'b1;
         reset_edges      = 0;
-    end
+    endfunction
 
     always @(posedge clk) begin
         last_edge = $realtime;
@@ -197,7 +200,7 @@ module seq_tb;
             end
 
         // known outputs against the expected sequence
-        expected_sleep = pd & expected_stopped;
+        expected_sleep = rst_n !== 1'b1 || reset_edges < 2 || (pd & expected_stopped);
         if (!$isunknown(b) && b !== expected_b)
             mismatch(0, differs(expected_b, b));
         if (!$isunknown(code) && code !== expected_code)
@@ -243,7 +246,7 @@ module seq_tb;
                   $sformatf("DONE rose with CODE at 0x%0h, not the reference result 0x%0h", code, reference_code));
         end
 
-    // sleep pulses and sleep through reset, for the notes at the end
+    // sleep pulses for the notes at the end, and sleep through reset
     real shortest_sleep = 1.0e9;
     real sleep_rise = 0.0;
     int  awake_in_reset = 0;
@@ -259,7 +262,7 @@ module seq_tb;
             shortest_sleep = $realtime - sleep_rise;
 
     always @(negedge clk)
-        if (rst_n === 1'b0 && pd === 1'b0 && sleep === 1'b0)
+        if (rst_n === 1'b0 && sleep !== 1'b1)
             awake_in_reset++;
 
     // release of PD or of reset to the next DONE, while PD stays low
@@ -522,6 +525,7 @@ module seq_tb;
         #0.001;
         sample("just after reset was asserted");
         check(code === 9'd0 && done === 1'b0 && b === 9'd0, "reset did not clear CODE, DONE and the trial");
+        check(sleep === 1'b1, "sleep low just after reset was asserted");
 
         edges(1);
         if (toggle_pd) begin
@@ -564,8 +568,10 @@ module seq_tb;
     initial begin
         logic [8:0] code_before;
 
-        // power-up in reset and sleep; the flops reset on the falling edge of rst_n, so it starts high
-        #1 rst_n = 1'b0;
+        // power-up in reset, before any edge has reset a flop
+        #1;
+        check(sleep === 1'b1, $sformatf("sleep is %b at power-up in reset, before the first clock edge", sleep));
+        reset_model();
         set_temperature(27.0);
         edges(2);
         #300 rst_n = 1'b1;
@@ -625,7 +631,7 @@ module seq_tb;
         $display("note: longest PD release to DONE %0.3f ns", longest_wake);
         $display("note: longest reset release to DONE with PD low %0.3f ns", longest_reset);
         $display("note: shortest sleep pulse %0.3f ns", shortest_sleep);
-        $display("note: sleep low through reset in %0d cycles with PD low", awake_in_reset);
+        check(awake_in_reset == 0, $sformatf("sleep not high in %0d cycles of reset", awake_in_reset));
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("seq_tb finished");
