@@ -43,7 +43,8 @@ records: setup seq merged
 signoff: setup seq merged
 	signoff run $(CONFIG)
 
-# each block's own benches where the corners cross, recorded in doc/crossings.md
+# each block's own benches and sweep where the corners cross, and the code's supply sensitivity against
+# the model's, recorded in doc/crossings.md (BENCHES= picks some of them)
 crossings: setup seq merged
 	$(PYTHON) benches/crossings.py $(BENCHES)
 

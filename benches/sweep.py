@@ -61,8 +61,8 @@ def convert_all(body_file, names, run_dir, workers=WORKERS, temps=TEMPS_C):
 
 def chosen_temps(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--temps", help="some of the sweep's temperatures in C, with commas between them, "
-                                        "for their codes alone (no fit)")
+    parser.add_argument("--temps", help="temperatures in C within the specified range, with commas between "
+                                        "them, for their codes alone (no fit)")
     args = parser.parse_args(argv)
     if args.temps is None:
         return TEMPS_C
@@ -70,9 +70,9 @@ def chosen_temps(argv):
         temps = [int(text) for text in args.temps.split(",")]
     except ValueError:
         parser.error(f"--temps {args.temps}: not whole degrees")
-    stray = [temp_c for temp_c in temps if temp_c not in TEMPS_C]
+    stray = [temp_c for temp_c in temps if not TEMPS_C[0] <= temp_c <= TEMPS_C[-1]]
     if stray or len(set(temps)) != len(temps):
-        parser.error(f"--temps {args.temps}: each must be one of {TEMPS_C}, once")
+        parser.error(f"--temps {args.temps}: each must lie in {TEMPS_C[0]} to {TEMPS_C[-1]} C, once")
     return sorted(temps)
 
 

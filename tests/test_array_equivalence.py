@@ -188,9 +188,10 @@ def test_scratch_config_refuses_a_changed_configuration(line):
 def test_sweep_runs_every_temperature_by_default():
     assert sweep.chosen_temps([]) == list(range(-20, 111, 10))
     assert sweep.chosen_temps(["--temps=110,-20,50"]) == [-20, 50, 110]
+    assert sweep.chosen_temps(["--temps=30,27,20"]) == [20, 27, 30]
 
 
-@pytest.mark.parametrize("temps", ["--temps=5", "--temps=50,50", "--temps=a", "--temps="])
+@pytest.mark.parametrize("temps", ["--temps=-21", "--temps=111", "--temps=50,50", "--temps=a", "--temps=", "--temps=27.5"])
 def test_sweep_refuses_other_temperatures(temps):
     with pytest.raises(SystemExit):
         sweep.chosen_temps([temps])
