@@ -2,13 +2,9 @@
 .include $ROOT/cells/phorvo.sp
 .include $ROOT/benches/converter.inc
 
-* supply up in 1 us with PD high, release off a clock edge; then sleeps of one clock, 4 us
-* and 50 us
-* The sequencer's sleep output stays low until the first clock edge at 0.5 us, because its
-* synchroniser only resets on a clock edge, so every supply waits for that edge before it ramps.
-* Ramping from 0 V put the converter's sources awake on a half-up supply, and at ss_cold its
-* bipolar then stalled the run.
-.param t_ramp=0.6u
+* supply up in 1 us from zero with PD high and reset held to 0.2 us, release off a clock
+* edge; then sleeps of one clock, 4 us and 50 us
+.param t_ramp=0
 .param t_release=2.7u
 .param t_sleep1=26.2u t_wake1=27.2u
 .param t_sleep2=42.2u t_wake2=46.2u
@@ -38,7 +34,7 @@ XLB ptat_ib ptat_ib vdd_ptat vdd_ptat sg13_lv_pmos w=2.4u l=6u
 * crawls at picosecond steps and stops with "timestep too small" before the release.
 .option method=gear rshunt=1e12
 .control
-save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(VAP) i(VAC)
+save v(sleep) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(VAP) i(VAC)
 * steps up to 100 ns, which the long sleep between clock edges allows
 tran 20n 126u 0 100n uic
 rusage all

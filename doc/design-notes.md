@@ -582,3 +582,25 @@ same logic flip (fallback in sample 10 at 110 C and sample 1 at -20 C). KLU stil
 memory with nodesets. Settling all 14 trip temperatures in one ngspice run gives the same
 nodesets as separate runs but saves only 6 s, and a stalled transient there still writes its
 file, from a plot that holds only the time.
+
+## Seventh round (probes, reset, supply crossings)
+
+**Zero-volt probes in the cells.** The return-ratio probes sat in `ptat`, `ctat`, `dac_ref` and
+the comparator as ideal sources. At -20 C the `sleep` deck stopped with "timestep too small" on
+the comparator's probe branch while every block sat in power-down, and LVS of a drawn cell
+refuses an ideal element. The cells now join the two nodes, and `stab` and `cmp_loop` put each
+probe into their own copy of the netlist (`decks.with_probe` moves the named device pins onto
+the probe's new node and refuses a pin that is not on the node it expects). The figures at tt
+did not move: PTAT 10.61 dB, CTAT 70.09 deg, GREF 53.25 deg, comparator 63.26 deg
+(`signoff sim` of f1559aa, schematic blocks and the merged extracted array).
+
+**Sequencer awake in reset.** `sleep` was `pd & stopped`, so with PD low it was low through
+reset, and in simulation the flops take their reset only on an edge, which left `sleep`
+unknown until the first clock edge. `wake` therefore held its supply at zero until 0.6 us,
+because a ramp from zero woke the sources on a half-up supply. `sleep` now also follows
+`~rst_n` and the reset synchroniser, so the blocks sleep from power-up until the synchroniser
+lets go. The `seq` bench starts in reset with no edge, checks `sleep` there and just after
+every reset, and counts the cycles of reset with `sleep` low, all as failures (the old logic
+gave 83). `wake` now ramps its supply from zero and met its four rows at tt (13.80 us first
+code, 13.30 us after each sleep, 0.60 and 1.16 us source start-up, schematic blocks and merged
+extracted array).
