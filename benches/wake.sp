@@ -34,7 +34,7 @@ XLB ptat_ib ptat_ib vdd_ptat vdd_ptat sg13_lv_pmos w=2.4u l=6u
 * crawls at picosecond steps and stops with "timestep too small" before the release.
 .option method=gear rshunt=1e12
 .control
-save v(sleep) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(VAP) i(VAC)
+save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(VAP) i(VAC)
 * steps up to 100 ns, which the long sleep between clock edges allows
 tran 20n 126u 0 100n uic
 rusage all
