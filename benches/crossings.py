@@ -50,10 +50,12 @@ CROSSINGS = [
     ("fast, worst-case passives, 1.32 V, 110 C", "ff_wcs", []),
 ]
 
-# sweep sets its own temperatures, so only process and supply cross there
+# sweep sets its own temperatures, so only process, supply and passives cross there
 SWEEP_CROSSINGS = [
     ("fast, 1.08 V", "ff_hot", ["--at", "vdd=1.08", "--at", "vddd=1.08"]),
     ("slow, 1.32 V", "ss_cold", ["--at", "vdd=1.32", "--at", "vddd=1.32"]),
+    ("slow, best-case passives, 1.08 V", "ss_bcs", []),
+    ("fast, worst-case passives, 1.32 V", "ff_wcs", []),
 ]
 
 # the code's supply sensitivity at typical, 27 C, with 20 and 30 C for the code's slope
