@@ -6,14 +6,22 @@ XIPD pdb PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XINPD pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * pmos mirror
+* Self-biased cascodes: each cascode's gate is on pgate, so the diode units and the resistor
+* feed units sit at the same V_SD whatever the supply. The cascodes are wide for weak
+* inversion, which leaves the units about 0.18 V (tt) and the base feed 0.24 V of headroom
+* at ss, 1.08 V, -20 C.
 * diode, 2 units of w=1u l=4u at 0.45 uA each
-XMP0a pgate pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
-XMP0b pgate pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMP0a mid_diode pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMP0b mid_diode pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMC0 pgate pgate mid_diode VDDA sg13_lv_pmos w=16u l=0.5u ng=2
 * collector feed, 1 unit
+* Left without a cascode: its current only sets V_BE through a logarithm, and the collector
+* node would lose headroom.
 XMP1 coll pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 * resistor feed, 2 units
-XMP2a base pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
-XMP2b base pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMP2a mid_base pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMP2b mid_base pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
+XMC2 base pgate mid_base VDDA sg13_lv_pmos w=16u l=0.5u ng=2
 
 * vbe core
 * Nx=8 at 0.45 uA, low density for a steeper CTAT slope. Self-heating is off
@@ -38,8 +46,8 @@ XRZ comp base VSS rppd w=0.5u l=300u b=0
 * loop nmos, 2 units of w=0.3u l=16u, long for matching and a high gate voltage
 XMN1a refmid coll VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
 XMN1b refmid coll VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
-* cascode at the output cascode's current density
-XMN1c pgate coll refmid VSS sg13_lv_nmos w=2.4u l=0.5u ng=1
+* cascode at the output cascode's current density, L = 1 um like it
+XMN1c pgate coll refmid VSS sg13_lv_nmos w=6u l=1u ng=1
 
 * output gate switch, on rail is the loop nmos gate
 XSWP outgate PD coll VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -61,7 +69,10 @@ XMO11 outmid outgate VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
 XMO12 outmid outgate VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
 XMO13 outmid outgate VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
 * cascode, wide for weak inversion
-XMOC IFS outgate outmid VSS sg13_lv_nmos w=20u l=0.5u ng=4
+* L = 1 um rather than 0.5 um: the loop and output units run just below saturation, so their
+* ratio follows the two cascodes' source voltages, and the shorter pair let those drift apart
+* with the supply.
+XMOC IFS outgate outmid VSS sg13_lv_nmos w=40u l=1u ng=4
 
 * start-up
 * long pull-up, about 240 nA; at 60 nA the injector gate rose so slowly that the start
