@@ -604,3 +604,122 @@ every reset, and counts the cycles of reset with `sleep` low, all as failures (t
 gave 83). `wake` now ramps its supply from zero and met its four rows at tt (13.80 us first
 code, 13.30 us after each sleep, 0.60 and 1.16 us source start-up, schematic blocks and merged
 extracted array).
+
+## CTAT supply rejection and the bipolar stop
+
+Figures in this section are schematic, from single `signoff sim` runs outside CI with the merged
+extracted array, on dcf5566 (before) and 3fe231b (after) unless a row says otherwise.
+
+**Where the supply reached I_C.** At tt, 27 C, `ctat_check` gave I_C = 6.016, 5.981 and
+5.953 uA at 1.08, 1.2 and 1.32 V, a fall of 4.4% a volt. The loop is not the cause: it holds
+the resistor feed at V_BE/R_C, and V_BE moved by less than 10 uV over the range. Two ratios
+moved instead.
+
+| part | mechanism | share at tt |
+|---|---|---|
+| PMOS mirror | the diode units sit at V_SD = V_SG (0.53 V) and the resistor feed at VDD - V_BE, so for a fixed feed current the diode current falls with the feed's gds/Id (2.6%/V at L = 4 um) | -2.6%/V |
+| NMOS mirror | the loop and output units (0.3/16 um) run just below saturation (V_DS 0.29 V against V_DSsat 0.33 V), so their ratio follows the two cascodes' sources, and with L = 0.5 um refmid rose 8.0 mV and outmid 6.5 mV over the supply range | -1.5 to -1.8%/V |
+
+**Fix.** The diode and the resistor feed got self-biased cascodes (XMC0, XMC2, gate on pgate),
+so both sets of units sit at the same V_SD, set by the difference of two gate voltages, at any
+supply. The cascodes are wide (16/0.5 um for two units) to stay in weak inversion, which
+leaves the units 0.17 V and the base feed's cascode 0.24 V at ss, 1.08 V, -20 C (mid_base
+0.913 V against a base at 0.674 V, deck of the CTAT alone). XMN1c and XMOC went to L = 1 um at
+the same current density, so refmid and outmid follow the supply alike and sit 17 mV apart
+instead of 24 mV.
+
+| ctat_check, 27 C rows | I_C at 1.08 / 1.32 V before | after | slope before | after |
+|---|---|---|---|---|
+| tt | 6.016 / 5.953 uA | 5.933 / 5.924 uA | -4.39%/V | -0.63%/V |
+| ss_cold run | 5.551 / 5.488 uA | 5.451 / 5.443 uA | -4.72%/V | -0.63%/V |
+| ff_hot run | 6.618 / 6.553 uA | 6.551 / 6.541 uA | -4.10%/V | -0.66%/V |
+
+At the corners' own temperatures (deck of the CTAT alone, 1.08 to 1.32 V) the slope went from
+-4.07 to -0.80%/V at ss, -20 C and from -3.04 to -0.49%/V at ff, 110 C.
+
+**What else moved.** I_C at the corner fell 0.9% at tt (5.981 to 5.928 uA) and 2.4% at
+ss_cold (6.372 to 6.220 uA) and rose 0.5% at ff_hot (4.728 to 4.750 uA), because the output
+gain went from 6.61 to 6.54 at tt (6.72 to 6.55 at ss_cold) now that the two NMOS cascodes
+match, closer to the nominal 13/2.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| stab, ctat_phase_margin_deg | 70.09 to 71.89 | 83.96 to 86.71 | 58.77 to 59.97 |
+| ctat_check, start after release (us) | 1.18 to 1.13 | 1.31 to 1.29 | 1.45 to 1.78 |
+| ctat_check, start from a supply ramp (us) | 1.82 to 1.80 | 2.14 to 2.12 | 1.98 to 2.30 |
+| wake, t_ctat_us | 1.16 to 1.14 | no figure (stop below) | 1.74 to 1.83 |
+| wake, code_settled | 376 to 378 | no figure | 460 to 459 |
+| sleep, CTAT branch (nA) | 0.079 to 0.140 | 0.005 to 0.021 | 7.58 to 8.71 (total 82.90 to 84.03) |
+
+The slower start at ff_hot comes from the cascode gates, which double the capacitance on
+pgate. The extra 1.1 nA in power-down at ff_hot is the wider, longer output cascode.
+
+**Codes.** The sweep's conversion decks, run two at a time from the header and netlist of a
+`signoff sim` run at each corner, give these errors after the two-point fit:
+
+| corner | err_c before | after | code at -20 / 50 / 110 C before | after |
+|---|---|---|---|---|
+| tt | -0.98 C | +1.00 C | 328 / 399 / 462 | 331 / 401 / 462 |
+| ss_cold | -1.38 C | -2.08 C | 320 / 394 / 461 | 325 / 398 / 464 |
+| ff_hot | +0.89 C | -1.00 C | 328 / 398 / 460 | 329 / 398 / 459 |
+
+The codes rose by up to 5 at the cold end of ss_cold, where I_C fell most. The error at ss_cold grew by
+0.7 C, and the cause is the PMOS cascode alone: in a deck of the CTAT alone at ss, 1.08 V, the
+cascodes change I_C by -0.4% at -20 C and +0.6% at 110 C, while the NMOS change stays between
+-1.9% and -1.4%. Before, the resistor feed's V_SD rose with the falling V_BE, so its gds/Id put
+a small rising term into I_C, and that term had been straightening the code at ss_cold. The
+output unit count was chosen against that current, and it is the knob to look at again if the
+margin at ss_cold matters more than the supply rejection.
+
+**Tried first.** A cascode on the collector feed as well (XMP1) gave -0.74%/V at tt against
+-0.63%/V without it, and took 0.3 V of headroom from the collector. The collector current only
+sets V_BE through a logarithm (2.6%/V on it moves I_C by 0.1%/V), so XMP1 stays plain.
+
+**Loop probe.** `stab` breaks the loop at the gates of XMP1, XMP2a and XMP2b. The gate of XMC2
+stays on the diode side, a path of about 0.3% of the loop gain (the units' gds over gm), so the
+margin reads as before.
+
+**Sleep at the cold crossings.** With the probes out of the cells (f1559aa) the `sleep` deck
+gives a figure at all three cold crossings, on dcf5566 and on 3fe231b alike.
+
+| crossing | ipd_na before | after |
+|---|---|---|
+| ss, 1.08 V, -20 C (ss_cold) | 0.142 | 0.157 |
+| ss, 1.32 V, -20 C | 0.284 | 0.304 |
+| ss, 1.08 V, -20 C, best-case passives (ss_bcs, scratch configuration) | 0.142 | 0.157 |
+
+**Bipolar stop in `wake` at ss_cold, not mended.** On dcf5566 the run stops with "timestep too
+small" at 15.194 us, and on 3fe231b at 36.50 us, each time naming Q1 of the converter's CTAT.
+Both stops are in the awake state. At the first, Q1 sits at V_BE 0.674 V and V_BC +0.045 V
+(the collector, which is the loop NMOS gate, 45 mV below the base), I_C 475 nA and I_B 1.0 nA,
+and every CTAT node has been flat to 10 uV for 200 ns while the comparator decides. At tt and
+ff_hot V_BC is +0.012 and -0.07 V. In power-down XPDC and XPDB hold collector and base at VSS,
+so every junction of Q1 sits at 0 V with no current and its inner nodes tied resistively to the
+terminals; nothing at Q1 floats. The copy of the CTAT on its own supply in the same deck never
+stops.
+
+We ran copies of the ss_cold deck of dcf5566 with one change each:
+
+| change | result |
+|---|---|
+| none | stop at 15.194 us |
+| collector 0.2 V above the loop node (ideal source in series, V_BC -0.155 V) | stop at 14.08 us |
+| collector 0.05 V below the loop node | stop at 3.20 us |
+| substrate network of the kit's subcircuit shorted | stop at 15.194 us |
+| parasitic PNP off (isp = 0) | stop at 15.194 us |
+| thermal node tied to ground through 1 ohm | stop at 15.194 us |
+| self-heating on (selft = 1) | stop at 15.194 us |
+| quasi-saturation terms off (qco, vo, gamm, hrcf = 0) | stop at 15.194 us |
+| rbi = 0, or rbp = 0 | stop at 15.194 us |
+| rci = 0 | stop at 16.38 us |
+| rbi = rbp = rci = 0 | stop at 34.13 us |
+| base current ten times higher (ibei x 10) | stop at 10.29 us |
+| `itl4=40` | stop at 15.194 us |
+| CTAT output into its own load, the DAC fed by an ideal 6.3 uA | stop at 122.26 us |
+| Gummel-Poon card of about the same Is, beta and resistances in place of the VBIC | runs to the end |
+| ideal 6.2 uA in place of the CTAT | runs to the end |
+
+The stop follows the VBIC card itself. It does not follow the bias region of the junctions, a
+node of the cell, or any one side branch of the model, and a larger Newton limit does not
+help, so we found no circuit change that removes it. The benches are not ours to change, and
+a solver setting would have to be shown not to move a figure before a bench takes it.
