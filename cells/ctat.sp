@@ -6,17 +6,16 @@ XIPD pdb PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XINPD pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * pmos mirror
-* Self-biased cascodes: each cascode's gate is on pgate, so the diode units and the resistor
-* feed units sit at the same V_SD whatever the supply. The cascodes are wide for weak
-* inversion, which leaves the units about 0.18 V (tt) and the base feed 0.24 V of headroom
-* at ss, 1.08 V, -20 C.
+* The cascode gates sit on pgate, so the diode units and the resistor feed units keep the same
+* V_SD at any supply. The cascodes are wide to stay in weak inversion, which leaves the units
+* about 0.18 V and the base feed 0.24 V of headroom at ss, 1.08 V, -20 C.
 * diode, 2 units of w=1u l=4u at 0.45 uA each
 XMP0a mid_diode pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMP0b mid_diode pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMC0 pgate pgate mid_diode VDDA sg13_lv_pmos w=16u l=0.5u ng=2
 * collector feed, 1 unit
-* Left without a cascode: its current only sets V_BE through a logarithm, and the collector
-* node would lose headroom.
+* No cascode here. Its current only sets V_BE through a logarithm, and a cascode would take
+* headroom from the collector node.
 XMP1 coll pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 * resistor feed, 2 units
 XMP2a mid_base pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
@@ -69,9 +68,8 @@ XMO11 outmid outgate VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
 XMO12 outmid outgate VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
 XMO13 outmid outgate VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
 * cascode, wide for weak inversion
-* L = 1 um rather than 0.5 um: the loop and output units run just below saturation, so their
-* ratio follows the two cascodes' source voltages, and the shorter pair let those drift apart
-* with the supply.
+* L = 1 um because the loop and output units run just below saturation, so their ratio follows
+* the two cascode sources, and at L = 0.5 um those drifted apart with the supply.
 XMOC IFS outgate outmid VSS sg13_lv_nmos w=40u l=1u ng=4
 
 * start-up
