@@ -8,7 +8,7 @@ XINPD pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * pmos mirror
 * The cascode gates sit on pgate, so the diode units and the resistor feed units keep the same
 * V_SD at any supply. The cascodes are wide to stay in weak inversion, which leaves the units
-* about 0.18 V and the base feed 0.24 V of headroom at ss, 1.08 V, -20 C.
+* about 0.17 V and the base feed 0.24 V of headroom at ss, 1.08 V, -20 C.
 * diode, 2 units of w=1u l=4u at 0.45 uA each
 XMP0a mid_diode pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMP0b mid_diode pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
