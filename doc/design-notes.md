@@ -715,11 +715,15 @@ We ran copies of the ss_cold deck of dcf5566 with one change each:
 | rbi = rbp = rci = 0 | stop at 34.13 us |
 | base current ten times higher (ibei x 10) | stop at 10.29 us |
 | `itl4=40` | stop at 15.194 us |
+| `reltol=1e-4`, on the deck of 3fe231b | stop at 36.50 us, as without it |
 | CTAT output into its own load, the DAC fed by an ideal 6.3 uA | stop at 122.26 us |
+| CTAT on an ideal supply of its own, apart from VDDA | stop at 34.13 us |
 | Gummel-Poon card of about the same Is, beta and resistances in place of the VBIC | runs to the end |
 | ideal 6.2 uA in place of the CTAT | runs to the end |
 
 The stop follows the VBIC card itself. It does not follow the bias region of the junctions, a
-node of the cell, or any one side branch of the model, and a larger Newton limit does not
-help, so we found no circuit change that removes it. The benches are not ours to change, and
-a solver setting would have to be shown not to move a figure before a bench takes it.
+node of the cell, the shared supply or any one side branch of the model, and neither a larger
+Newton limit nor a tighter `reltol` removes it, so we found no circuit change that does. On
+3fe231b the stop falls exactly on a clock edge (36.50 us), where ngspice restarts at first order
+with a small step. `wake` at ss_cold therefore still gives no figure, and its four rows stay
+open there.
