@@ -25,7 +25,8 @@ SOURCES = {
 # Each loop's zero-volt probe goes into this bench's own copy of its cell
 PROBES = [
     ("ptat", "Vprobe VGP1 VGP 0", [("XMP1", 1, "VGP", "VGP1")]),
-    ("ctat", "Vprobe_loop pgate pmir 0", [(name, 1, "pgate", "pmir") for name in ("XMP1", "XMP2a", "XMP2b")]),
+    ("ctat", "Vprobe_loop pgate pmir 0",
+     [(name, 1, "pgate", "pmir") for name in ("XMP1", "XMP2a", "XMP2b", "XMC2")]),
     ("dac_ref", "Vprobe gdrive GREF 0", [("XZA", 0, "GREF", "gdrive"), ("XPUB", 0, "GREF", "gdrive")]),
 ]
 

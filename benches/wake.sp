@@ -4,12 +4,11 @@
 
 * supply up in 1 us from zero with PD high and reset held to 0.2 us, release off a clock
 * edge; then sleeps of one clock, 4 us and 50 us
-.param t_ramp=0
 .param t_release=2.7u
 .param t_sleep1=26.2u t_wake1=27.2u
 .param t_sleep2=42.2u t_wake2=46.2u
 .param t_sleep3=61.2u t_wake3=111.2u
-VDDA vdda_source 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {vdd})
+VDDA vdda_source 0 pwl(0 0 1u {vdd})
 VPD pd_source 0 pwl(0 {vddd} {t_release} {vddd} {t_release+2n} 0
 + {t_sleep1} 0 {t_sleep1+2n} {vddd} {t_wake1} {vddd} {t_wake1+2n} 0
 + {t_sleep2} 0 {t_sleep2+2n} {vddd} {t_wake2} {vddd} {t_wake2+2n} 0
@@ -17,8 +16,8 @@ VPD pd_source 0 pwl(0 {vddd} {t_release} {vddd} {t_release+2n} 0
 
 * each source alone on its own supply branch and a bank-sized PMOS diode, so that the
 * converter's clock edges do not bounce its supply through the load's gate capacitance
-VDP vdd_ptat 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {vdd})
-VDC vdd_ctat 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {vdd})
+VDP vdd_ptat 0 pwl(0 0 1u {vdd})
+VDC vdd_ctat 0 pwl(0 0 1u {vdd})
 Xptat_alone vdd_ptat 0 pd_alone ptat_out ptat_in ptat_ib ptat
 Xctat_alone vdd_ctat 0 pd_alone ctat_out ctat
 RPA pd_source pd_alone 1k
