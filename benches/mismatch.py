@@ -50,6 +50,23 @@ NEWTON = ".option method=gear gminsteps=0 itl2=200\n"
 # nodesets, because nodes between two off devices carry only femtoamperes there.
 TRIP_NEWTON = ".option method=gear gminsteps=0 itl2=400 rshunt=1e12\n"
 
+# A trip deck that falls back to a transient runs again with gmin stepping (dynamic, then the
+# devices' own gmin) ahead of source stepping. Each ends in Newton on the circuit as drawn.
+# Sample 29's falling sweep at -20 C needs it at +10 nA, one step past its trip, where the first
+# gain stage has to swing from high to low: Newton and source stepping both failed there, and
+# true gmin stepping found the rising sweep's solution at the same current. It is not the first
+# try because it took two to three times as long on the points that source stepping solves.
+TRIP_GMIN = TRIP_NEWTON.replace("gminsteps=0", "gminsteps=1")
+GMIN_DONE = re.compile(r"(dynamic|true|spice3) gmin stepping completed", re.IGNORECASE)
+SOURCE_START = "Starting source stepping"
+
+# A homotopy starts from zero, where the PTAT core has a second, dead solution. Its PMOS gate
+# must hold one running level over the whole trip sweep.
+CORE_GATE = "v(xptat.vgp)"
+SUPPLY_NODE = "v(vdda)"
+CORE_SPREAD_V = 0.01
+CORE_BELOW_SUPPLY_V = 0.2
+
 # The merged extraction that signoff hands us gives each bit one device with m, and copies made
 # with m share one width and length draw. So every DC deck here takes the schematic array, one
 # device a segment, in its place. The extraction only adds capacitance, which DC never sees.
@@ -159,10 +176,23 @@ def sweep_temps(sweep):
     return f"dc temp {sweep[0]:g} {sweep[-1]:g} {sweep[1] - sweep[0]:g}"
 
 
-def solve(folder, name, text):
-    """Run one deck; a log showing ngspice's transient fallback is refused."""
-    log = decks.refuse_fallback(decks.run(folder, text, name), name)
-    return log.count("Starting source stepping")
+def homotopies(log, label):
+    """Points that took gmin stepping and points that took source stepping in one log. A log from
+    ngspice's transient fallback is refused."""
+    log = decks.refuse_fallback(log, label)
+    return len(GMIN_DONE.findall(log)), log.count(SOURCE_START)
+
+
+def core_running(path, sweep):
+    """Refuse a trip sweep in which the PTAT core leaves its running state at any point."""
+    names, data = decks.read_ascii_raw(path)
+    names = [name.lower() for name in names]
+    if len(data) != len(sweep) or CORE_GATE not in names or SUPPLY_NODE not in names:
+        raise ValueError(f"{path}: not the trip sweep expected")
+    gate = [row[names.index(CORE_GATE)] for row in data]
+    supply = [row[names.index(SUPPLY_NODE)] for row in data]
+    if max(gate) - min(gate) > CORE_SPREAD_V or any(v > s - CORE_BELOW_SUPPLY_V for v, s in zip(gate, supply)):
+        raise ValueError(f"{path}: the PTAT core is not running at every point")
 
 
 def settled(folder, name, circuit, temp_c, stop_us, starts, sources=SOURCES, netlist=None):
@@ -252,24 +282,33 @@ set filetype=ascii
 write {TRIP_RAW}
 .endc
 """
-    text = decks.compose(f"phorvo mismatch trip at {temp_c:g} C", header, netlist,
-                         trip_circuit() + nodesets + TRIP_NEWTON + control, temp_c=temp_c)
-    return solve(folder, f"mismatch_trip_{temp_c:g}", text)
+    name = f"mismatch_trip_{temp_c:g}"
+    for options, label in ((TRIP_NEWTON, name), (TRIP_GMIN, f"{name}_gmin")):
+        text = decks.compose(f"phorvo mismatch trip at {temp_c:g} C", header, netlist,
+                             trip_circuit() + nodesets + options + control, temp_c=temp_c)
+        log = decks.run(folder, text, label)
+        if not decks.FALLBACK_OP.search(log):
+            return homotopies(log, label) + (int(label != name),)
+    raise RuntimeError(f"{name}: operating point only by ngspice's transient fallback, with gmin stepping too")
 
 
 def trips(folder, netlist):
-    """The trip decks from hot to cold; returns how often they went to source stepping and how
-    many settling starts stalled. Only the first deck starts from a settled transient. Each later
-    one starts from the first point of the deck before, an operating point at the same input
-    current 10 C warmer, which saves 13 settles (13 CPU-s a sample)."""
+    """The trip decks from hot to cold; returns how many points went to gmin stepping and to source
+    stepping, how many decks ran again with gmin stepping, and how many settling starts stalled. Only the first deck starts from a settled
+    transient. Each later one starts from the first point of the deck before, an operating point
+    at the same input current 10 C warmer, which saves 13 settles (13 CPU-s a sample)."""
     nodesets, retries = settled(folder, "trip_settle", trip_circuit(), TEMPS[0], TRIP_SETTLE_US, TRIP_STARTS,
                                 netlist=netlist)
     x, _ = mismatch_post.trip_sweep()
-    stepped = 0
+    gmin = stepped = reruns = 0
     for temp_c in TEMPS:
-        stepped += trip(folder, temp_c, netlist, nodesets)
+        more_gmin, more_stepped, rerun = trip(folder, temp_c, netlist, nodesets)
+        gmin += more_gmin
+        stepped += more_stepped
+        reruns += rerun
+        core_running(Path(folder) / TRIP_RAW, x)
         nodesets = decks.sweep_nodesets(Path(folder) / TRIP_RAW, x)
-    return stepped, retries
+    return gmin, stepped, reruns, retries
 
 
 def main():
@@ -280,7 +319,9 @@ def main():
     # the time goes to the log of a failed sample too
     try:
         stepped, retries = dac(folder, supply, netlist)
-        more_stepped, more_retries = trips(folder, netlist)
+        gmin, more_stepped, reruns, more_retries = trips(folder, netlist)
+        print(f"trip_gmin_reruns = {reruns}")
+        print(f"gmin_stepping = {gmin}")
         print(f"source_stepping = {stepped + more_stepped}")
         print(f"settle_retries = {retries + more_retries}")
         mismatch_post.main()

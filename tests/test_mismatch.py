@@ -215,12 +215,13 @@ def test_listing_comes_before_the_sweeps():
 
 # trip decks
 
-def sweep_raw(points, first=0.45):
-    lines = ["Title: * trip", "Plotname: DC transfer characteristic", "Flags: real", "No. Variables: 3",
+def sweep_raw(points, first=0.45, gate=None):
+    gate = gate or [0.68] * len(points)
+    lines = ["Title: * trip", "Plotname: DC transfer characteristic", "Flags: real", "No. Variables: 5",
              f"No. Points: {len(points)}", "Variables:", "\t0\tv(v-sweep)\tvoltage", "\t1\tv(xcmp.sum)\tvoltage",
-             "\t2\tvx#branch\tcurrent", "Values:"]
+             "\t2\tv(xptat.vgp)\tvoltage", "\t3\tv(vdda)\tvoltage", "\t4\tvx#branch\tcurrent", "Values:"]
     for index, x in enumerate(points):
-        lines += [f" {index}\t{x:g}", f"\t{first + 0.01 * index}", "\t-1e-12"]
+        lines += [f" {index}\t{x:g}", f"\t{first + 0.01 * index}", f"\t{gate[index]}", "\t1.2", "\t-1e-12"]
     return "\n".join(lines) + "\n"
 
 
@@ -245,12 +246,13 @@ def test_trip_decks_start_from_the_first_point_of_the_deck_before(tmp_path, monk
     def run(folder, text, name):
         decks_run.append((name, text))
         (folder / mismatch.TRIP_RAW).write_text(sweep_raw(x, first=0.4 + 0.01 * len(decks_run)))
-        return "Note: Starting source stepping\n" if name.endswith("_-20") else ""
+        if name.endswith("_-20"):
+            return "Note: Starting source stepping\n"
+        return GMIN_RECOVERED if name.endswith("_-10") else ""
 
     monkeypatch.setattr(mismatch, "settled", settled)
     monkeypatch.setattr(mismatch.decks, "run", run)
-    stepped, retries = mismatch.trips(tmp_path, "cells.spice")
-    assert (stepped, retries) == (1, 1)
+    assert mismatch.trips(tmp_path, "cells.spice") == (1, 1, 0, 1)
     assert [name for name, _ in decks_run] == [f"mismatch_trip_{t:g}" for t in mismatch.TEMPS]
     assert "* settled" in decks_run[0][1] and ".nodeset" not in decks_run[0][1]
     assert ".nodeset v(xcmp.sum)=0.41\n" in decks_run[1][1] and ".temp 100" in decks_run[1][1]
@@ -275,10 +277,121 @@ def test_trip_decks_refuse_a_missing_or_short_sweep(tmp_path, monkeypatch, signo
         mismatch.trips(tmp_path, "cells.spice")
 
 
+# ngspice's notes for one point that dynamic gmin stepping could not solve and true gmin stepping did
+GMIN_RECOVERED = """ Reference value :  2.54000e+02Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+ Reference value :  2.78000e+02
+"""
+
+
+def test_trip_rerun_takes_gmin_stepping_before_source_stepping():
+    assert "gminsteps=0" in mismatch.TRIP_NEWTON.split()
+    assert mismatch.TRIP_GMIN.split() == mismatch.TRIP_NEWTON.replace("gminsteps=0", "gminsteps=1").split()
+
+
+@pytest.mark.parametrize("log, counts", [
+    ("", (0, 0)),
+    (GMIN_RECOVERED, (1, 0)),
+    (GMIN_RECOVERED + GMIN_RECOVERED.replace("True", "Dynamic", 1), (2, 0)),
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin "
+     "stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\n", (0, 1)),
+])
+def test_homotopies_counted_point_by_point(log, counts):
+    assert mismatch.homotopies(log, "trip") == counts
+
+
+def test_homotopies_refuse_the_transient_fallback():
+    log = GMIN_RECOVERED.replace("completed", "failed") + "Note: Starting source stepping\nWarning: source stepping " \
+        "failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    with pytest.raises(RuntimeError, match="transient fallback"):
+        mismatch.homotopies(log, "trip")
+
+
+def test_core_running_over_the_sweep(tmp_path):
+    x, _ = mismatch.mismatch_post.trip_sweep()
+    path = tmp_path / "sweep.raw"
+    path.write_text(sweep_raw(x, gate=[0.68 + 0.004 * (index % 2) for index in range(x.size)]))
+    mismatch.core_running(path, x)
+
+
+@pytest.mark.parametrize("case", ["dead point", "drifting", "no gate", "no supply", "cut short", "garbled", "missing"])
+def test_core_running_refuses_a_dead_core_or_a_bad_sweep(tmp_path, case):
+    x, _ = mismatch.mismatch_post.trip_sweep()
+    dead = [0.68] * x.size
+    dead[139] = 1.19
+    drifting = list(0.66 + 0.0002 * index for index in range(x.size))
+    texts = {
+        "dead point": sweep_raw(x, gate=dead),
+        "drifting": sweep_raw(x, gate=drifting),
+        "no gate": sweep_raw(x).replace("v(xptat.vgp)", "v(xptat.gn)"),
+        "no supply": sweep_raw(x).replace("v(vdda)", "v(vddd)"),
+        "cut short": sweep_raw(x[:50]),
+        "garbled": sweep_raw(x).replace("Values:", ""),
+    }
+    path = tmp_path / "sweep.raw"
+    if case in texts:
+        path.write_text(texts[case])
+    with pytest.raises((OSError, ValueError)):
+        mismatch.core_running(path, x)
+
+
+def test_trip_decks_refuse_a_dead_core(tmp_path, monkeypatch, signoff_inputs):
+    x, _ = mismatch.mismatch_post.trip_sweep()
+    dead = [0.68] * x.size
+    dead[-1] = 1.2
+
+    def run(folder, text, name):
+        (folder / mismatch.TRIP_RAW).write_text(sweep_raw(x, gate=dead))
+        return GMIN_RECOVERED
+
+    monkeypatch.setattr(mismatch, "settled", lambda *args, **kwargs: ("* settled\n", 0))
+    monkeypatch.setattr(mismatch.decks, "run", run)
+    with pytest.raises(ValueError, match="not running"):
+        mismatch.trips(tmp_path, "cells.spice")
+
+
+FALLBACK = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+
+
 def test_trip_deck_refuses_the_transient_fallback(tmp_path, monkeypatch, signoff_inputs):
-    monkeypatch.setattr(mismatch.decks, "run", lambda folder, text, name: "Note: Transient op started\n")
+    names = []
+
+    def run(folder, text, name):
+        names.append(name)
+        return FALLBACK
+
+    monkeypatch.setattr(mismatch.decks, "run", run)
     with pytest.raises(RuntimeError, match="transient fallback"):
         mismatch.trip(tmp_path, 20.0, "cells.spice", "* settled\n")
+    assert names == ["mismatch_trip_20", "mismatch_trip_20_gmin"]
+
+
+def test_trip_deck_runs_again_with_gmin_stepping_after_a_fallback(tmp_path, monkeypatch, signoff_inputs):
+    texts = {}
+
+    def run(folder, text, name):
+        texts[name] = text
+        return GMIN_RECOVERED if "gminsteps=1" in text else FALLBACK
+
+    monkeypatch.setattr(mismatch.decks, "run", run)
+    assert mismatch.trip(tmp_path, -20.0, "cells.spice", "* settled\n") == (1, 0, 1)
+    assert list(texts) == ["mismatch_trip_-20", "mismatch_trip_-20_gmin"]
+    assert mismatch.TRIP_NEWTON in texts["mismatch_trip_-20"] and mismatch.TRIP_GMIN in texts["mismatch_trip_-20_gmin"]
+    assert texts["mismatch_trip_-20"].replace(mismatch.TRIP_NEWTON, mismatch.TRIP_GMIN) == texts["mismatch_trip_-20_gmin"]
+
+
+def test_trip_deck_runs_once_without_a_fallback(tmp_path, monkeypatch, signoff_inputs):
+    names = []
+
+    def run(folder, text, name):
+        names.append(name)
+        return "Note: Starting source stepping\nNote: Source stepping completed\n"
+
+    monkeypatch.setattr(mismatch.decks, "run", run)
+    assert mismatch.trip(tmp_path, 30.0, "cells.spice", "* settled\n") == (0, 1, 0)
+    assert names == ["mismatch_trip_30"]
 
 
 # DAC decks
