@@ -31,9 +31,10 @@ XM2_13 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_14 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_15 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_16 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
-* pair cascodes, each two stacked short devices
+* pair cascodes, each two stacked devices
 * In power-down the VGP clamp puts the whole supply across the M2 cascode, and a lone
-* 1.5u/0.13u device passed 6.5 nA there at ff and 110 C.
+* 1.5u/0.13u device passed 6.5 nA there at ff and 110 C. The M1 cascode takes the length of
+* the VCN replica, because at 0.13 um on that VCN it cost 7% of I_P.
 XMNC1A N1 VCN NC1 VSS sg13_lv_nmos w=3u l=0.5u ng=1
 XMNC1B NC1 VCN GN VSS sg13_lv_nmos w=3u l=0.5u ng=1
 XMNC2A VGP G2C NC2 VSS sg13_lv_nmos w=3u l=0.13u ng=1
