@@ -31,12 +31,11 @@ XM2_13 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_14 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_15 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_16 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
-* pair cascodes, each two stacked devices
+* pair cascodes, each two stacked short devices
 * In power-down the VGP clamp puts the whole supply across the M2 cascode, and a lone
-* 1.5u/0.13u device passed 6.5 nA there at ff and 110 C. The M1 cascode takes the length of
-* the VCN replica, because at 0.13 um on that VCN it cost 7% of I_P.
-XMNC1A N1 VCN NC1 VSS sg13_lv_nmos w=3u l=0.5u ng=1
-XMNC1B NC1 VCN GN VSS sg13_lv_nmos w=3u l=0.5u ng=1
+* 1.5u/0.13u device passed 6.5 nA there at ff and 110 C.
+XMNC1A N1 VCN NC1 VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XMNC1B NC1 VCN GN VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMNC2A VGP G2C NC2 VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMNC2B NC2 G2C D2 VSS sg13_lv_nmos w=3u l=0.13u ng=1
 
@@ -77,16 +76,17 @@ XMBPN2 BP GN VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMP3_1 A3 VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMP3_2 A3 VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMPC3 GNR VCP A3 VDDA sg13_lv_pmos w=8u l=0.5u ng=1
-XMNCR GNR VCN XR VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XMNCRA GNR VCN NCR VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMNCRB NCR VCN XR VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMNR_1 XR GNR VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMNR_2 XR GNR VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * cascode bias VCN for the M1 cascode and the outputs, at I_P/8
-* A replica of M1, 4 R_P and a stacked diode like the output cascodes keep VCN tracking GN, so
-* the output units stay saturated at ff and 110 C.
+* A replica of M1, 4 R_P and a stacked diode like the cascodes keep VCN tracking GN, so the
+* output units stay saturated at ff and 110 C.
 XMP4 VCN VGP VDDA VDDA sg13_lv_pmos w=1u l=16u ng=1
-XMBCA VCN VCN XBC VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XMBCB XBC VCN XB VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMBCA VCN VCN XBC VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMBCB XBC VCN XB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XRX1 XB XX1 VSS rppd w=0.5u l=80u b=0
 XRX2 XX1 XX2 VSS rppd w=0.5u l=80u b=0
 XRX3 XX2 XX3 VSS rppd w=0.5u l=80u b=0
@@ -136,13 +136,15 @@ XMINJG G2C INJB VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
 
 * IFS sink, 16 units of I_P/2, switched at the mirror gate
 * Output cascodes in weak inversion; narrower ones starve the units' V_DS at ff and 110 C.
-* L = 0.5 um on every VCN cascode: with L = 0.13 um the IFS sink rose 2.7% a volt of its drain,
-* and its drain is DREF, which moves about 0.55 V a volt of supply.
+* Each is two stacked short devices. A lone 0.13 um one let the IFS sink rise 2.7% a volt of its
+* drain, which is DREF and moves about 0.55 V a volt of supply. A lone 0.5 um one did as well as
+* the stack there but leaked 17 nA more in power-down at ff_hot.
 * The on side of each switch is a transmission gate, because GNR is too low to turn a lone PMOS on.
 XMSFSP GFS PD GNR VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSFST GFS PDB GNR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSFSN GFS PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMCFS IFS VCN XFS VSS sg13_lv_nmos w=8u l=0.5u ng=1
+XMCFSA IFS VCN NFS VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XMCFSB NFS VCN XFS VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XMFS_1 XFS GFS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMFS_2 XFS GFS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMFS_3 XFS GFS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
@@ -164,7 +166,8 @@ XMFS_16 XFS GFS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSINP GIN PD GNR VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSINT GIN PDB GNR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSINN GIN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMCIN IN VCN XIN VSS sg13_lv_nmos w=12u l=0.5u ng=1
+XMCINA IN VCN NIN VSS sg13_lv_nmos w=12u l=0.13u ng=1
+XMCINB NIN VCN XIN VSS sg13_lv_nmos w=12u l=0.13u ng=1
 XMIN_1 XIN GIN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMIN_2 XIN GIN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMIN_3 XIN GIN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
@@ -192,7 +195,8 @@ XMIN_22 XIN GIN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSIBP GIB PD GNR VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSIBT GIB PDB GNR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSIBN GIB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMCIB IB VCN XIB VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XMCIBA IB VCN NIB VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMCIBB NIB VCN XIB VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMIB_1 XIB GIB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMIB_2 XIB GIB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
