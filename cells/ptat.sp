@@ -47,6 +47,9 @@ XMNC2B NC2 G2C D2 VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMRA G2C D2 VSS VSS sg13_lv_nmos w=0.2u l=0.2u ng=1
 XMRL1 RL VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMRL2 G2C VGP RL VDDA sg13_lv_pmos w=1u l=4u ng=1
+* About 40 fF on G2C, which sits between three current sources. Without it ngspice lost the
+* step where the injectors release on a restart at tt, 1.32 V (ptat_check).
+XMGCAP VSS G2C VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
 * R_P, 15 rppd stripes of 0.5u x 20u in series (about 155 kohm), width shared with the CTAT
 XRP1 RS R1 VSS rppd w=0.5u l=20u b=0
