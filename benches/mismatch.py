@@ -50,8 +50,9 @@ NEWTON = ".option method=gear gminsteps=0 itl2=200\n"
 # nodesets, because nodes between two off devices carry only femtoamperes there.
 TRIP_NEWTON = ".option method=gear gminsteps=0 itl2=400 rshunt=1e12\n"
 
-# A trip deck that falls back to a transient runs again with gmin stepping (dynamic, then the
-# devices' own gmin) ahead of source stepping. Each ends in Newton on the circuit as drawn.
+# A trip deck that falls back to a transient, or stops when that fails too, runs again with gmin
+# stepping (dynamic, then the devices' own gmin) ahead of source stepping. Each ends in Newton on
+# the circuit as drawn.
 # Sample 29's falling sweep at -20 C needs it at +10 nA, one step past its trip, where the first
 # gain stage has to swing from high to low: Newton and source stepping both failed there, and
 # true gmin stepping found the rising sweep's solution at the same current. It is not the first
@@ -283,13 +284,19 @@ write {TRIP_RAW}
 .endc
 """
     name = f"mismatch_trip_{temp_c:g}"
+    failures = []
     for options, label in ((TRIP_NEWTON, name), (TRIP_GMIN, f"{name}_gmin")):
         text = decks.compose(f"phorvo mismatch trip at {temp_c:g} C", header, netlist,
                              trip_circuit() + nodesets + options + control, temp_c=temp_c)
-        log = decks.run(folder, text, label)
+        try:
+            log = decks.run(folder, text, label)
+        except RuntimeError as error:
+            failures.append(str(error))
+            continue
         if not decks.FALLBACK_OP.search(log):
             return homotopies(log, label) + (int(label != name),)
-    raise RuntimeError(f"{name}: operating point only by ngspice's transient fallback, with gmin stepping too")
+        failures.append(f"{label}: operating point only by ngspice's transient fallback")
+    raise RuntimeError("; ".join(failures))
 
 
 def trips(folder, netlist):

@@ -382,6 +382,34 @@ def test_trip_deck_runs_again_with_gmin_stepping_after_a_fallback(tmp_path, monk
     assert texts["mismatch_trip_-20"].replace(mismatch.TRIP_NEWTON, mismatch.TRIP_GMIN) == texts["mismatch_trip_-20_gmin"]
 
 
+@pytest.mark.parametrize("second", ["stops", "falls back"])
+def test_trip_deck_that_stops_runs_again_with_gmin_stepping(tmp_path, monkeypatch, signoff_inputs, second):
+    names = []
+
+    def run(folder, text, name):
+        names.append(name)
+        if "gminsteps=1" not in text:
+            raise RuntimeError(f"ngspice failed in {name}.sp")
+        if second == "stops":
+            raise RuntimeError(f"ngspice failed in {name}.sp")
+        return FALLBACK
+
+    monkeypatch.setattr(mismatch.decks, "run", run)
+    with pytest.raises(RuntimeError, match="mismatch_trip_-10_gmin"):
+        mismatch.trip(tmp_path, -10.0, "cells.spice", "* settled\n")
+    assert names == ["mismatch_trip_-10", "mismatch_trip_-10_gmin"]
+
+
+def test_trip_deck_that_stops_is_solved_by_its_gmin_rerun(tmp_path, monkeypatch, signoff_inputs):
+    def run(folder, text, name):
+        if "gminsteps=1" not in text:
+            raise RuntimeError(f"ngspice failed in {name}.sp")
+        return GMIN_RECOVERED
+
+    monkeypatch.setattr(mismatch.decks, "run", run)
+    assert mismatch.trip(tmp_path, -10.0, "cells.spice", "* settled\n") == (1, 0, 1)
+
+
 def test_trip_deck_runs_once_without_a_fallback(tmp_path, monkeypatch, signoff_inputs):
     names = []
 
