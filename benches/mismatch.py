@@ -51,12 +51,14 @@ NEWTON = ".option method=gear gminsteps=0 itl2=200\n"
 TRIP_NEWTON = ".option method=gear gminsteps=0 itl2=400 rshunt=1e12\n"
 
 # A trip deck that falls back to a transient, or stops when that fails too, runs again with gmin
-# stepping (dynamic, then the devices' own gmin) ahead of source stepping. Each ends in Newton on
-# the circuit as drawn.
+# stepping (dynamic, then the devices' own gmin) ahead of source stepping, and then once more
+# from its own settle at its temperature. Each ends in Newton on the circuit as drawn.
 # Sample 29's falling sweep at -20 C needs it at +10 nA, one step past its trip, where the first
 # gain stage has to swing from high to low: Newton and source stepping both failed there, and
 # true gmin stepping found the rising sweep's solution at the same current. It is not the first
 # try because it took two to three times as long on the points that source stepping solves.
+# After the PTAT change, sample 8's first point at -20 C found no Newton point from the -10 C
+# deck's first point with either option, nor from its own settle without gmin stepping.
 TRIP_GMIN = TRIP_NEWTON.replace("gminsteps=0", "gminsteps=1")
 GMIN_DONE = re.compile(r"(dynamic|true|spice3) gmin stepping completed", re.IGNORECASE)
 SOURCE_START = "Starting source stepping"
@@ -284,24 +286,29 @@ write {TRIP_RAW}
 .endc
 """
     name = f"mismatch_trip_{temp_c:g}"
+    starts = [(nodesets, TRIP_NEWTON, name), (nodesets, TRIP_GMIN, f"{name}_gmin"),
+              (None, TRIP_GMIN, f"{name}_settled")]
     failures = []
-    for options, label in ((TRIP_NEWTON, name), (TRIP_GMIN, f"{name}_gmin")):
-        text = decks.compose(f"phorvo mismatch trip at {temp_c:g} C", header, netlist,
-                             trip_circuit() + nodesets + options + control, temp_c=temp_c)
+    for rerun, (start, options, label) in enumerate(starts):
         try:
+            if start is None:
+                start, _ = settled(folder, f"trip_settle_{temp_c:g}", trip_circuit(), temp_c, TRIP_SETTLE_US,
+                                   TRIP_STARTS, netlist=netlist)
+            text = decks.compose(f"phorvo mismatch trip at {temp_c:g} C", header, netlist,
+                                 trip_circuit() + start + options + control, temp_c=temp_c)
             log = decks.run(folder, text, label)
         except RuntimeError as error:
             failures.append(str(error))
             continue
         if not decks.FALLBACK_OP.search(log):
-            return homotopies(log, label) + (int(label != name),)
+            return homotopies(log, label) + (rerun,)
         failures.append(f"{label}: operating point only by ngspice's transient fallback")
     raise RuntimeError("; ".join(failures))
 
 
 def trips(folder, netlist):
     """The trip decks from hot to cold; returns how many points went to gmin stepping and to source
-    stepping, how many decks ran again with gmin stepping, and how many settling starts stalled. Only the first deck starts from a settled
+    stepping, how many reruns the decks took, and how many settling starts stalled. Only the first deck starts from a settled
     transient. Each later one starts from the first point of the deck before, an operating point
     at the same input current 10 C warmer, which saves 13 settles (13 CPU-s a sample)."""
     nodesets, retries = settled(folder, "trip_settle", trip_circuit(), TEMPS[0], TRIP_SETTLE_US, TRIP_STARTS,
@@ -327,7 +334,7 @@ def main():
     try:
         stepped, retries = dac(folder, supply, netlist)
         gmin, more_stepped, reruns, more_retries = trips(folder, netlist)
-        print(f"trip_gmin_reruns = {reruns}")
+        print(f"trip_reruns = {reruns}")
         print(f"gmin_stepping = {gmin}")
         print(f"source_stepping = {stepped + more_stepped}")
         print(f"settle_retries = {retries + more_retries}")

@@ -355,7 +355,19 @@ def test_trip_decks_refuse_a_dead_core(tmp_path, monkeypatch, signoff_inputs):
 FALLBACK = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
 
 
-def test_trip_deck_refuses_the_transient_fallback(tmp_path, monkeypatch, signoff_inputs):
+@pytest.fixture
+def own_settle(monkeypatch):
+    settles = []
+
+    def settled(folder, name, circuit, temp_c, stop_us, starts, netlist=None):
+        settles.append((name, temp_c))
+        return "* own settle\n", 0
+
+    monkeypatch.setattr(mismatch, "settled", settled)
+    return settles
+
+
+def test_trip_deck_refuses_the_transient_fallback(tmp_path, monkeypatch, signoff_inputs, own_settle):
     names = []
 
     def run(folder, text, name):
@@ -365,10 +377,11 @@ def test_trip_deck_refuses_the_transient_fallback(tmp_path, monkeypatch, signoff
     monkeypatch.setattr(mismatch.decks, "run", run)
     with pytest.raises(RuntimeError, match="transient fallback"):
         mismatch.trip(tmp_path, 20.0, "cells.spice", "* settled\n")
-    assert names == ["mismatch_trip_20", "mismatch_trip_20_gmin"]
+    assert names == ["mismatch_trip_20", "mismatch_trip_20_gmin", "mismatch_trip_20_settled"]
+    assert own_settle == [("trip_settle_20", 20.0)]
 
 
-def test_trip_deck_runs_again_with_gmin_stepping_after_a_fallback(tmp_path, monkeypatch, signoff_inputs):
+def test_trip_deck_runs_again_with_gmin_stepping_after_a_fallback(tmp_path, monkeypatch, signoff_inputs, own_settle):
     texts = {}
 
     def run(folder, text, name):
@@ -380,10 +393,36 @@ def test_trip_deck_runs_again_with_gmin_stepping_after_a_fallback(tmp_path, monk
     assert list(texts) == ["mismatch_trip_-20", "mismatch_trip_-20_gmin"]
     assert mismatch.TRIP_NEWTON in texts["mismatch_trip_-20"] and mismatch.TRIP_GMIN in texts["mismatch_trip_-20_gmin"]
     assert texts["mismatch_trip_-20"].replace(mismatch.TRIP_NEWTON, mismatch.TRIP_GMIN) == texts["mismatch_trip_-20_gmin"]
+    assert own_settle == []
+
+
+def test_trip_deck_takes_its_own_settle_last(tmp_path, monkeypatch, signoff_inputs, own_settle):
+    texts = {}
+
+    def run(folder, text, name):
+        texts[name] = text
+        return GMIN_RECOVERED if "* own settle" in text else FALLBACK
+
+    monkeypatch.setattr(mismatch.decks, "run", run)
+    assert mismatch.trip(tmp_path, -20.0, "cells.spice", "* chained\n") == (1, 0, 2)
+    assert list(texts) == ["mismatch_trip_-20", "mismatch_trip_-20_gmin", "mismatch_trip_-20_settled"]
+    assert "* chained" in texts["mismatch_trip_-20_gmin"] and "* chained" not in texts["mismatch_trip_-20_settled"]
+    assert mismatch.TRIP_GMIN in texts["mismatch_trip_-20_settled"] and ".temp -20" in texts["mismatch_trip_-20_settled"]
+    assert own_settle == [("trip_settle_-20", -20.0)]
+
+
+def test_trip_deck_fails_when_its_own_settle_stalls(tmp_path, monkeypatch, signoff_inputs):
+    def settled(*args, **kwargs):
+        raise RuntimeError("trip_settle_-20: every start stalled")
+
+    monkeypatch.setattr(mismatch, "settled", settled)
+    monkeypatch.setattr(mismatch.decks, "run", lambda folder, text, name: FALLBACK)
+    with pytest.raises(RuntimeError, match="every start stalled"):
+        mismatch.trip(tmp_path, -20.0, "cells.spice", "* chained\n")
 
 
 @pytest.mark.parametrize("second", ["stops", "falls back"])
-def test_trip_deck_that_stops_runs_again_with_gmin_stepping(tmp_path, monkeypatch, signoff_inputs, second):
+def test_trip_deck_that_stops_runs_again_with_gmin_stepping(tmp_path, monkeypatch, signoff_inputs, own_settle, second):
     names = []
 
     def run(folder, text, name):
@@ -397,7 +436,7 @@ def test_trip_deck_that_stops_runs_again_with_gmin_stepping(tmp_path, monkeypatc
     monkeypatch.setattr(mismatch.decks, "run", run)
     with pytest.raises(RuntimeError, match="mismatch_trip_-10_gmin"):
         mismatch.trip(tmp_path, -10.0, "cells.spice", "* settled\n")
-    assert names == ["mismatch_trip_-10", "mismatch_trip_-10_gmin"]
+    assert names == ["mismatch_trip_-10", "mismatch_trip_-10_gmin", "mismatch_trip_-10_settled"]
 
 
 def test_trip_deck_that_stops_is_solved_by_its_gmin_rerun(tmp_path, monkeypatch, signoff_inputs):
