@@ -582,3 +582,106 @@ same logic flip (fallback in sample 10 at 110 C and sample 1 at -20 C). KLU stil
 memory with nodesets. Settling all 14 trip temperatures in one ngspice run gives the same
 nodesets as separate runs but saves only 6 s, and a stalled transient there still writes its
 file, from a plot that holds only the time.
+
+## Seventh round (PTAT supply rejection, trip-deck fallback)
+
+**I_P moved with the supply.** At a fixed temperature the model's code moved by about 2 LSB
+between 1.2 V and either end of the supply, and the PTAT's share of that came from M2's drain.
+The M2 cascode's drain is the PMOS diode VGP, which follows VDDA one to one. The two stacked
+0.13 um cascodes on VCN had a gain of only about 26 there, so D2 rose 9.2 mV from 1.08 to 1.32 V
+while M1's drain (GN) moved 0.3 mV, and M2's DIBL turned that into 0.78% of I_P (`ptat_check`,
+tt, 27 C, outputs held, schematic, commit f1559aa). Holding D2 with an ideal source left 0.04%,
+so nothing else in the core matters at this level. Longer cascodes were not enough: a stack of
+two 1 um devices still let I_P move 0.49%, because the lower device of the stack sits in its
+linear region.
+
+The M2 cascode is now regulated. MRA senses D2 and drives the cascode gate (G2C) against a load
+of two core PMOS units in series (I_P/2). MRA has the pair's length at eight times M1's current
+density, so its V_GS is GN + nU_T ln 8, which is GN + V(RS), and M2's V_DS equals M1's at every
+supply. G2C gets its own injector and power-down clamp, like VCN. A 40 fF gate capacitor sits on
+G2C, because at the injectors' release on a restart at tt, 1.32 V ngspice lost the time step
+there ("timestep too small" at 16.24 us in `ptat_check`).
+
+**IFS sink on DREF.** The IFS sink's drain is DREF, which moves about 0.55 V a volt of supply
+(0.69, 0.76 and 0.82 V at 1.08, 1.2 and 1.32 V, settled at 110 C in the model bench's DAC decks
+at tt). Its lone 0.13 um cascode let the sink rise 2.7% a volt of its drain. Every output
+cascode is now two stacked 0.13 um devices, like the pair's cascodes. Single 0.5 um cascodes
+worked as well on DREF, but in power-down the IN sink then leaked into the sum node and the IB
+sink into the comparator's bias diode, and `sleep` at ff_hot read 100.4 nA (schematic blocks,
+extracted array). Putting the M1 cascode at 0.13 um on the lower VCN of a 0.5 um replica also
+cost 7% of I_P.
+
+The block currents at tt, 27 C, with IN held at 0.6865 V and IFS at DREF's level for each
+supply, were measured in a block deck of the schematic (before: commit f1559aa, after: commit
+c0460b2):
+
+| figure, 1.08 to 1.32 V | before | after |
+|---|---|---|
+| IFS sink into DREF | +4.65% a volt | +0.85% a volt |
+| IN sink into the sum node | +3.2% a volt | +0.29% a volt |
+| IN/IFS | -1.42% a volt | -0.55% a volt |
+
+These are the PTAT's checks before and after (schematic of the PTAT alone; tt at commits f1559aa
+and c0460b2, `ptat_check`):
+
+| figure (ptat_check, tt, 1.2 V) | before | after |
+|---|---|---|
+| ip_supply_pct, 1.08 to 1.32 V, outputs held | 0.781% | 0.071% |
+| ip_ua | 0.877 | 0.840 |
+| m2_vds_offset_mv | 39.7 | 0.55 |
+| ratio_err_max_pct over the node ranges | 1.15% | 0.85% |
+| lin_err_max_pct, -20 to 110 C | 0.094% | 0.193% |
+| t_start_us | 0.57 | 0.65 |
+| iown_ua | 1.94 | 2.08 |
+| m1_ic | 0.025 | 0.023 |
+
+I_P fell 4.2% because M2 no longer sees 40 mV more V_DS than M1. The same offset used to grow
+with temperature and straightened I_P a little, so I_P now bends 0.19% off a line at tt.
+
+**Trip deck fell back to a transient in sample 29.** In the CI run of de784d2 sample 29's trip
+deck at -20 C lost Newton at one point, x = 278 (+10 nA on the falling half), just past the
+trip. The comparator's first gain stage there has to swing from high to low within one 2 nA step
+(DEC from 0.24 to 0.41 V, AMP1 from 1.19 V to 10 mV). Newton failed within 400 iterations,
+source stepping failed, and the transient fallback left a state that isn't a DC solution (GN of
+the comparator 25 mV off its neighbours, AMP1 high at a current where the rising half had it
+low). ngspice's gmin stepping solves the same point. Dynamic gmin stepping fails there, but true
+gmin stepping (the devices' own gmin) ends in Newton on the unchanged circuit at DEC 0.4093 V
+and AMP1 10.6 mV, the rising half's solution at +10 nA. Gmin stepping ahead of source stepping
+took two to three times as long on the points that source stepping solves (the CI run's sample
+4: 4.1 against 6.5 s at -10 C, 4.9 against 11.6 s at 10 C), and in the CI run the samples sent
+up to 9 trip points each to source stepping. So a trip deck runs first as before. Only a deck
+whose log shows the transient fallback, or that stops because the fallback failed too (sample 3
+at -10 C in the first run after the PTAT change), runs again with `gminsteps=1` from the same
+nodesets. If that fails as well, the deck settles on its own at its temperature and runs a third
+time with `gminsteps=1`. Sample 8's first point at -20 C needed that: it found no Newton point
+from the -10 C deck's first point with either option, nor from its own settle without gmin
+stepping. A deck that falls back or stops on all three starts fails the sample. Since gmin
+stepping starts from zero, where the PTAT core has its dead solution, every trip sweep must also
+hold the core's VGP within 10 mV over all its points and at least 0.2 V below VDDA. The bench
+prints `trip_reruns` and `gmin_stepping` beside `source_stepping`.
+
+With these starts every one of the 30 samples gives a figure from Newton operating points, and
+no deck's fallback is taken (`mismatch`, tt, commit c9a9573, schematic array, `array_devices =
+2048` in each). Four samples needed reruns: 3 at -10 C, 6 and 10 at -20 C, and 8 at 0 C and at
+-20 C, where it took its own settle. The figures over all 30 are a mean of +1.29 C and a sigma
+of 4.05 C, so mean +- 3 sigma runs from -10.86 to +13.43 C against +-4 C. Samples 4 and 9 carry
+the weak cascode bias mirror of `dac_switch` (bits_gain_pct -12.3% and -15.9%, code spans 90 and
+73), the failure that sample 23 showed in the CI run before the PTAT's new devices moved every
+later mismatch draw. Without those two the mean is +0.30 C and the sigma 1.26 C. The machine ran
+at a load of 6 to 7 on its eight cores, and the CPU time was 52 to 115 s a sample (mean 73 s). A
+sample without reruns took 52 to 85 s. Each rerun cost 30 to 45 s, and most of that went into
+the failed first try, whose source stepping and transient fallback (refused anyway) took 32 s in
+sample 3 at -10 C against 7 s for its gmin rerun.
+
+| sample | err_c (C) | CPU-s | reruns | sample | err_c (C) | CPU-s | reruns | sample | err_c (C) | CPU-s | reruns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | +1.11 | 52 | 0 | 11 | +1.11 | 66 | 0 | 21 | +0.78 | 68 | 0 |
+| 2 | +1.22 | 52 | 0 | 12 | +1.19 | 79 | 0 | 22 | -1.41 | 79 | 0 |
+| 3 | +1.11 | 102 | 1 | 13 | +1.11 | 72 | 0 | 23 | +3.52 | 67 | 0 |
+| 4 | +11.89 | 65 | 0 | 14 | +1.11 | 60 | 0 | 24 | -0.87 | 56 | 0 |
+| 5 | -1.02 | 81 | 0 | 15 | -0.80 | 74 | 0 | 25 | -1.13 | 66 | 0 |
+| 6 | +0.68 | 108 | 1 | 16 | -1.28 | 55 | 0 | 26 | -1.04 | 64 | 0 |
+| 7 | +1.19 | 73 | 0 | 17 | +1.00 | 60 | 0 | 27 | -0.87 | 69 | 0 |
+| 8 | +1.19 | 115 | 3 | 18 | -1.67 | 60 | 0 | 28 | +1.11 | 67 | 0 |
+| 9 | +18.39 | 64 | 0 | 19 | +0.75 | 79 | 0 | 29 | -1.15 | 70 | 0 |
+| 10 | +1.63 | 102 | 1 | 20 | -1.00 | 85 | 0 | 30 | +0.68 | 79 | 0 |
