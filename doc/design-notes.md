@@ -635,8 +635,24 @@ and c0460b2, `ptat_check`):
 | iown_ua | 1.94 | 2.08 |
 | m1_ic | 0.025 | 0.023 |
 
-I_P fell 4.2% because M2 no longer sees 40 mV more V_DS than M1. The same offset used to grow
-with temperature and straightened I_P a little, so I_P now bends 0.19% off a line at tt.
+I_P fell 4.2% because M2 no longer sees 40 mV more V_DS than M1. That offset also straightened
+I_P a little, so I_P now bends 0.19% off a line at tt.
+
+The converter's codes moved down with I_P (`sweep`, commit c9a9573, schematic blocks, extracted
+array, against the CI run of de784d2):
+
+| corner | codes, -20 to 110 C, before | after | temp_error before | after |
+|---|---|---|---|---|
+| tt | 328 to 462 | 323 to 454 | -0.98 C | -0.89 C |
+| ss_cold | 320 to 461 | 319 to 457 | -1.38 C | +1.32 C |
+| ff_hot | 328 to 460 | 319 to 452 | +0.89 C | -2.16 C |
+
+At ff_hot the codes from 40 to 90 C read 1.4 to 2.2 C below the line through the 0 and 100 C
+codes, against at most 0.7 C before, and I_P bends more there (lin_err_max_pct 0.50% at ff_hot
+from `ptat_check` at commit 604dcec, against at most 0.26% before). The row still holds, but
+with 0.34 C of margin. Giving M2 back a V_DS offset of about 30 mV, for example with MRA at
+0.15 um and a full I_P load (nU_T ln 2.7 above GN + V(RS)), should straighten I_P again without
+losing the supply rejection. That needs the same set of runs again and is not done yet.
 
 **Trip deck fell back to a transient in sample 29.** In the CI run of de784d2 sample 29's trip
 deck at -20 C lost Newton at one point, x = 278 (+10 nA on the falling half), just past the
