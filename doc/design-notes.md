@@ -597,8 +597,9 @@ linear region.
 
 The M2 cascode is now regulated. MRA senses D2 and drives the cascode gate (G2C) against a load
 of two core PMOS units in series (I_P/2). MRA has the pair's length at eight times M1's current
-density, so its V_GS is GN + nU_T ln 8, which is GN + V(RS), and M2's V_DS equals M1's at every
-supply. G2C gets its own injector and power-down clamp, like VCN. A 40 fF gate capacitor sits on
+density, so its V_GS is GN + nU_T ln 8, which is GN + V(RS), and M2's V_DS follows M1's
+whatever the supply (0.55 mV apart at tt, +21 mV at ss_cold and -22 mV at ff_hot, where the old
+bias held +40, +26 and +40 mV). G2C gets its own injector and power-down clamp, like VCN. A 40 fF gate capacitor sits on
 G2C, because at the injectors' release on a restart at tt, 1.32 V ngspice lost the time step
 there ("timestep too small" at 16.24 us in `ptat_check`).
 
@@ -634,6 +635,39 @@ and c0460b2, `ptat_check`):
 | t_start_us | 0.57 | 0.65 |
 | iown_ua | 1.94 | 2.08 |
 | m1_ic | 0.025 | 0.023 |
+
+At the corners (`ptat_check`, schematic; before at f1559aa, after at c9a9573, whose cell is that
+of c0460b2):
+
+| figure | ss_cold before | ss_cold after | ff_hot before | ff_hot after | ff, 1.08 V, 110 C before | after |
+|---|---|---|---|---|---|---|
+| ip_supply_pct, 1.08 to 1.32 V | 1.57% | 0.34% | missing | 0.048% | 0.60% | 0.048% |
+| ip_ua | 0.653 | 0.645 | 1.196 | 1.126 | 1.188 | 1.125 |
+| m1_ic | 0.035 | 0.021 | -0.001 | -0.004 | -0.001 | -0.004 |
+| m1_vds_margin_kt | 12.8 | 12.8 | 0.51 | 0.43 | 0.51 | 0.43 |
+| ratio_err_max_pct | 2.99% | 1.95% | 0.98% | 0.88% | 0.99% | 0.88% |
+| lin_err_max_pct | 0.26% | 0.34% | 0.12% | 0.50% | 0.12% | 0.50% |
+
+Before the change `ptat_check` at ff_hot stopped with "timestep too small" on xa.pdb at the
+first restart (16.16 us), as the new cell did at tt, 1.32 V before G2C got its capacitor, so its
+supply figure is missing. At ff_hot m1_ic comes out slightly negative before and after,
+because the lone copy's gm/Id barely rises at a thousandth of the current there, so the figure
+only says that M1 is deep in weak inversion. M1's drain margin is 0.43 kT/q against 0.51.
+
+The other rows the PTAT bears on hold (commit c0460b2 for stab and sleep, c9a9573 for wake;
+schematic blocks, extracted array):
+
+| row | corner | before (CI run of de784d2) | after |
+|---|---|---|---|
+| ptat_stability (dB) | tt, ss_cold, ff_hot | 10.61, 11.61, 10.55 | 10.67, 11.56, 10.60 |
+| powerdown_current (nA) | ff_hot | 82.9 (PTAT 11.98, comparator 24.71) | 74.4 (PTAT 12.18, comparator 15.52) |
+| ptat_startup (us) | tt, ff_hot | 0.59, 0.50 | 0.68, 0.81 |
+| wake_from_sleep (us) | tt, ff_hot | 13.30, 13.30 | 13.30, 13.30 |
+
+At ss_cold `wake` stops in the CTAT's bipolar ("timestep too small" at 59.27 us), as it did at
+43.08 us in the CI run, so its rows are void there. The PTAT's own restart at ss_cold takes
+0.86 to 0.90 us in `ptat_check`. The comparator's branch in power-down fell by 9 nA because the
+stacked IB and IN cascodes leak less into the bias diode and the sum node.
 
 I_P fell 4.2% because M2 no longer sees 40 mV more V_DS than M1. That offset also straightened
 I_P a little, so I_P now bends 0.19% off a line at tt.
