@@ -597,11 +597,11 @@ linear region.
 
 The M2 cascode is now regulated. MRA senses D2 and drives the cascode gate (G2C) against a load
 of two core PMOS units in series (I_P/2). MRA has the pair's length at eight times M1's current
-density, so its V_GS is GN + nU_T ln 8, which is GN + V(RS), and M2's V_DS follows M1's
-whatever the supply (0.55 mV apart at tt, +21 mV at ss_cold and -22 mV at ff_hot, where the old
-bias held +40, +26 and +40 mV). G2C gets its own injector and power-down clamp, like VCN. A 40 fF gate capacitor sits on
-G2C, because at the injectors' release on a restart at tt, 1.32 V ngspice lost the time step
-there ("timestep too small" at 16.24 us in `ptat_check`).
+density, so its V_GS is GN + nU_T ln 8, which is GN + V(RS), and M2's V_DS follows M1's whatever
+the supply (0.55 mV apart at tt, +21 mV at ss_cold and -22 mV at ff_hot, where the old bias held
++40, +26 and +40 mV). G2C gets its own injector and power-down clamp, like VCN. A 40 fF gate
+capacitor sits on G2C, because at the injectors' release on a restart at tt, 1.32 V ngspice lost
+the time step there ("timestep too small" at 16.24 us in `ptat_check`).
 
 **IFS sink on DREF.** The IFS sink's drain is DREF, which moves about 0.55 V a volt of supply
 (0.69, 0.76 and 0.82 V at 1.08, 1.2 and 1.32 V, settled at 110 C in the model bench's DAC decks
