@@ -675,9 +675,8 @@ margin at ss_cold matters more than the supply rejection.
 -0.63%/V without it, and took 0.3 V of headroom from the collector. The collector current only
 sets V_BE through a logarithm (2.6%/V on it moves I_C by 0.1%/V), so XMP1 stays plain.
 
-**Loop probe.** `stab` breaks the loop at the gates of XMP1, XMP2a and XMP2b. The gate of XMC2
-stays on the diode side, a path of about 0.3% of the loop gain (the units' gds over gm), so the
-margin reads as before.
+**Loop probe.** `stab` breaks the loop at the gates of XMP1, XMP2a and XMP2b, and with the new
+cascode also at the gate of XMC2, so that every copy of the diode's gate sits beyond the probe.
 
 **Sleep at the cold crossings.** With the probes out of the cells (f1559aa) the `sleep` deck
 gives a figure at all three cold crossings, on dcf5566 and on 3fe231b alike.
