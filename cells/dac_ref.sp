@@ -101,8 +101,8 @@ XTMP tmr pdb VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1
 XTMR tmr pdb VSS VSS sg13_lv_nmos w=0.15u l=70u ng=1
 XTMC VDDA tmr cap_cmim w=35u l=35u
 * weak inverter for the slow input, then two to sharpen the edge
-XTIP tmrb tmr VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1
-XTIN tmrb tmr VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XTIP tmrb tmr VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
+XTIN tmrb tmr VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 XTJP tmrc tmrb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XTJN tmrc tmrb tjs VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XTJS tjs tmrb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -111,7 +111,7 @@ XTKN tmrd tmrc VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bst = not (tmrd or PD)
 XBOA bop tmrd VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XBOB bst PD bop VDDA sg13_lv_pmos w=0.15u l=2u ng=1
-XBOC bst tmrd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBOC bst tmrd VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
 XBOD bst PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XBOE bstb bst VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XBOF bstb bst bos VSS sg13_lv_nmos w=0.15u l=0.13u ng=1

@@ -46,8 +46,8 @@ XBKL cbk bstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTMP tmr pdn VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
 XTMR tmr pdn VSS VSS sg13_lv_nmos w=0.15u l=70u
 XTMC VDDA tmr cap_cmim w=35u l=35u
-XTIP tmrb tmr VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u
-XTIN tmrb tmr VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XTIP tmrb tmr VDDA VDDA sg13_lv_pmos w=0.15u l=2u
+XTIN tmrb tmr VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XTJP tmrc tmrb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XTJN tmrc tmrb tjs VSS sg13_lv_nmos w=0.15u l=0.13u
 XTJS tjs tmrb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -55,7 +55,7 @@ XTKP tmrd tmrc VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 XTKN tmrd tmrc VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XBOA bop tmrd VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XBOB bst PD bop VDDA sg13_lv_pmos w=0.15u l=2u
-XBOC bst tmrd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XBOC bst tmrd VSS VSS sg13_lv_nmos w=0.15u l=2u
 XBOD bst PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XBOE bstb bst VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XBOF bstb bst bos VSS sg13_lv_nmos w=0.15u l=0.13u
