@@ -582,3 +582,121 @@ same logic flip (fallback in sample 10 at 110 C and sample 1 at -20 C). KLU stil
 memory with nodesets. Settling all 14 trip temperatures in one ngspice run gives the same
 nodesets as separate runs but saves only 6 s, and a stalled transient there still writes its
 file, from a plot that holds only the time.
+
+## Seventh round (DAC bias nodes woken with a boost)
+
+Figures in this section come from single `signoff sim` runs outside CI, with the array from its
+merged extraction and every other block from its schematic. Each names its folder under
+`/work/runs/`.
+
+**Bias nodes that settle before the first trials.** vb in `dac_ref` and VCP in `dac_switch` are
+each a weak PMOS diode at eight units' current with a MOS reservoir, so their time constant is
+a few microseconds. After a sleep (or from a cold supply) they were still drifting 7 to 9 us
+after release, while the sequencer starts its first trial about 5 us after release. Both nodes
+now get a wake-up boost. From release until an RC timer runs out, eight more diodes and eight
+more sinks of the same density and geometry share the node, so it settles nine times faster
+to the same level. When the boost ends the node is already where the single diode and sink
+hold it, and the reservoir then filters the kicks of each trial as before. The pieces:
+
+- The weak diodes are 0.4/15 um, the W/L of the former 1.6/60 um device with a sixteenth of its
+  gate, because the diode's own gate charge limits how fast a boosted node can move.
+- The boost diodes and sinks meet at their own node, and a single link (two short NMOS in
+  series) carries only their difference current into vb or VCP. Their gates are switched as
+  well: the diodes' gates to the node during the boost and to VDDA after it, the sinks' gates
+  to the bias and to VSS.
+- The timer node is held at VDDA in power-down and falls through a 0.15/70 um NMOS onto a
+  35x35 um MIM capacitor after release. A weak inverter and two more stages turn its crossing
+  into `bst`, which also falls whenever PD is high. The boost ends 4.0 us (tt), 4.1 us
+  (ss_cold) and 5.0 us (ff_hot) after release (`settle_c4_*`, probe copy of `dac_step`).
+- Each cell has its own timer, since no port carries `bst` between them.
+
+Measured on commit 9d588c2 (extracted array):
+
+| row | limit | tt | ss_cold | ff_hot | before (de784d2) | runs |
+|---|---|---|---|---|---|---|
+| dac_settling | 0.25 LSB | 0.223 | 0.147 | 0.060 | 0.258, 0.298, 0.071 | `settle_f_dac_step_*` |
+| gref_stability | 45 deg | 53.5 | 55.0 | 53.2 | 53.3, 53.8, 52.0 | `settle_d_stab_*` (795ec54, same loop) |
+| powerdown_current | 100 nA | | | 89.8 | 82.9 | `settle_f_sleep_ff_hot` |
+| active_current | 45 uA | 35.42 | | | 35.09 | `settle_f_active_tt` |
+| dac_off_leakage | 0.25 LSB | 0.0011 | 0.0002 | 0.081 | 0.0013, 0.0022, 0.071 | `settle_d_leak_*` (795ec54) |
+
+In the power-down figure the DAC branch reads 30.4 nA and `dac_ref` 15.1 nA. We looked at the
+waveforms behind the settling figures. With vb and VCP settled, the DAC's own error at 600 ns is
+below 0.1 LSB at every corner, and what is left at tt comes from two places outside the bias
+nodes:
+
+- In the 256 to 384 trial the DAC current crosses the numerator about 300 ns after the bits
+  change, the comparator's input swings the sum node by about 80 mV, and the PTAT's output
+  currents ring by +-1 LSB with a period near 0.5 us. The bank follows I_FS, so the DAC output
+  rings with it. At 600 ns this trial happens to read -0.15 LSB, but it reads -0.34 LSB at
+  760 ns, so the tt figure rests on the phase of that ringing. The same ringing was there
+  before, where the drift of vb partly cancelled it.
+- In the 384 to 448 trial GREF is still 0.06 mV above its final level at 600 ns (tau about
+  100 ns), which is -0.22 LSB. A faster GREF loop is the fix for both.
+
+At ff_hot VCP still drifts about 5 mV/us for a few microseconds after the boost (vb about
+2 mV/us). Leakage into the node when hot, most likely the off cascode-gate switches of the bits and
+the reservoir's gate current, moves the level of the single diode more than that of nine, so the
+node creeps from the boosted level to its own. It costs nothing at 600 ns in `dac_step`
+(0.060 LSB), but the first conversion after a wake at ff_hot sees it.
+
+**Cascode-bias mirrors sized for matching.** The mirror that sinks VCP's current (XBN1/XBN2)
+was 0.3/0.13 um, and in one mismatch sample it passed 41 nA of 172 nA, so VCP sat at 0.669 V
+against 0.582 V and every bit's upper segment left saturation at -20 C. It is now 1/8 um (8 um2,
+sigma of V_T about 1.4 mV against 20 mV), in moderate inversion. A long NMOS passes tens of nA
+at V_GS = 0 when hot, so a 0.3/0.13 um switch on PD opens its output in power-down, where VCP
+floats up to VDDA. The bank copy that feeds it (XBCA/XBCB) is now one 0.15 um finger a unit,
+like the bank; as one 1.2 um finger it carried about 20% less than eight units, so VCP sat 5 to
+18 mV below vb.
+
+vb's sink in `dac_ref` was the same kind of small mirror (0.5/0.13 um stacked, off the 16-unit
+nb diode). vb now has its own copy of the VCP generator: an eight-unit bank copy, a 1/8 um
+diode, a 1/8 um sink behind a power-down switch, and the same weak diode, reservoir and boost.
+It costs eight units (about 0.2 uA). The nb mirror itself (XNBA/XNBB into the follower's sink
+XXA/XXB and the start-up sense XSTD) stays short. Its mismatch moves the follower's current,
+and with the follower in weak inversion we estimate that it moves DREF by about 5 mV per
+sigma, a gain
+error of the bank against the bits that the two-point fit takes out. Making it long changed
+the GREF loop instead (below).
+
+**Failures on the way.**
+
+- *Nodes kept strong all the time.* With sixteen diodes and sinks on vb and VCP for the whole
+  run, the nodes settled by 5 us but dac_settling read 0.188 LSB (tt) and 0.269 LSB
+  (ss_cold). GREF's kick at each bit step cuts the bias copies' current for about 100 ns, and
+  a fast node follows it (vb moved 5 mV). The boost is therefore switched off before the
+  trials, and the reservoir filters those kicks afterwards.
+- *Diodes switched at the drain only.* At the end of the boost the diodes' drains ran up to
+  VDDA, their channels went into triode, and the extra gate charge lifted vb by about 30 mV.
+  The diodes' gates are switched too.
+- *A switch on each of diodes and sinks.* With `bst` falling over about 40 ns the diodes' switch
+  (source at vb) opened before the sinks' switch (source below vb), and the sinks pulled vb down
+  by 30 mV. One link for the difference current made the order irrelevant.
+- *The nb mirror made long as a whole.* With the follower's sink long too, x became a higher
+  impedance node and ff_hot settling went from 0.07 to 0.28 LSB. The follower's sink is short
+  again, and vb got its own generator.
+- *32 boost fingers.* The boost sinks' 256 um2 of gate on the bias diode slowed bn1 and nv to
+  about 1.3 us while the boost was on, so the bias was still moving when it ended. Eight
+  fingers settle with the bias.
+- *Timer from a bias copy.* Discharged by a copy of nb or nv, the timer ran out after 1.5 to
+  2.3 us, because the bias overshoots by four to five times while the sources start.
+- *Timer on a PMOS resistor.* It ended 3.7 us (ff_hot) to 8.4 us (ss_cold) after release,
+  the opposite order to the bias settling (ss_cold first, ff_hot last). The NMOS resistor
+  gives the same order.
+- *MOS timing capacitor.* An NMOS capacitor with the supply across it in power-down drew about
+  500 nA of gate current at ff_hot (1.1 uA for both cells). The capacitor is MIM now, and it sits
+  between tmr and VDDA so that it has no voltage in power-down either.
+- *Gate current of the timing resistor.* At 0.15/140 um the NMOS resistor's own gate current
+  (about 90 nA at ff_hot) fed tmr, which then settled at 0.22 V, close to the inverter's
+  threshold. At 0.15/70 um with twice the capacitance it settles at 0.08 V.
+- *Gate area on in power-down.* Every device that is on in power-down with the supply across
+  its gate leaks through it (about 4 nA per um2 at ff_hot). A 0.15/4 um inverter NMOS and a
+  0.3/0.5 um precharge PMOS cost about 5 nA a cell, and the sleep branch read 99.7 nA. They are
+  small now.
+- *Fast timer edge.* With a strong first inverter, the active-current run at tt stopped with
+  "timestep too small" in the CTAT bipolar at 3.94 us, as the timer crossed its threshold. A
+  softer first inverter (0.15/2 um PMOS, 0.15/0.5 um NMOS) and a weak `bst` pull-down let it
+  finish.
+
+Note that the reservoirs XVR and XBR are 200 um2 each (w is the total width over the fingers),
+not 800 um2.
