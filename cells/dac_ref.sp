@@ -96,7 +96,9 @@ XKICKB ks st VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * release. The boost ends when tmr crosses the first inverter's threshold, 4.0 to 5.0 us after
 * release across the corners. A MOS capacitor with the supply across it drew about 500 nA of
 * gate current at ff_hot, and the NMOS is no longer than it must be, because its own gate
-* current flows into tmr when hot.
+* current flows into tmr when hot. In the logic below, devices off in power-down are long PMOS
+* or stacked NMOS, and those on have little gate area, since the gate current with the supply
+* across is about 4 nA/um2 at ff_hot.
 XTMP tmr pdb VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1
 XTMR tmr pdb VSS VSS sg13_lv_nmos w=0.15u l=70u ng=1
 XTMC VDDA tmr cap_cmim w=35u l=35u

@@ -42,7 +42,7 @@ XBDU cdg bstd VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XBKO bnk bstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XBKL cbk bstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* boost timer, as in dac_ref
+* boost timer, as in dac_ref, with little gate area on in power-down
 XTMP tmr pdn VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
 XTMR tmr pdn VSS VSS sg13_lv_nmos w=0.15u l=70u
 XTMC VDDA tmr cap_cmim w=35u l=35u

@@ -700,3 +700,12 @@ the GREF loop instead (below).
 
 Note that the reservoirs XVR and XBR are 200 um2 each (w is the total width over the fingers),
 not 800 um2.
+
+**GREF margin left near 54 deg.** The least margin is always the bank alone, where the loop
+crosses at about 2.4 MHz and the bank's channel delay alone takes some 24 deg. The level shift
+at 48 units in place of 32 moved it only from 53.5 to 54.3 deg at tt (`settle_h_stab48_tt`),
+after 63 deg at 64 units had cost an overdamped step (fourth round). Reaching 65 deg means a
+crossing near 1.3 MHz, which roughly doubles GREF's recovery time, and the 384 to 448 trial at
+tt already carries 0.2 LSB of GREF tail at 600 ns. So the margin stays where it is until the
+loop itself is reworked. With the bias nodes boosted it reads 53.5 deg (tt), 55.0 deg (ss_cold)
+and 53.2 deg (ff_hot) against the locked 45 deg (`settle_d_stab_*`).
