@@ -620,9 +620,24 @@ Measured on commit 9d588c2 (extracted array):
 | active_current | 45 uA | 35.42 | | | 35.09 | `settle_f_active_tt` |
 | dac_off_leakage | 0.25 LSB | 0.0011 | 0.0002 | 0.081 | 0.0013, 0.0022, 0.071 | `settle_d_leak_*` (795ec54) |
 
-In the power-down figure the DAC branch reads 30.4 nA and `dac_ref` 15.1 nA. We looked at the
-waveforms behind the settling figures. With vb and VCP settled, the DAC's own error at 600 ns is
-below 0.1 LSB at every corner, and what is left at tt comes from two places outside the bias
+In the power-down figure the DAC branch reads 30.4 nA and `dac_ref` 15.1 nA.
+
+The rows the change could touch elsewhere also hold: comparator_decision reads 12.3 ns (tt),
+173 ns (ss_cold) and 8.2 ns (ff_hot) (`settle_i_cmp_step_*`), dac_unit_inversion 15.8 at tt
+(`settle_i_unit_tt`), and `sweep` at tt gives the same codes as before, 328 to 462 from -20 to
+110 C with temp_error -0.98 C (`settle_g_sweep_tt`), though it had to restart three decks.
+
+The `wake` run at tt stopped with "timestep too small" in the CTAT bipolar at 22.27 us, in the
+back-to-back conversions after the cold release, long after the boost had ended
+(`settle_g_wake_tt`). A copy of the deck with `reltol=1e-4` ran through: the first code after
+the cold release and the codes after the 1, 4 and 50 us sleeps all read 376, the settled code,
+with t_code 13.80 us and wake_from_sleep 13.30 us, as in the CI run of de784d2
+(`settle_g_wake_reltol_tt`). That copy is a check of the function only, and the tolerance is
+not taken into the bench.
+
+We looked at the waveforms behind the settling figures (the probe copy of `dac_step` saves
+vb, VCP and the timer, `settle_c4_*`). From 7 us on, vb and VCP move by less than
+0.5 mV/us at tt and ss_cold, and what is left at tt comes from two places outside the bias
 nodes:
 
 - In the 256 to 384 trial the DAC current crosses the numerator about 300 ns after the bits
@@ -631,8 +646,8 @@ nodes:
   rings with it. At 600 ns this trial happens to read -0.15 LSB, but it reads -0.34 LSB at
   760 ns, so the tt figure rests on the phase of that ringing. The same ringing was there
   before, where the drift of vb partly cancelled it.
-- In the 384 to 448 trial GREF is still 0.06 mV above its final level at 600 ns (tau about
-  100 ns), which is -0.22 LSB. A faster GREF loop is the fix for both.
+- In the 384 to 448 trial GREF is still 0.05 mV above its final level at 600 ns (tau about
+  100 ns), which is most of its -0.22 LSB. A faster GREF loop is the fix for both.
 
 At ff_hot VCP still drifts about 5 mV/us for a few microseconds after the boost (vb about
 2 mV/us). Leakage into the node when hot, most likely the off cascode-gate switches of the bits and
