@@ -674,6 +674,16 @@ sigma, a gain
 error of the bank against the bits that the two-point fit takes out. Making it long changed
 the GREF loop instead (below).
 
+**Mismatch bench and the boost.** The DAC decks of `mismatch` start from nodesets taken 4 us
+into a settle from a cold supply, 3.4 us after release, where the boost is still on. The DC
+decks then have to switch the timer logic off and go to source stepping, and ngspice prints
+its "Note: Starting source stepping" into the middle of the device listing, which the bench
+refuses ("unreadable device listing line"). In the run on commit 7c7d0f8, seven of the first
+eight samples to finish stopped there (`settle_j_mismatch_tt`, stopped by hand). The figures
+below come from a scratch copy of the bench whose only change drops those two notes from the log before the
+listing is read (`settle_l_mismatch_tt`). The bench itself needs either that, or settles
+that end after the boost.
+
 **Failures on the way.**
 
 - *Nodes kept strong all the time.* With sixteen diodes and sinks on vb and VCP for the whole
