@@ -679,10 +679,20 @@ into a settle from a cold supply, 3.4 us after release, where the boost is still
 decks then have to switch the timer logic off and go to source stepping, and ngspice prints
 its "Note: Starting source stepping" into the middle of the device listing, which the bench
 refuses ("unreadable device listing line"). In the run on commit 7c7d0f8, seven of the first
-eight samples to finish stopped there (`settle_j_mismatch_tt`, stopped by hand). The figures
-below come from a scratch copy of the bench whose only change drops those two notes from the log before the
-listing is read (`settle_l_mismatch_tt`). The bench itself needs either that, or settles
-that end after the boost.
+eight samples to finish stopped there (`settle_j_mismatch_tt`, stopped by hand). A scratch copy
+of the bench whose only change drops those notes from the log before the listing is read
+(`settle_l_mismatch_tt`) got further, but every sample went to source stepping, each took
+several minutes on the loaded machine, and samples 4 (source stepping failed) and 6 (singular
+matrix) gave no figure. It was stopped after sample 10, before sample 23 came up:
+
+| sample | 1 | 2 | 3 | 5 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|
+| err_c (C) | -0.95 | +1.00 | -0.91 | -1.25 | -1.24 | -0.78 | +1.31 | -1.17 |
+
+These eight alone give a mean of -0.50 C and a sigma of 1.04 C, but that is no figure for the
+row, and the sample that read +16.8 C before was not reached. Open: either the DAC settles of the bench end after the boost
+(5 us after release), or the timer is made so that the DC decks reach its final state
+without stepping.
 
 **Failures on the way.**
 
