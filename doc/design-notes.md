@@ -607,7 +607,8 @@ hold it, and the reservoir then filters the kicks of each trial as before. The p
 - The timer node is held at VDDA in power-down and falls through a 0.15/70 um NMOS onto a
   35x35 um MIM capacitor after release. A weak inverter and two more stages turn its crossing
   into `bst`, which also falls whenever PD is high. The boost ends 4.0 us (tt), 4.1 us
-  (ss_cold) and 5.0 us (ff_hot) after release (`settle_c4_*`, probe copy of `dac_step`).
+  (ss_cold) and 5.0 us (ff_hot) after release (`settle_c4_*`, probe copy of `dac_step` on
+  795ec54, before the softer first inverter of 9d588c2).
 - Each cell has its own timer, since no port carries `bst` between them.
 
 Measured on commit 9d588c2 (extracted array):
