@@ -879,3 +879,166 @@ sample 3 at -10 C against 7 s for its gmin rerun.
 | 8 | +1.19 | 115 | 3 | 18 | -1.67 | 60 | 0 | 28 | +1.11 | 67 | 0 |
 | 9 | +18.39 | 64 | 0 | 19 | +0.75 | 79 | 0 | 29 | -1.15 | 70 | 0 |
 | 10 | +1.63 | 102 | 1 | 20 | -1.00 | 85 | 0 | 30 | +0.68 | 79 | 0 |
+
+## DAC bias nodes woken with a boost
+
+Figures in this section come from single `signoff sim` runs outside CI, with the array from its
+merged extraction and every other block from its schematic. Each names its folder under
+`/work/runs/`.
+
+**Bias nodes that settle before the first trials.** vb in `dac_ref` and VCP in `dac_switch` are
+each a weak PMOS diode at eight units' current with a MOS reservoir, so their time constant is
+a few microseconds. After a sleep (or from a cold supply) they were still drifting 7 to 9 us
+after release, while the sequencer starts its first trial about 5 us after release. Both nodes
+now get a wake-up boost. From release until an RC timer runs out, eight more diodes and eight
+more sinks of the same density and geometry share the node, so it settles nine times faster
+to the same level. When the boost ends the node is already where the single diode and sink
+hold it, and the reservoir then filters the kicks of each trial as before. The pieces:
+
+- The weak diodes are 0.4/15 um, the W/L of the former 1.6/60 um device with a sixteenth of its
+  gate, because the diode's own gate charge limits how fast a boosted node can move.
+- The boost diodes and sinks meet at their own node, and a single link (two short NMOS in
+  series) carries only their difference current into vb or VCP. Their gates are switched as
+  well: the diodes' gates to the node during the boost and to VDDA after it, the sinks' gates
+  to the bias and to VSS.
+- The timer node is held at VDDA in power-down and falls through a 0.15/70 um NMOS onto a
+  35x35 um MIM capacitor after release. A weak inverter and two more stages turn its crossing
+  into `bst`, which also falls whenever PD is high. The boost ends 4.0 us (tt), 4.1 us
+  (ss_cold) and 5.0 us (ff_hot) after release (`settle_c4_*`, probe copy of `dac_step` on
+  795ec54, before the softer first inverter of 9d588c2).
+- Each cell has its own timer, since no port carries `bst` between them.
+
+Measured on commit 9d588c2 (extracted array):
+
+| row | limit | tt | ss_cold | ff_hot | before (de784d2) | runs |
+|---|---|---|---|---|---|---|
+| dac_settling | 0.25 LSB | 0.223 | 0.147 | 0.060 | 0.258, 0.298, 0.071 | `settle_f_dac_step_*` |
+| gref_stability | 45 deg | 53.5 | 55.0 | 53.2 | 53.3, 53.8, 52.0 | `settle_d_stab_*` (795ec54, same loop) |
+| powerdown_current | 100 nA | | | 89.8 | 82.9 | `settle_f_sleep_ff_hot` |
+| active_current | 45 uA | 35.42 | | | 35.09 | `settle_f_active_tt` |
+| dac_off_leakage | 0.25 LSB | 0.0011 | 0.0002 | 0.081 | 0.0013, 0.0022, 0.071 | `settle_d_leak_*` (795ec54) |
+
+In the power-down figure the DAC branch reads 30.4 nA and `dac_ref` 15.1 nA.
+
+The rows the change could touch elsewhere also hold: comparator_decision reads 12.3 ns (tt),
+173 ns (ss_cold) and 8.2 ns (ff_hot) (`settle_i_cmp_step_*`), dac_unit_inversion 15.8 at tt
+(`settle_i_unit_tt`), and `sweep` at tt gives the same codes as before, 328 to 462 from -20 to
+110 C with temp_error -0.98 C (`settle_g_sweep_tt`), though it had to restart three decks.
+
+The `wake` run at tt stopped with "timestep too small" in the CTAT bipolar at 22.27 us, in the
+back-to-back conversions after the cold release, long after the boost had ended
+(`settle_g_wake_tt`). A copy of the deck with `reltol=1e-4` ran through: the first code after
+the cold release and the codes after the 1, 4 and 50 us sleeps all read 376, the settled code,
+with t_code 13.80 us and wake_from_sleep 13.30 us, as in the CI run of de784d2
+(`settle_g_wake_reltol_tt`). That copy is a check of the function only, and the tolerance is
+not taken into the bench.
+
+We looked at the waveforms behind the settling figures (the probe copy of `dac_step` saves
+vb, VCP and the timer, `settle_c4_*`). From 7 us on, vb and VCP move by less than
+0.5 mV/us at tt and ss_cold, and what is left at tt comes from two places outside the bias
+nodes:
+
+- In the 256 to 384 trial the DAC current crosses the numerator about 300 ns after the bits
+  change, the comparator's input swings the sum node by about 80 mV, and the PTAT's output
+  currents ring by +-1 LSB with a period near 0.5 us. The bank follows I_FS, so the DAC output
+  rings with it. At 600 ns this trial happens to read -0.15 LSB, but it reads -0.34 LSB at
+  760 ns, so the tt figure rests on the phase of that ringing. The same ringing was there
+  before, where the drift of vb partly cancelled it.
+- In the 384 to 448 trial GREF is still 0.05 mV above its final level at 600 ns (tau about
+  100 ns), which is most of its -0.22 LSB. A faster GREF loop is the fix for both.
+
+At ff_hot VCP still drifts about 5 mV/us for a few microseconds after the boost (vb about
+2 mV/us). Leakage into the node when hot, most likely the off cascode-gate switches of the bits and
+the reservoir's gate current, moves the level of the single diode more than that of nine, so the
+node creeps from the boosted level to its own. It costs nothing at 600 ns in `dac_step`
+(0.060 LSB), but the first conversion after a wake at ff_hot sees it.
+
+**Cascode-bias mirrors sized for matching.** The mirror that sinks VCP's current (XBN1/XBN2)
+was 0.3/0.13 um, and in one mismatch sample it passed 41 nA of 172 nA, so VCP sat at 0.669 V
+against 0.582 V and every bit's upper segment left saturation at -20 C. It is now 1/8 um (8 um2,
+sigma of V_T about 1.4 mV against 20 mV), in moderate inversion. A long NMOS passes tens of nA
+at V_GS = 0 when hot, so a 0.3/0.13 um switch on PD opens its output in power-down, where VCP
+floats up to VDDA. The bank copy that feeds it (XBCA/XBCB) is now one 0.15 um finger a unit,
+like the bank; as one 1.2 um finger it carried about 20% less than eight units, so VCP sat 5 to
+18 mV below vb.
+
+vb's sink in `dac_ref` was the same kind of small mirror (0.5/0.13 um stacked, off the 16-unit
+nb diode). vb now has its own copy of the VCP generator: an eight-unit bank copy, a 1/8 um
+diode, a 1/8 um sink behind a power-down switch, and the same weak diode, reservoir and boost.
+It costs eight units (about 0.2 uA). The nb mirror itself (XNBA/XNBB into the follower's sink
+XXA/XXB and the start-up sense XSTD) stays short. Its mismatch moves the follower's current,
+and with the follower in weak inversion we estimate that it moves DREF by about 5 mV per
+sigma, a gain
+error of the bank against the bits that the two-point fit takes out. Making it long changed
+the GREF loop instead (below).
+
+**Mismatch bench and the boost.** The DAC decks of `mismatch` start from nodesets taken 4 us
+into a settle from a cold supply, 3.4 us after release, where the boost is still on. The DC
+decks then have to switch the timer logic off and go to source stepping, and ngspice prints
+its "Note: Starting source stepping" into the middle of the device listing, which the bench
+refuses ("unreadable device listing line"). In the run on commit 7c7d0f8, seven of the first
+eight samples to finish stopped there (`settle_j_mismatch_tt`, stopped by hand). A scratch copy
+of the bench whose only change drops those notes from the log before the listing is read
+(`settle_l_mismatch_tt`) got further, but every sample went to source stepping, each took
+several minutes on the loaded machine, and samples 4 (source stepping failed) and 6 (singular
+matrix) gave no figure. It was stopped after sample 10, before sample 23 came up:
+
+| sample | 1 | 2 | 3 | 5 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|
+| err_c (C) | -0.95 | +1.00 | -0.91 | -1.25 | -1.24 | -0.78 | +1.31 | -1.17 |
+
+These eight alone give a mean of -0.50 C and a sigma of 1.04 C, but that is no figure for the
+row, and the sample that read +16.8 C before was not reached. Open: either the DAC settles of the bench end after the boost
+(5 us after release), or the timer is made so that the DC decks reach its final state
+without stepping.
+
+**Failures on the way.**
+
+- *Nodes kept strong all the time.* With sixteen diodes and sinks on vb and VCP for the whole
+  run, the nodes settled by 5 us but dac_settling read 0.188 LSB (tt) and 0.269 LSB
+  (ss_cold). GREF's kick at each bit step cuts the bias copies' current for about 100 ns, and
+  a fast node follows it (vb moved 5 mV). The boost is therefore switched off before the
+  trials, and the reservoir filters those kicks afterwards.
+- *Diodes switched at the drain only.* At the end of the boost the diodes' drains ran up to
+  VDDA, their channels went into triode, and the extra gate charge lifted vb by about 30 mV.
+  The diodes' gates are switched too.
+- *A switch on each of diodes and sinks.* With `bst` falling over about 40 ns the diodes' switch
+  (source at vb) opened before the sinks' switch (source below vb), and the sinks pulled vb down
+  by 30 mV. One link for the difference current made the order irrelevant.
+- *The nb mirror made long as a whole.* With the follower's sink long too, x became a higher
+  impedance node and ff_hot settling went from 0.07 to 0.28 LSB. The follower's sink is short
+  again, and vb got its own generator.
+- *32 boost fingers.* The boost sinks' 256 um2 of gate on the bias diode slowed bn1 and nv to
+  about 1.3 us while the boost was on, so the bias was still moving when it ended. Eight
+  fingers settle with the bias.
+- *Timer from a bias copy.* Discharged by a copy of nb or nv, the timer ran out after 1.5 to
+  2.3 us, because the bias overshoots by four to five times while the sources start.
+- *Timer on a PMOS resistor.* It ended 3.7 us (ff_hot) to 8.4 us (ss_cold) after release,
+  the opposite order to the bias settling (ss_cold first, ff_hot last). The NMOS resistor
+  gives the same order.
+- *MOS timing capacitor.* An NMOS capacitor with the supply across it in power-down drew about
+  500 nA of gate current at ff_hot (1.1 uA for both cells). The capacitor is MIM now, and it sits
+  between tmr and VDDA so that it has no voltage in power-down either.
+- *Gate current of the timing resistor.* At 0.15/140 um the NMOS resistor's own gate current
+  (about 90 nA at ff_hot) fed tmr, which then settled at 0.22 V, close to the inverter's
+  threshold. At 0.15/70 um with twice the capacitance it settles at 0.08 V.
+- *Gate area on in power-down.* Every device that is on in power-down with the supply across
+  its gate leaks through it (about 4 nA per um2 at ff_hot). A 0.15/4 um inverter NMOS and a
+  0.3/0.5 um precharge PMOS cost about 5 nA a cell, and the sleep branch read 99.7 nA. They are
+  small now.
+- *Fast timer edge.* With a strong first inverter, the active-current run at tt stopped with
+  "timestep too small" in the CTAT bipolar at 3.94 us, as the timer crossed its threshold. A
+  softer first inverter (0.15/2 um PMOS, 0.15/0.5 um NMOS) and a weak `bst` pull-down let it
+  finish.
+
+Note that the reservoirs XVR and XBR are 200 um2 each (w is the total width over the fingers),
+not 800 um2.
+
+**GREF margin left near 54 deg.** The least margin is always the bank alone, where the loop
+crosses at about 2.4 MHz and the bank's channel delay alone takes some 24 deg. The level shift
+at 48 units in place of 32 moved it only from 53.5 to 54.3 deg at tt (`settle_h_stab48_tt`),
+after 63 deg at 64 units had cost an overdamped step (fourth round). Reaching 65 deg means a
+crossing near 1.3 MHz, which roughly doubles GREF's recovery time, and the 384 to 448 trial at
+tt already carries 0.2 LSB of GREF tail at 600 ns. So the margin stays where it is until the
+loop itself is reworked. With the bias nodes boosted it reads 53.5 deg (tt), 55.0 deg (ss_cold)
+and 53.2 deg (ff_hot) against the locked 45 deg (`settle_d_stab_*`).
