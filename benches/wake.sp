@@ -34,8 +34,9 @@ XLB ptat_ib ptat_ib vdd_ptat vdd_ptat sg13_lv_pmos w=2.4u l=6u
 .option method=gear rshunt=1e12
 .control
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(VAP) i(VAC)
-* steps up to 100 ns, which the long sleep between clock edges allows
-tran 20n 126u 0 100n uic
+* Steps of at most 20 ns, as in the conversion decks. With 100 ns steps the kit's VBIC card of
+* the CTAT bipolar lost Newton at a clock edge now and then (tt and ss_cold), while awake.
+tran 20n 126u 0 20n uic
 rusage all
 
 * DONE rises once after each release: cold, then the three wakes

@@ -14,36 +14,13 @@ XQB nb GREF qs VDDA sg13_lv_pmos w=2.4u l=11u ng=16
 XNBA nb nb nbs VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNBB nbs nb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* cascode bias replica, a copy of the switch's VCP generator
-* DREF follows vb, so that it moves with the bit drains while VCP recovers from a step. The
-* NMOS mirror is long for matching, and its output opens in power-down, because a long NMOS
-* leaks from vb, held at VDDA, when hot.
-XVCA nv GREF vcs VDDA sg13_lv_pmos w=1.2u l=11u ng=8
-XVCB vcs GREF VDDA VDDA sg13_lv_pmos w=1.2u l=11u ng=8
-XVN1 nv nv VSS VSS sg13_lv_nmos w=1u l=8u ng=1
-XVS vb pdb vbs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XVN2 vbs nv VSS VSS sg13_lv_nmos w=1u l=8u ng=1
-* weak diode, the W/L of the former 1.6/60 um device at a sixteenth of its gate area
-XVD vb vb VDDA VDDA sg13_lv_pmos w=0.4u l=15u ng=1
+* cascode bias replica at eight units
+* The weak diode and its reservoir copy the switch's VCP generator, so that DREF moves with
+* the bit drains while VCP recovers from a step.
+XVD vb vb VDDA VDDA sg13_lv_pmos w=1.6u l=60u ng=1
 XVR VDDA vb VDDA VDDA sg13_lv_pmos w=10u l=20u ng=4
-
-* wake-up boost of vb
-* Until the timer below runs out, eight more diodes and sinks of the same density share vb,
-* so that it settles nine times faster to the same level. Without them vb still drifted 7 to
-* 9 us after release, past the first trials. They meet at vbk, and one link carries only
-* their difference into vb. Their gates are switched too, so that their channel charge stays
-* off vb and nv when the boost ends.
-XVDK vbk vdg VDDA VDDA sg13_lv_pmos w=3.2u l=15u ng=8
-XVK vbk nvk VSS VSS sg13_lv_nmos w=8u l=8u ng=8
-XVKW vbk bst vkw VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XVKX vkw bst vb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XVDG vdg bst vdw VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XVDH vdw bst vb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XVKG nvk bst nv VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* off: diodes' gates to VDDA, sinks' gates and drains to VSS
-XVDU vdg bstd VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-XVKO nvk bstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XVKL vbk bstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XVBA vb nb vbs VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XVBB vbs nb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * flipped follower on DREF
 * The follower runs at the bit cascodes' density (bit 5's device, 32 units), so DREF sits at
@@ -90,37 +67,6 @@ XSTU st PD VDDA VDDA sg13_lv_pmos w=0.15u l=20u ng=1
 XSTD st nb VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XKICK g2 st ks VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XKICKB ks st VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* boost timer
-* tmr is held at VDDA in power-down and falls through a long NMOS onto a MIM capacitor after
-* release. The boost ends when tmr crosses the first inverter's threshold, 4.0 to 5.0 us after
-* release across the corners. A MOS capacitor with the supply across it drew about 500 nA of
-* gate current at ff_hot, and the NMOS is no longer than it must be, because its own gate
-* current flows into tmr when hot. In the logic below, devices off in power-down are long PMOS
-* or stacked NMOS, and those on have little gate area, since the gate current with the supply
-* across is about 4 nA/um2 at ff_hot.
-XTMP tmr pdb VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1
-XTMR tmr pdb VSS VSS sg13_lv_nmos w=0.15u l=70u ng=1
-XTMC VDDA tmr cap_cmim w=35u l=35u
-* weak inverter for the slow input, then two to sharpen the edge
-XTIP tmrb tmr VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
-XTIN tmrb tmr VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
-XTJP tmrc tmrb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-XTJN tmrc tmrb tjs VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTJS tjs tmrb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTKP tmrd tmrc VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
-XTKN tmrd tmrc VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* bst = not (tmrd or PD)
-XBOA bop tmrd VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-XBOB bst PD bop VDDA sg13_lv_pmos w=0.15u l=2u ng=1
-XBOC bst tmrd VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
-XBOD bst PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XBOE bstb bst VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-XBOF bstb bst bos VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XBOG bos bst VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bstd, a delayed bst, so that the diodes' gate pull-up starts after their link has opened
-XBOH bstd bstb VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
-XBOI bstd bstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * power-down clamps
 XOFG GREF pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1

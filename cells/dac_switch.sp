@@ -8,16 +8,16 @@
 
 * power-down rail
 XPDI pdn PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* long, off in power-down
+* long, off in power-down; it drives the gates of XGUP and XBNS
 XPDP pdn PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u
 
 * GREF to VDDA in power-down, so the bank and every unit are off
 * dac_ref drives GREF and holds DREF, so there is no bank link here.
 XGUP GREF pdn VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
-* cascode bias from an eight-unit bank copy, one finger a unit like the bank
-XBCA bn1 GREF bcs VDDA sg13_lv_pmos w=1.2u l=11u ng=8
-XBCB bcs GREF VDDA VDDA sg13_lv_pmos w=1.2u l=11u ng=8
+* cascode bias from an eight-unit bank copy, segmented like the units
+XBCA bn1 GREF bcs VDDA sg13_lv_pmos w=1.2u l=11u
+XBCB bcs GREF VDDA VDDA sg13_lv_pmos w=1.2u l=11u
 * The mirror is long for matching (at 0.3/0.13 um one sample in 30 moved VCP by 87 mV). A long
 * NMOS passes tens of nA at V_GS = 0 when hot, so a short switch opens its output in
 * power-down, where it would be the only path out of VCP.
@@ -25,43 +25,9 @@ XBN1 bn1 bn1 VSS VSS sg13_lv_nmos w=1u l=8u
 XBNS VCP pdn bns VSS sg13_lv_nmos w=0.3u l=0.13u
 XBN2 bns bn1 VSS VSS sg13_lv_nmos w=1u l=8u
 * weak diode, W/L a fortieth of the unit's, sets the unit V_SD near 0.3 V
-XBD VCP VCP VDDA VDDA sg13_lv_pmos w=0.4u l=15u
+XBD VCP VCP VDDA VDDA sg13_lv_pmos w=1.6u l=60u
 * MOS reservoir on VCP takes the cascode-gate charge of each switching bit
 XBR VDDA VCP VDDA VDDA sg13_lv_pmos w=10u l=20u ng=4
-
-* wake-up boost of VCP, as for vb in dac_ref
-XBDK cbk cdg VDDA VDDA sg13_lv_pmos w=3.2u l=15u ng=8
-XBK cbk bnk VSS VSS sg13_lv_nmos w=8u l=8u ng=8
-XBKW cbk bst ckw VSS sg13_lv_nmos w=0.3u l=0.13u
-XBKX ckw bst VCP VSS sg13_lv_nmos w=0.3u l=0.13u
-XBDG cdg bst cdw VSS sg13_lv_nmos w=0.3u l=0.13u
-XBDH cdw bst VCP VSS sg13_lv_nmos w=0.3u l=0.13u
-XBKG bnk bst bn1 VSS sg13_lv_nmos w=0.3u l=0.13u
-* off: diodes' gates to VDDA, sinks' gates and drains to VSS
-XBDU cdg bstd VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XBKO bnk bstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XBKL cbk bstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* boost timer, as in dac_ref, with little gate area on in power-down
-XTMP tmr pdn VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
-XTMR tmr pdn VSS VSS sg13_lv_nmos w=0.15u l=70u
-XTMC VDDA tmr cap_cmim w=35u l=35u
-XTIP tmrb tmr VDDA VDDA sg13_lv_pmos w=0.15u l=2u
-XTIN tmrb tmr VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XTJP tmrc tmrb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XTJN tmrc tmrb tjs VSS sg13_lv_nmos w=0.15u l=0.13u
-XTJS tjs tmrb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XTKP tmrd tmrc VDDA VDDA sg13_lv_pmos w=0.15u l=2u
-XTKN tmrd tmrc VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XBOA bop tmrd VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XBOB bst PD bop VDDA sg13_lv_pmos w=0.15u l=2u
-XBOC bst tmrd VSS VSS sg13_lv_nmos w=0.15u l=2u
-XBOD bst PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XBOE bstb bst VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XBOF bstb bst bos VSS sg13_lv_nmos w=0.15u l=0.13u
-XBOG bos bst VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XBOH bstd bstb VDDA VDDA sg13_lv_pmos w=0.15u l=2u
-XBOI bstd bstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 0, 1 units
 XI0N b0n B0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -31,25 +31,13 @@ XM2_13 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_14 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_15 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XM2_16 D2 GN RS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
-* pair cascodes, each two stacked short devices
-* In power-down the VGP clamp puts the whole supply across the M2 cascode, and a lone
-* 1.5u/0.13u device passed 6.5 nA there at ff and 110 C.
+* matched cascodes hold V_DS of M2 equal to V_DS of M1 against DIBL
+* Each is two stacked short devices: in power-down the VGP clamp puts the whole supply across
+* the M2 cascode, and a lone 1.5u/0.13u device passed 6.5 nA there at ff and 110 C.
 XMNC1A N1 VCN NC1 VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMNC1B NC1 VCN GN VSS sg13_lv_nmos w=3u l=0.13u ng=1
-XMNC2A VGP G2C NC2 VSS sg13_lv_nmos w=3u l=0.13u ng=1
-XMNC2B NC2 G2C D2 VSS sg13_lv_nmos w=3u l=0.13u ng=1
-
-* regulated M2 cascode
-* The M2 cascode's drain is the PMOS diode, which follows VDDA, and the plain stack let D2 rise
-* 38 mV a volt; through M2's DIBL that was 3.2% a volt of I_P. MRA holds D2 at its own V_GS
-* instead. It is M1's length at eight times M1's current density, so its V_GS is GN + nU_T ln 8,
-* which is GN + V(RS), and M2 sees M1's V_DS. Its load is two core PMOS units in series (I_P/2).
-XMRA G2C D2 VSS VSS sg13_lv_nmos w=0.2u l=0.2u ng=1
-XMRL1 RL VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
-XMRL2 G2C VGP RL VDDA sg13_lv_pmos w=1u l=4u ng=1
-* About 40 fF on G2C, which sits between three current sources. Without it ngspice lost the
-* step where the injectors release on a restart at tt, 1.32 V (ptat_check).
-XMGCAP VSS G2C VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMNC2A VGP VCN NC2 VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XMNC2B NC2 VCN D2 VSS sg13_lv_nmos w=3u l=0.13u ng=1
 
 * R_P, 15 rppd stripes of 0.5u x 20u in series (about 155 kohm), width shared with the CTAT
 XRP1 RS R1 VSS rppd w=0.5u l=20u b=0
@@ -79,14 +67,13 @@ XMBPN2 BP GN VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMP3_1 A3 VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMP3_2 A3 VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
 XMPC3 GNR VCP A3 VDDA sg13_lv_pmos w=8u l=0.5u ng=1
-XMNCRA GNR VCN NCR VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMNCRB NCR VCN XR VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMNCR GNR VCN XR VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMNR_1 XR GNR VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMNR_2 XR GNR VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
-* cascode bias VCN for the M1 cascode and the outputs, at I_P/8
-* A replica of M1, 4 R_P and a stacked diode like the cascodes keep VCN tracking GN, so the
-* output units stay saturated at ff and 110 C.
+* core cascode bias at I_P/8: a replica of M1, 4 R_P and a stacked cascode diode like MNC2
+* put D2 at GN + V(RS), so both halves of the pair see the same V_DS at every corner. The output
+* cascodes share VCN, which tracks GN and keeps the output units saturated at ff and 110 C.
 XMP4 VCN VGP VDDA VDDA sg13_lv_pmos w=1u l=16u ng=1
 XMBCA VCN VCN XBC VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMBCB XBC VCN XB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -114,7 +101,6 @@ XMOFFC VCP PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMOFFN GN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMOFFR GNR PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMOFFV VCN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMOFFG G2C PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * start-up: a PMOS copy of the core against a small NMOS copy of the output reference
 XMSEN S VGP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1
@@ -130,24 +116,19 @@ XMNORN1 NOR PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMNORN2 NOR S VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMINVP INJB NOR VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMINVN INJB NOR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* injectors on GN and on both cascode gates, which the core needs before it can run
+* two injectors, since the M2 cascode needs VCN before the core can run
 * About 1 uA each: stronger ones (20 uA) held GN 0.16 V above its running level, so their
 * release yanked the core, and ngspice lost the step there after a 50 us sleep.
 XMINJ GN INJB VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
 XMINJC VCN INJB VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
-XMINJG G2C INJB VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
 
 * IFS sink, 16 units of I_P/2, switched at the mirror gate
 * Output cascodes in weak inversion; narrower ones starve the units' V_DS at ff and 110 C.
-* Each is two stacked short devices. A lone 0.13 um one let the IFS sink rise 2.7% a volt of its
-* drain, which is DREF and moves about 0.55 V a volt of supply. A lone 0.5 um one did as well as
-* the stack there but leaked 17 nA more in power-down at ff_hot.
 * The on side of each switch is a transmission gate, because GNR is too low to turn a lone PMOS on.
 XMSFSP GFS PD GNR VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSFST GFS PDB GNR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSFSN GFS PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMCFSA IFS VCN NFS VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XMCFSB NFS VCN XFS VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XMCFS IFS VCN XFS VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XMFS_1 XFS GFS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMFS_2 XFS GFS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMFS_3 XFS GFS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
@@ -169,8 +150,7 @@ XMFS_16 XFS GFS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSINP GIN PD GNR VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSINT GIN PDB GNR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSINN GIN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMCINA IN VCN NIN VSS sg13_lv_nmos w=12u l=0.13u ng=1
-XMCINB NIN VCN XIN VSS sg13_lv_nmos w=12u l=0.13u ng=1
+XMCIN IN VCN XIN VSS sg13_lv_nmos w=12u l=0.13u ng=1
 XMIN_1 XIN GIN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMIN_2 XIN GIN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMIN_3 XIN GIN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
@@ -198,8 +178,7 @@ XMIN_22 XIN GIN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSIBP GIB PD GNR VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSIBT GIB PDB GNR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSIBN GIB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMCIBA IB VCN NIB VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMCIBB NIB VCN XIB VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMCIB IB VCN XIB VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMIB_1 XIB GIB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMIB_2 XIB GIB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
