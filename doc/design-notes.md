@@ -1042,3 +1042,43 @@ crossing near 1.3 MHz, which roughly doubles GREF's recovery time, and the 384 t
 tt already carries 0.2 LSB of GREF tail at 600 ns. So the margin stays where it is until the
 loop itself is reworked. With the bias nodes boosted it reads 53.5 deg (tt), 55.0 deg (ss_cold)
 and 53.2 deg (ff_hot) against the locked 45 deg (`settle_d_stab_*`).
+
+## What was kept after the boost and the regulated PTAT cascode
+
+The last three sections were worked on side by side, each on the other cells of f1559aa. Put
+together, two of their changes had to come out again. Figures are from single `signoff sim`
+runs outside CI (schematic blocks, merged extracted array).
+
+**The boost stalled the converter decks.** With the RC-timed boost of both bias nodes, the
+softer first timer inverter and the new CTAT and PTAT, `sweep` at ss_cold lost all three
+starts of its 10 C deck, each at 7.24 us in the CTAT bipolar. At that point the boost was still
+on, 6.6 us after release and so in the middle of the trials, with the timer node ramping
+slowly through the first inverter's threshold. `wake` at tt and at ss_cold stopped at 51.1 us,
+4.9 us after the release that ends the 4 us sleep, in the same bipolar. With the same CTAT and
+PTAT and the DAC cells of f1559aa, the ss_cold sweep converted every temperature with no
+restart (-1.90 C). The boost was therefore taken out. A boost that ends at the first trial
+needs a signal of the sequencer's wait (every bit low) in `dac_ref` as well as in the switch,
+which is a new port, and it was not tried.
+
+**The regulated M2 cascode slowed the DAC trials.** With the old DAC cells and the new CTAT,
+`dac_step` read 0.271 LSB (tt) and 0.309 LSB (ss_cold) on the PTAT of f1559aa, against 0.343
+and 0.430 LSB on the regulated one. The sum node swings by about 80 mV when the DAC current
+crosses the numerator, and the regulated PTAT's outputs ring at that step. The PTAT of
+f1559aa was put back, so I_P still follows the supply as before (3.25%/V at tt, 27 C, outputs
+held), and the code's supply sensitivity comes from I_P alone now that the CTAT's is 0.63%/V.
+
+**The long cascode-bias mirror costs settling at ss_cold.** With the PTAT of f1559aa and the
+new CTAT, `dac_step` at ss_cold read 0.309 LSB with the 0.3/0.13 um mirror, 0.412 LSB with the
+1/8 um mirror and its power-down switch, 0.420 LSB with a 0.5/2 um mirror, and 0.459 LSB when
+the bank copy feeding it was also drawn one finger a unit. The 1/8 um mirror stays, because one
+sample in 30 put every bit's upper segment out of saturation with the short one, and the bank
+copy stays one 1.2 um finger.
+
+**Bipolar stops in `wake`.** The stops named the CTAT's npn13G2 and followed its VBIC card
+(the table in the CTAT section). They came at clock edges or while the comparator decided, with
+every CTAT node flat, and the conversion decks, which step at most 20 ns, converted without
+restarts. `wake` stepped up to 100 ns. With steps of at most 20 ns it ran to its figures at
+tt, ss_cold and ff_hot and met its four rows there (13.80 us to the first code, 13.30 us after
+each sleep, PTAT start 0.60, 0.73 and 0.50 us, CTAT start 1.15, 1.29 and 1.76 us), at 349
+CPU-s at ss_cold. A smaller step only makes the run more accurate, so no figure of the bench
+was compared against the 100 ns runs, most of which stopped.
