@@ -729,6 +729,9 @@ open there.
 
 ## PTAT supply rejection and the trip-deck fallback
 
+The regulated M2 cascode described here was taken out again, because it slowed the DAC trials
+(see the last section). The trip-deck reruns stay.
+
 **I_P moved with the supply.** At a fixed temperature the model's code moved by about 2 LSB
 between 1.2 V and either end of the supply, and the PTAT's share of that came from M2's drain.
 The M2 cascode's drain is the PMOS diode VGP, which follows VDDA one to one. The two stacked
@@ -881,6 +884,9 @@ sample 3 at -10 C against 7 s for its gmin rerun.
 | 10 | +1.63 | 102 | 1 | 20 | -1.00 | 85 | 0 | 30 | +0.68 | 79 | 0 |
 
 ## DAC bias nodes woken with a boost
+
+The boost described here was taken out again, because its timer stalled the converter decks
+(see the last section). The long cascode-bias mirror stays.
 
 Figures in this section come from single `signoff sim` runs outside CI, with the array from its
 merged extraction and every other block from its schematic. Each names its folder under
