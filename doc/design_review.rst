@@ -313,3 +313,71 @@ M1 and M5 were found in the landed design, from its clean-clone CI run and its R
      - Every figure in the results table comes from the CI run of the landed commit, with its
        corner and its source, and Use and Files say each thing once.
      - The README's results table, read against the report of the CI run of de784d2. Closed.
+
+Fifth review: round 3 of the landed design
+------------------------------------------
+
+M2 to M4 and M6 to M8 were measured on the landed design of the merged array, from its
+clean-clone CI run, from runs outside CI and from its netlists and decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - M2
+     - ``wake`` stopped with "timestep too small" in the CTAT's npn13G2 (121.35 us at tt, and
+       43.08 us at ss_cold in the CI run of de784d2), so four wake rows were void there.
+     - Blocks wake_time, wake_from_sleep, ptat_startup, ctat_startup
+     - The state of the bipolar at the stops was read, and single changes to the cell and the
+       model card were run (design notes, CTAT section): the stops follow the kit's VBIC card,
+       not a node or bias region of the cell, and came at clock edges or while the comparator
+       decided. ``wake`` now steps at most 20 ns, as the conversion decks do.
+     - ``wake`` at every corner with no void run (CI run, below). Closed.
+   * - M3
+     - Zero-volt probes sat inside ``ptat``, ``ctat``, ``dac_ref`` and ``comparator``; at
+       -20 C ``sleep`` stopped on the comparator's probe, and LVS of a drawn cell refuses an
+       ideal source.
+     - Blocks sleep at the cold crossings, and any layout of those cells
+     - The cells join the nodes. ``stab`` and ``cmp_loop`` put each probe into their own copy
+       of the netlist (``decks.with_probe``, which moves named device pins onto the probe and
+       refuses a pin that is not where it expects).
+     - ``tests/test_decks.py``, ``stab`` and ``cmp_loop`` at every corner in CI, and ``sleep``
+       at the three cold crossings in ``doc/crossings.md``. Closed.
+   * - M4
+     - dac_settling read 0.312 LSB at ss_cold, because vb in ``dac_ref`` and VCP in the switch
+       still drift 7 to 9 us after release.
+     - Blocks dac_settling
+     - An RC-timed wake-up boost of both nodes met the row at every corner (0.223, 0.147 and
+       0.060 LSB), but it ended in the middle of the trials at ss and stalled the converter
+       decks, so it was taken out. A boost ended by the sequencer's wait needs a port into
+       ``dac_ref`` and was not tried.
+     - ``dac_step`` at every corner in CI. Open, in ``signoff/pending`` with its three attempts.
+   * - M6
+     - The model's records moved the code 2 LSB between 1.2 V and either end of the supply;
+       I_P rose 5.3% a volt and I_C fell 4.3% a volt.
+     - Moves temp_error over the supply range
+     - The CTAT's diode and resistor feed got self-biased cascodes, and its NMOS cascodes
+       match, so I_C follows the supply 7 times less (-0.63%/V at tt, 27 C). A regulated M2
+       cascode cut the PTAT's share 11 times but slowed the DAC trials and was taken out.
+     - ``make crossings``: ``sweep`` at fast 1.08 V, slow 1.32 V and both passives' corners,
+       and the code at 27 C on 1.08, 1.2 and 1.32 V against the model's
+       (``doc/crossings.md``). I_P's share stays open.
+   * - M7
+     - GREF's loop keeps 49 to 55 deg against the 65 deg that revision 2 asked by design.
+     - Margin only (the locked row holds 45 deg)
+     - A wider level shift gained under 1 deg. 65 deg needs a crossing near 1.3 MHz, which
+       doubles GREF's recovery, and tt settling has no room for it. The reason is in the design
+       notes.
+     - ``stab`` at every corner in CI. Left at its margin, reason recorded.
+   * - M8
+     - The sequencer's ``sleep`` stayed low until the first clock edge, because its flops reset
+       on an edge in simulation, so the blocks woke on a half-up supply.
+     - Wakes the analog side during power-up
+     - ``sleep`` follows ``~rst_n`` and the reset synchroniser as well as PD.
+     - The ``seq`` bench checks ``sleep`` at power-up before any edge and just after every
+       reset (the old logic gives 83 failures), and ``wake`` ramps its supply from zero. Closed.
