@@ -1088,3 +1088,23 @@ tt, ss_cold and ff_hot and met its four rows there (13.80 us to the first code, 
 each sleep, PTAT start 0.60, 0.73 and 0.50 us, CTAT start 1.15, 1.29 and 1.76 us), at 349
 CPU-s at ss_cold. A smaller step only makes the run more accurate, so no figure of the bench
 was compared against the 100 ns runs, most of which stopped.
+
+## Crossings and the code's supply sensitivity
+
+`make crossings` on d9342d5 (`doc/crossings.md`) ran 39 benches. `sleep` now gives a figure at
+all five crossings (0.13 nA at slow and cold, 83.5 nA at fast, hot, worst-case passives). Three
+cases are open and listed in `signoff/pending`:
+
+- `sweep` at slow, best-case passives, 1.08 V reads +2.73 C after the fit, over the 2.5 C
+  limit, while the other three sweep crossings read +1.37 C (slow, 1.32 V), -1.00 C (fast,
+  1.08 V) and -0.93 C (fast, worst-case passives, 1.32 V).
+- `cmp_loop` at slow, 1.32 V, -20 C finds no Newton point for its all-bits-off state from its
+  settled nodesets, as in the earlier record.
+- `stab` at slow, best-case passives, -20 C stops in the CTAT bipolar about 25 ns after release,
+  in its settling transient, where the earlier record ran.
+
+At typical and 27 C the transistors convert to 380, 378 and 375 on 1.08, 1.2 and 1.32 V, about
+-21 LSB/V, which is -3 C at the low end for a part fitted at 1.2 V. The model fitted at 1.2 V
+gives 377, 378 and 379: its supply terms come from the DAC decks at +-10% supply and have the
+wrong sign, so the supply-step records in `doc/records.md` do not describe the transistors.
+With the CTAT's supply rejection in place (-0.63%/V), what moves the code is not yet found.
