@@ -1104,7 +1104,7 @@ cases are open and listed in `signoff/pending`:
   in its settling transient, where the earlier record ran.
 
 At typical and 27 C the transistors convert to 380, 378 and 375 on 1.08, 1.2 and 1.32 V, about
--21 LSB/V, which is -3 C at the low end for a part fitted at 1.2 V. The model fitted at 1.2 V
+-21 LSB/V, which is -3 C at 1.32 V for a part fitted at 1.2 V. The model fitted at 1.2 V
 gives 377, 378 and 379: its supply terms come from the DAC decks at +-10% supply and have the
 wrong sign, so the supply-step records in `doc/records.md` do not describe the transistors.
 With the CTAT's supply rejection in place (-0.63%/V), what moves the code is not yet found.
