@@ -337,7 +337,8 @@ clean-clone CI run, from runs outside CI and from its netlists and decks.
        model card were run (design notes, CTAT section): the stops follow the kit's VBIC card,
        not a node or bias region of the cell, and came at clock edges or while the comparator
        decided. ``wake`` now steps at most 20 ns, as the conversion decks do.
-     - ``wake`` at every corner with no void run (CI run, below). Closed.
+     - ``wake`` at every corner in the CI run of 8a65fa9, no void run: 13.80 us to the first
+       code and 13.30 us after each sleep at tt, ss_cold and ff_hot. Closed.
    * - M3
      - Zero-volt probes sat inside ``ptat``, ``ctat``, ``dac_ref`` and ``comparator``; at
        -20 C ``sleep`` stopped on the comparator's probe, and LVS of a drawn cell refuses an
@@ -346,8 +347,8 @@ clean-clone CI run, from runs outside CI and from its netlists and decks.
      - The cells join the nodes. ``stab`` and ``cmp_loop`` put each probe into their own copy
        of the netlist (``decks.with_probe``, which moves named device pins onto the probe and
        refuses a pin that is not where it expects).
-     - ``tests/test_decks.py``, ``stab`` and ``cmp_loop`` at every corner in CI, and ``sleep``
-       at the three cold crossings in ``doc/crossings.md``. Closed.
+     - ``tests/test_decks.py``, ``stab`` and ``cmp_loop`` at every corner in the CI run of
+       8a65fa9, and ``sleep`` at all five crossings in ``doc/crossings.md``. Closed.
    * - M4
      - dac_settling read 0.312 LSB at ss_cold, because vb in ``dac_ref`` and VCP in the switch
        still drift 7 to 9 us after release.
@@ -356,7 +357,8 @@ clean-clone CI run, from runs outside CI and from its netlists and decks.
        0.060 LSB), but it ended in the middle of the trials at ss and stalled the converter
        decks, so it was taken out. A boost ended by the sequencer's wait needs a port into
        ``dac_ref`` and was not tried.
-     - ``dac_step`` at every corner in CI. Open, in ``signoff/pending`` with its three attempts.
+     - ``dac_step`` at every corner: 0.271, 0.412 and 0.058 LSB (tt, ss_cold, ff_hot) in the CI
+       run of 8a65fa9. Open, in ``signoff/pending`` with its three attempts.
    * - M6
      - The model's records moved the code 2 LSB between 1.2 V and either end of the supply;
        I_P rose 5.3% a volt and I_C fell 4.3% a volt.
@@ -366,18 +368,22 @@ clean-clone CI run, from runs outside CI and from its netlists and decks.
        cascode cut the PTAT's share 11 times but slowed the DAC trials and was taken out.
      - ``make crossings``: ``sweep`` at fast 1.08 V, slow 1.32 V and both passives' corners,
        and the code at 27 C on 1.08, 1.2 and 1.32 V against the model's
-       (``doc/crossings.md``). I_P's share stays open.
+       (``doc/crossings.md``, on d9342d5): temp_error +1.37 C at slow 1.32 V and -1.00 C at
+       fast 1.08 V, but +2.73 C at slow, best-case passives; the 27 C code reads 380, 378 and
+       375, and the model's supply terms have the wrong sign. Open, in ``signoff/pending``.
    * - M7
      - GREF's loop keeps 49 to 55 deg against the 65 deg that revision 2 asked by design.
      - Margin only (the locked row holds 45 deg)
      - A wider level shift gained under 1 deg. 65 deg needs a crossing near 1.3 MHz, which
        doubles GREF's recovery, and tt settling has no room for it. The reason is in the design
        notes.
-     - ``stab`` at every corner in CI. Left at its margin, reason recorded.
+     - ``stab`` at every corner: 53.1, 53.6 and 51.9 deg in the CI run of 8a65fa9. Left at its
+       margin, reason recorded.
    * - M8
      - The sequencer's ``sleep`` stayed low until the first clock edge, because its flops reset
        on an edge in simulation, so the blocks woke on a half-up supply.
      - Wakes the analog side during power-up
      - ``sleep`` follows ``~rst_n`` and the reset synchroniser as well as PD.
      - The ``seq`` bench checks ``sleep`` at power-up before any edge and just after every
-       reset (the old logic gives 83 failures), and ``wake`` ramps its supply from zero. Closed.
+       reset (the old logic gives 83 failures; 0 in the CI run of 8a65fa9), and ``wake`` ramps
+       its supply from zero. Closed.

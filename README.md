@@ -41,12 +41,12 @@ PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit de784d2 (`.ci/run` with an empty
-HOME on an 8-core machine: 16 minutes of wall time, 91 CPU-minutes). That run ended SIGNOFF
-PASS for `dac_array.toml` and SIGNOFF OPEN for `phorvo.toml`, every failed item being on the
-pending list. The commits after it change documents, comments and one test, and the sequencer
-and mismatch benches now print their CPU time through the shared helper in `benches/decks.py`
-(a `signoff sim` of each afterwards gave the same figures).
+Every figure below comes from the clean-clone CI run of commit 8a65fa9 (`.ci/run` with an empty
+HOME on an 8-core machine: 18 minutes of wall time, 102 CPU-minutes, part of it while
+`make crossings` loaded the same machine). That run ended SIGNOFF PASS for `dac_array.toml` and
+SIGNOFF OPEN for `phorvo.toml`, where dac_settling, on the pending list, was the only item that
+failed. The commits after it change only documents: the review table, the design notes, the
+crossings record, this README and the pending list's project items.
 
 The transistor figures simulate the DAC array from its extracted layout, merged (each bit's
 parallel devices as one device with m, see [The drawn array](#the-drawn-array)), and every
@@ -57,23 +57,23 @@ sequencer rows are model (Icarus) or routed layout (F). A figure marked "not met
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
-| conversion_tt: error after the two-point fit | +-2.5 C | -0.98 C | | | extracted array | met |
-| temp_error: the same at every corner | +-2.5 C | -0.98 C | -1.38 C | +0.89 C | extracted array | met |
+| conversion_tt: error after the two-point fit | +-2.5 C | +1.00 C | | | extracted array | met |
+| temp_error: the same at every corner | +-2.5 C | +1.00 C | -1.78 C | -1.00 C | extracted array | met |
 | monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | extracted array | met |
-| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | 29 of 30 samples: -9.77 to +11.42 C | | | schematic | not met (sample 29 stops; spread) |
-| wake_time: release to the first code within 1 LSB | 15 us | 13.80 us | void run | 13.80 us | extracted array | not met (ss_cold void) |
-| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | 13.30 us | void run | 13.30 us | extracted array | not met (ss_cold void) |
-| ptat_startup: to 1% of the final current, worst of four starts | 3 us | 0.59 us | void run | 0.50 us | extracted array | not met (ss_cold void) |
-| ctat_startup: the same | 3 us | 1.16 us | void run | 1.74 us | extracted array | not met (ss_cold void) |
+| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | -3.30 to +2.27 C | | | schematic | met |
+| wake_time: release to the first code within 1 LSB | 15 us | 13.80 us | 13.80 us | 13.80 us | extracted array | met |
+| wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | 13.30 us | 13.30 us | 13.30 us | extracted array | met |
+| ptat_startup: to 1% of the final current, worst of four starts | 3 us | 0.61 us | 0.72 us | 0.50 us | extracted array | met |
+| ctat_startup: the same | 3 us | 1.15 us | 1.29 us | 1.76 us | extracted array | met |
 | ptat_stability: return-ratio peak below 0 dB | 6 dB | 10.61 dB | 11.61 dB | 10.55 dB | extracted array | met |
-| ctat_stability: phase margin | 45 deg | 70.1 deg | 84.0 deg | 58.8 deg | extracted array | met |
-| gref_stability: least of bank alone and every unit on | 45 deg | 53.3 deg | 53.8 deg | 52.0 deg | extracted array | met |
-| comparator_loop_stability (own row) | 45 deg | 63.3 deg | 84.3 deg | 81.8 deg | extracted array | met |
-| active_current | 45 uA | 35.09 uA | | | extracted array | met |
-| powerdown_current | 100 nA | | | 82.9 nA | extracted array | met |
-| dac_off_leakage | 0.25 LSB | 0.0013 LSB | 0.0022 LSB | 0.071 LSB | extracted array | met |
-| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.258 LSB | 0.298 LSB | 0.071 LSB | extracted array | not met (tt, ss_cold) |
-| comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 12.3 ns | 177 ns | 8.2 ns | extracted array | met |
+| ctat_stability: phase margin | 45 deg | 66.0 deg | 80.9 deg | 55.4 deg | extracted array | met |
+| gref_stability: least of bank alone and every unit on | 45 deg | 53.1 deg | 53.6 deg | 51.9 deg | extracted array | met |
+| comparator_loop_stability (own row) | 45 deg | 60.2 deg | 84.0 deg | 82.6 deg | extracted array | met |
+| active_current | 45 uA | 35.02 uA | | | extracted array | met |
+| powerdown_current | 100 nA | | | 83.5 nA | extracted array | met |
+| dac_off_leakage | 0.25 LSB | 0.0014 LSB | 0.0022 LSB | 0.070 LSB | extracted array | met |
+| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.271 LSB | 0.412 LSB | 0.058 LSB | extracted array | not met (tt, ss_cold) |
+| comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 12.3 ns | 175 ns | 8.2 ns | extracted array | met |
 | dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 15.8 | 18.4 | 10.5 | schematic (one unit) | met |
 | array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | 0.0009 LSB | 0.0001 LSB | 0.210 LSB | extracted array, unmerged | met |
 | array_bit_ratio (own row, `dac_array.toml`): worst bit against 2^k bank units | +-0.1% | -1.9e-7% | | | extracted array, unmerged | met |
@@ -81,23 +81,21 @@ sequencer rows are model (Icarus) or routed layout (F). A figure marked "not met
 | seq_bench: failed checks of the sequencer's bench | 0 | 0 | | | model | met |
 | seq_reset: outputs unknown during and after reset | 0 | 0 | | | model | met |
 | flow_route: detailed-routing violations of the sequencer | 0 | 0 | | | routed layout (F) | met |
-| flow_setup: worst setup slack, slow and fast Liberty, 5% derate | 0 ns | 248.55 ns | | | routed layout (F) | met |
-| flow_hold: worst hold slack, the same | 0 ns | 0.117 ns | | | routed layout (F) | met |
+| flow_setup: worst setup slack, slow and fast Liberty, 5% derate | 0 ns | 248.35 ns | | | routed layout (F) | met |
+| flow_hold: worst hold slack, the same | 0 ns | 0.124 ns | | | routed layout (F) | met |
 
 Every planted fault was caught in that run: `dac_switch_bit8_off_rail` by dac_off_leakage at
-ff_hot, `dac_switch_bit7_on_b6` by model_agreement (-118 LSB, the converter reading 447 from
--20 to 90 C), `seq_done_early` by seq_bench, and in the drawn array `dac_array_bit7_on_bit6` by
+ff_hot (5.98 LSB), `dac_switch_bit7_on_b6` by model_agreement (-116 LSB), `seq_done_early` by seq_bench, and in the drawn array `dac_array_bit7_on_bit6` by
 LVS and `dac_array_bit7_on_bit8` by array_bit_ratio (-0.78% on bit 7), which LVS passes.
 
-The sweep codes run 328 to 462 at tt, 320 to 461 at ss_cold and 328 to 460 at ff_hot, and no
-conversion deck had to be restarted. At ss_cold the wake run stops with "timestep too small" at
-43.08 us in the converter's CTAT bipolar, during the 4 us sleep, so its four rows are void
-there. dac_settling misses at tt and ss_cold, and its cause, the bias nodes that still drift
-after release, is open. Mismatch: 29 of 30 samples give a figure, with mean +0.82 C and sigma
-3.53 C. Sample 29's trip deck at -20 C finds no Newton point, and sample 23 reads +16.8 C,
-because the cascode bias mirror in `dac_switch` is too small for matching (see the design
-notes). Without sample 23 sigma is 1.78 C. These open rows, and the crossings and datasheet,
-are listed in `signoff/pending`.
+The sweep codes run 331 to 462 at tt, 324 to 464 at ss_cold and 329 to 459 at ff_hot; one
+conversion deck at tt had to be restarted from its second start. `wake` now steps at most
+20 ns, like the conversion decks, and runs to its figures at every corner. dac_settling misses
+at tt and ss_cold: the bias nodes vb and VCP still drift after release, and the long
+cascode-bias mirror that mismatch needs costs a further 0.1 LSB at ss_cold (design notes).
+Mismatch: all 30 samples give a figure from Newton operating points, mean -0.52 C and sigma
+0.93 C (-1.46 to +1.25 C), with no trip-deck rerun. The crossings, the model's supply terms
+and the datasheet are listed in `signoff/pending`.
 
 At ss_cold with every bit off, the comparator's input loop has a gain of -12 dB, because the
 NMOS follower can't source the whole numerator there (the input moves about 130 mV). A loop
@@ -149,7 +147,7 @@ path), and Python 3 with numpy and pytest.
 | `make model` | the real-number model against the transistors at typical |
 | `make records` | long runs of the model into `doc/records.md` |
 | `make equivalence` | Magic's netlist of the array against the merged one, into `doc/array_equivalence.md` |
-| `make crossings` | block benches at the crossings of the specification's ranges, into `doc/crossings.md` |
+| `make crossings` | block benches and `sweep` at the crossings of the specification's ranges, and the code's supply sensitivity against the model's, into `doc/crossings.md` |
 | `make flow` | the sequencer through the stock ORFS flow, into `build/flow` |
 | `make signoff` | `signoff run` on the whole IP |
 
@@ -168,7 +166,7 @@ PMOS devices partly on.
 | cell | ports | function |
 |---|---|---|
 | `ptat` | VDDA VSS PD IFS IN IB | beta multiplier, NMOS 1:8 in weak inversion, rppd R_P, start-up; sinks 8 I_P (IFS), 11 I_P (IN) and I_P (IB) |
-| `ctat` | VDDA VSS PD IFS | V_BE loop on npn13G2 and rppd with start-up; sinks I_C (IFS) |
+| `ctat` | VDDA VSS PD IFS | V_BE loop on npn13G2 and rppd with start-up, PMOS mirror with self-biased cascodes; sinks I_C (IFS) |
 | `dac_array` | VDDA GREF DREF G0..G8 D0..D8 | 512-unit bank and 511 units, each two series PMOS segments of 0.15/11 um (inversion coefficient 10.5 to 18), a tree of subcircuits; drawn by `layout/dac_array.py` |
 | `dac_switch` | VDDA VSS PD GREF DREF B0..B8 G0..G8 D0..D8 OUT | SCM gate drivers, switched cascodes and their bias (DREF is no longer used inside) |
 | `dac_ref` | VDDA VSS PD GREF DREF | regulated diode of the bank: a flipped follower holds DREF at the bits' drain level and drives a supply device through a level shift, whose shortfall copy sets a class-AB sink on GREF against a bank-copy pull-up; GREF to VDDA and DREF to VSS in power-down |
@@ -192,29 +190,29 @@ because the CTAT's VBIC bipolar stalls the operating point when cold. The AC ben
 last point as a `.nodeset`, so that each operating point converges by Newton; a log showing
 ngspice's transient fallback is refused. Every bench prints its own CPU time as `cpu_s`
 (a deck through `benches/cpu_time.py`, a command from its process's usage), and CI prints
-them by bench (`benches/cpu_table.py`). The CPU times below are from the CI run of de784d2, in
-which the benches took 89 CPU-minutes of the run's 91 on 8 cores, 16 minutes of wall time.
+them by bench (`benches/cpu_table.py`). The CPU times below are from the CI run of 8a65fa9, in
+which the benches took 100 CPU-minutes of the run's 102 on 8 cores, 18 minutes of wall time.
 
 | bench | what it runs | corners | CPU time in CI |
 |---|---|---|---|
-| `sweep` | whole converter, one conversion deck at each of 14 temperatures, four at a time, two-point fit at 0 and 100 C (`benches/measure.py`); prints how many decks it had to restart | all three | 1558 CPU-s (about 37 a deck) |
-| `wake` | supply ramp with PD high, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 623 CPU-s |
-| `active` | whole converter, supply current over one whole conversion | tt | 51 CPU-s |
-| `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | 6 CPU-s |
-| `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | 22 CPU-s |
+| `sweep` | whole converter, one conversion deck at each of 14 temperatures, four at a time, two-point fit at 0 and 100 C (`benches/measure.py`); prints how many decks it had to restart | all three | 1619 CPU-s (about 39 a deck) |
+| `wake` | supply ramp from zero with reset held and PD high, steps of at most 20 ns, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 802 CPU-s |
+| `active` | whole converter, supply current over one whole conversion | tt | 53 CPU-s |
+| `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | 8 CPU-s |
+| `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | 23 CPU-s |
 | `unit` | lone DAC unit, DC sweep of V_SG with its drain 0.4 V below VDDA, gm/Id at 27 nA and 27 pA | all three | 1 CPU-s |
-| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | 100 CPU-s |
-| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | 112 CPU-s |
-| `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | 35 CPU-s |
-| `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | 61 CPU-s |
-| `mismatch` | a sample is a DC deck with every bit off (the off leakage) and one with every bit on (each bit's current, the numerator, full scale), each on the schematic array at 27 temperatures from its own settle on the merged netlist, then 14 comparator-trip decks from hot to cold; then the conversion equation (`benches/mismatch_post.py`); prints the array devices it simulated (2048) | tt, 30 samples | 1504 CPU-s |
-| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks seven at a time | tt | 608 CPU-s |
-| `seq` | the sequencer in Icarus around the real-number model (`tb/seq_tb.sv`): conversions at six temperatures, PD in every wait and trial cycle, PD pulses of 0.2, 0.5 and 1.5 us, PD within 1 ns of the loading edge, reset in every state | none | under 1 CPU-s |
-| `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 92 CPU-s |
-| `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 24 CPU-s |
-| `array_ratio` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bank diode-connected at the full-scale current, each bit's current against 2^k bank units with its drain at DREF's level | tt | 10 CPU-s |
-| planted faults | `model` again with `dac_switch_bit7_on_b6` (493), `leak` with `dac_switch_bit8_off_rail` (23), `array_ratio` with `dac_array_bit7_on_bit8` (9), `seq` with `seq_done_early` | as their rows | 525 CPU-s |
-| total of the bench runs | | | 5333 CPU-s (89 CPU-minutes) |
+| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | 96 CPU-s |
+| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | 120 CPU-s |
+| `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | 34 CPU-s |
+| `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | 69 CPU-s |
+| `mismatch` | a sample is a DC deck with every bit off (the off leakage) and one with every bit on (each bit's current, the numerator, full scale), each on the schematic array at 27 temperatures from its own settle on the merged netlist, then 14 comparator-trip decks from hot to cold; then the conversion equation (`benches/mismatch_post.py`); prints the array devices it simulated (2048) | tt, 30 samples | 1730 CPU-s (49 to 85 a sample) |
+| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks seven at a time | tt | 694 CPU-s |
+| `seq` | the sequencer in Icarus around the real-number model (`tb/seq_tb.sv`): conversions at six temperatures, PD in every wait and trial cycle, PD pulses of 0.2, 0.5 and 1.5 us, PD within 1 ns of the loading edge, reset in every state, and `sleep` high from power-up in reset and through every reset | none | about 1 CPU-s |
+| `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 112 CPU-s |
+| `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 29 CPU-s |
+| `array_ratio` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bank diode-connected at the full-scale current, each bit's current against 2^k bank units with its drain at DREF's level | tt | 12 CPU-s |
+| planted faults | `model` again with `dac_switch_bit7_on_b6` (559), `leak` with `dac_switch_bit8_off_rail` (32), `array_ratio` with `dac_array_bit7_on_bit8` (10), `seq` with `seq_done_early` (1) | as their rows | 602 CPU-s |
+| total of the bench runs | | | 6003 CPU-s (100 CPU-minutes) |
 
 Three benches have no row and are not run by `signoff run`: `ptat_check`, `ctat_check` and
 `comparator_check` (each block alone on its real next stage: DC figures over temperature,
@@ -228,14 +226,17 @@ synchroniser flop takes it. The temperature is changed only while the sequencer 
 reset, so every value CODE takes must be the reference result of the present temperature. The
 outputs are sampled just before and after every rising edge, after every falling edge and
 whenever PD moves. The bench prints a line for each failed check and one for each unknown
-sample, then `failures` and `unknown_outputs` (X or Z samples from the first reset on).
+sample, then `failures` and `unknown_outputs` (X or Z samples from the first reset on). `sleep`
+is high whenever reset is asserted, from power-up before the first clock edge on, so that the
+analog blocks never wake on a half-up supply; the bench checks it there and after every reset.
 `benches/seq.py` compiles and runs it in the run folder and fails when iverilog or vvp fails,
 when the bench stops at its cycle limit, or when a count is missing. The planted fault
 `tests/faults/seq_done_early.patch` raises DONE one cycle before CODE is loaded, and a
 `signoff sim` run of a patched copy gave 295 failed checks.
 
-`make crossings` runs the block benches at the crossings of the specification's ranges and
-records them in `doc/crossings.md`.
+`make crossings` runs the block benches at the crossings of the specification's ranges, `sweep`
+at fast 1.08 V, slow 1.32 V and both passives' corners, and conversions at typical, 27 C on
+1.08, 1.2 and 1.32 V against the model fitted at 1.2 V, and records them in `doc/crossings.md`.
 
 ## Sequencer layout
 
@@ -264,22 +265,22 @@ divided by 1.2 V. For the activity we take CMP as toggling once in two cycles an
 as held, and OpenSTA carries that through the registers and the logic. The router's count is
 its last iteration's, checked against its DRC report.
 
-The figures come from `signoff sim signoff/phorvo.toml flow` at commit bdd6819.
+The figures come from the `flow` bench of the CI run of 8a65fa9.
 
 | timing, 5% derate | slow | fast |
 |---|---|---|
-| worst setup slack (CMP to `trial`) | 248.55 ns | 249.40 ns |
-| worst hold slack (`rst_meta` to `rst_sync_n`) | 0.277 ns | 0.117 ns |
+| worst setup slack (CMP to `trial`) | 248.35 ns | 249.33 ns |
+| worst hold slack (`rst_meta` to `rst_sync_n`) | 0.292 ns | 0.123 ns |
 
 | figure | value |
 |---|---|
 | detailed-routing violations | 0 |
-| cells (no fill) | 193: 31 flops, 118 logic, 10 in the clock tree, 34 buffers from repair |
-| cell area | 3034 um2 |
-| core area | 7265 um2 (85.2 x 85.2 um) |
-| die area | 15,087 um2 (122.8 x 122.8 um) |
-| VDDD current at 1 MHz, typical Liberty | 1.97 uA |
-| run time on two cores | 90 CPU-s, 80 s |
+| cells (no fill) | 206: 31 flops, 128 logic, 10 in the clock tree, 37 buffers from repair |
+| cell area | 3061 um2 |
+| core area | 7637 um2 (87.4 x 87.4 um) |
+| die area | 15,246 um2 (123.5 x 123.5 um) |
+| VDDD current at 1 MHz, typical Liberty | 1.95 uA |
+| run time in the CI run | 112 CPU-s, 209 s on a loaded machine |
 
 The setup slack is large because the one long path starts at CMP, 750 ns into the cycle, and
 reaches the trial register in 1.6 ns at the slow corner, through a hold delay cell, the input
@@ -288,7 +289,7 @@ the die is the margin for the power ring, so the core alone is the figure to com
 analog blocks.
 
 The plot below is drawn by `flow/plot.py` (`$PYTHON_EXE flow/plot.py`) from the final GDS of
-`make flow` at the same commit, whose figures were the same.
+the same CI run (`--gds` names its file).
 
 ![Routed sequencer](doc/seq_layout.png)
 
@@ -329,20 +330,22 @@ the coefficients, the model runs in Icarus with a generated `defparam` file
 (`benches/model_codes.sv`, the first code after each release), and 14 conversion decks give the
 transistors' codes. A block run that fails stops the bench.
 
-At tt the model agrees within +1 LSB (CI run of de784d2, model against the transistors with the
-array extracted and merged). The model's code is one above the transistors' at -20, 50, 80 and
-90 C and equal elsewhere (329 to 462).
+At tt the model agrees within +1 LSB (CI run of 8a65fa9, model against the transistors with the
+array extracted and merged). The model's code is one above the transistors' at 100 C and equal
+elsewhere (331 to 462).
 
 The planted fault `tests/faults/dac_switch_bit7_on_b6.patch` puts bit 7's input inverter on B6.
 The DC runs tie every bit input together and can't see it, so the model keeps its codes, while
 the converter gives 447 from -20 to 90 C. It is a `[[fault]]` of model_agreement, and in the CI
-run of de784d2 the `model` bench printed -118 LSB with it (493 CPU-s).
+run of 8a65fa9 the `model` bench printed -116 LSB with it (559 CPU-s).
 
 `make records` runs `model_blocks` at tt and then the model through long runs at 1 MHz
 (`benches/model_records.sv`): temperature ramps of 1 and 10 C/ms across -20 to 110 C, supply
 steps across 1.08 to 1.32 V at -20, 27 and 110 C, and a duty-cycled run with sleeps of 1 to 500
 cycles during a 10 C/ms ramp. `doc/records.md` holds the result. Note that the model's code
-moves by 2 LSB between 1.2 V and either end of the supply at a fixed temperature.
+moves by 2 LSB between 1.2 V and either end of the supply at a fixed temperature, the opposite
+way to the transistors, whose code at 27 C reads 380, 378 and 375 on 1.08, 1.2 and 1.32 V
+(`doc/crossings.md`). The model's supply terms stand in `signoff/pending`.
 
 ## Files
 
