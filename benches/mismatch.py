@@ -57,8 +57,9 @@ TRIP_NEWTON = ".option method=gear gminsteps=0 itl2=400 rshunt=1e12\n"
 # gain stage has to swing from high to low: Newton and source stepping both failed there, and
 # true gmin stepping found the rising sweep's solution at the same current. It is not the first
 # try because it took two to three times as long on the points that source stepping solves.
-# After the PTAT change, sample 8's first point at -20 C found no Newton point from the -10 C
-# deck's first point with either option, nor from its own settle without gmin stepping.
+# With a regulated M2 cascode in the PTAT (since taken out), sample 8's first point at -20 C
+# found no Newton point from the -10 C deck's first point with either option, nor from its own
+# settle without gmin stepping.
 TRIP_GMIN = TRIP_NEWTON.replace("gminsteps=0", "gminsteps=1")
 GMIN_DONE = re.compile(r"(dynamic|true|spice3) gmin stepping completed", re.IGNORECASE)
 SOURCE_START = "Starting source stepping"
