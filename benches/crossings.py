@@ -68,7 +68,6 @@ command = "python3 benches/sweep.py --temps=20,27,30"
 cell = ["ptat", "ctat", "dac_array", "dac_switch", "dac_ref", "comparator"]
 minutes = 15
 """
-MODEL_SOURCES = ["rtl/seq.sv", "rtl/phorvo_analog.sv", "rtl/phorvo_model.sv", "benches/model_supply.sv"]
 _MODEL_CODE = re.compile(r"^model_supply_code (\d+\.\d+) (\d+)$")
 SUPPLY_HEADING = "## Supply"
 
@@ -127,7 +126,7 @@ def figures_of(text):
 
 
 def model_supply_codes(text):
-    """Codes printed by benches/model_supply.sv, one at each supply in order."""
+    """Codes at 27 C printed by benches/model_codes.sv, one at each supply in order."""
     found = [match.groups() for match in map(_MODEL_CODE.match, (line.strip() for line in text.splitlines())) if match]
     if [float(vdd) for vdd, _ in found] != SUPPLIES:
         raise ValueError(f"model codes at {[vdd for vdd, _ in found]}, expected {SUPPLIES}")
@@ -166,9 +165,9 @@ def supply_runs(config):
              ["--at", f"vdd={supply:g}", "--at", f"vddd={supply:g}"]) for number, supply in enumerate(SUPPLIES)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run_one(*job), jobs))
-    failed = [label for label, _, state, _, _ in results if state == "failed"]
+    failed = [f"{label}: {figures}" for label, _, state, _, figures in results if state == "failed"]
     if failed:
-        raise RuntimeError(f"conversions failed at {', '.join(failed)}: {results[0][4]}")
+        raise RuntimeError(f"conversions failed at {'; '.join(failed)}")
     codes = {}
     for supply, (_, _, _, _, figures) in zip(SUPPLIES, results):
         found = figures_of(figures)
@@ -183,7 +182,7 @@ def supply_runs(config):
     if not params_path.exists():
         raise RuntimeError(f"model_blocks wrote no {params_path}")
     params = json.loads(params_path.read_text())
-    model_codes = model_supply_codes(model.run_icarus(SCRATCH / "model_supply", params, MODEL_SOURCES, instances=("dut.analog",)))
+    model_codes = model_supply_codes(model.run_icarus(SCRATCH / "model_supply", params, model.MODEL_SOURCES))
     return codes, model_codes
 
 
