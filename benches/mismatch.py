@@ -233,7 +233,7 @@ def swept(folder, name, text, printed=None):
         print(f"array_devices = {count}", flush=True)
     elif count != printed:
         raise ValueError(f"{name}: {count} array transistors against {printed} in the first deck")
-    return decks.refuse_fallback(log, name).count("Starting source stepping"), count
+    return decks.refuse_fallback(log, name).count(SOURCE_START), count
 
 
 def dac(folder, supply, netlist):
@@ -286,6 +286,7 @@ set filetype=ascii
 write {TRIP_RAW}
 .endc
 """
+    circuit = trip_circuit()
     name = f"mismatch_trip_{temp_c:g}"
     starts = [(nodesets, TRIP_NEWTON, name), (nodesets, TRIP_GMIN, f"{name}_gmin"),
               (None, TRIP_GMIN, f"{name}_settled")]
@@ -293,10 +294,10 @@ write {TRIP_RAW}
     for rerun, (start, options, label) in enumerate(starts):
         try:
             if start is None:
-                start, _ = settled(folder, f"trip_settle_{temp_c:g}", trip_circuit(), temp_c, TRIP_SETTLE_US,
+                start, _ = settled(folder, f"trip_settle_{temp_c:g}", circuit, temp_c, TRIP_SETTLE_US,
                                    TRIP_STARTS, netlist=netlist)
             text = decks.compose(f"phorvo mismatch trip at {temp_c:g} C", header, netlist,
-                                 trip_circuit() + start + options + control, temp_c=temp_c)
+                                 circuit + start + options + control, temp_c=temp_c)
             log = decks.run(folder, text, label)
         except RuntimeError as error:
             failures.append(str(error))
