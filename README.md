@@ -41,12 +41,12 @@ PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 8a65fa9 (`.ci/run` with an empty
-HOME on an 8-core machine: 18 minutes of wall time, 102 CPU-minutes, part of it while
-`make crossings` loaded the same machine). That run ended SIGNOFF PASS for `dac_array.toml` and
-SIGNOFF OPEN for `phorvo.toml`, where dac_settling, on the pending list, was the only item that
-failed. The commits after it change only documents: the review table, the design notes, the
-crossings record, this README and the pending list's project items.
+Every figure below comes from the clean-clone CI run of commit fed752f (`.ci/run` with an empty
+HOME on an 8-core machine: 15 minutes of wall time, 99 CPU-minutes). That run ended SIGNOFF PASS
+for `dac_array.toml` and SIGNOFF OPEN for `phorvo.toml`, where dac_settling, on the pending list,
+was the only item that failed. An earlier run of 8a65fa9, before the model's supply codes moved
+into `benches/model_codes.sv` and two tidy-ups of the mismatch bench, gave the same figure for
+every row. The commits after fed752f change only this README.
 
 The transistor figures simulate the DAC array from its extracted layout, merged (each bit's
 parallel devices as one device with m, see [The drawn array](#the-drawn-array)), and every
@@ -190,29 +190,29 @@ because the CTAT's VBIC bipolar stalls the operating point when cold. The AC ben
 last point as a `.nodeset`, so that each operating point converges by Newton; a log showing
 ngspice's transient fallback is refused. Every bench prints its own CPU time as `cpu_s`
 (a deck through `benches/cpu_time.py`, a command from its process's usage), and CI prints
-them by bench (`benches/cpu_table.py`). The CPU times below are from the CI run of 8a65fa9, in
-which the benches took 100 CPU-minutes of the run's 102 on 8 cores, 18 minutes of wall time.
+them by bench (`benches/cpu_table.py`). The CPU times below are from the CI run of fed752f, in
+which the benches took 98 CPU-minutes of the run's 99 on 8 cores, 15 minutes of wall time.
 
 | bench | what it runs | corners | CPU time in CI |
 |---|---|---|---|
-| `sweep` | whole converter, one conversion deck at each of 14 temperatures, four at a time, two-point fit at 0 and 100 C (`benches/measure.py`); prints how many decks it had to restart | all three | 1619 CPU-s (about 39 a deck) |
-| `wake` | supply ramp from zero with reset held and PD high, steps of at most 20 ns, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 802 CPU-s |
-| `active` | whole converter, supply current over one whole conversion | tt | 53 CPU-s |
-| `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | 8 CPU-s |
-| `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | 23 CPU-s |
+| `sweep` | whole converter, one conversion deck at each of 14 temperatures, four at a time, two-point fit at 0 and 100 C (`benches/measure.py`); prints how many decks it had to restart | all three | 1695 CPU-s (about 40 a deck) |
+| `wake` | supply ramp from zero with reset held and PD high, steps of at most 20 ns, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 727 CPU-s |
+| `active` | whole converter, supply current over one whole conversion | tt | 61 CPU-s |
+| `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | 7 CPU-s |
+| `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | 25 CPU-s |
 | `unit` | lone DAC unit, DC sweep of V_SG with its drain 0.4 V below VDDA, gm/Id at 27 nA and 27 pA | all three | 1 CPU-s |
-| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | 96 CPU-s |
-| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | 120 CPU-s |
-| `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | 34 CPU-s |
-| `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | 69 CPU-s |
-| `mismatch` | a sample is a DC deck with every bit off (the off leakage) and one with every bit on (each bit's current, the numerator, full scale), each on the schematic array at 27 temperatures from its own settle on the merged netlist, then 14 comparator-trip decks from hot to cold; then the conversion equation (`benches/mismatch_post.py`); prints the array devices it simulated (2048) | tt, 30 samples | 1730 CPU-s (49 to 85 a sample) |
-| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks seven at a time | tt | 694 CPU-s |
+| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | 94 CPU-s |
+| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | 88 CPU-s |
+| `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | 35 CPU-s |
+| `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | 53 CPU-s |
+| `mismatch` | a sample is a DC deck with every bit off (the off leakage) and one with every bit on (each bit's current, the numerator, full scale), each on the schematic array at 27 temperatures from its own settle on the merged netlist, then 14 comparator-trip decks from hot to cold; then the conversion equation (`benches/mismatch_post.py`); prints the array devices it simulated (2048) | tt, 30 samples | 1707 CPU-s (48 to 82 a sample) |
+| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks seven at a time | tt | 588 CPU-s |
 | `seq` | the sequencer in Icarus around the real-number model (`tb/seq_tb.sv`): conversions at six temperatures, PD in every wait and trial cycle, PD pulses of 0.2, 0.5 and 1.5 us, PD within 1 ns of the loading edge, reset in every state, and `sleep` high from power-up in reset and through every reset | none | about 1 CPU-s |
-| `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 112 CPU-s |
-| `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 29 CPU-s |
-| `array_ratio` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bank diode-connected at the full-scale current, each bit's current against 2^k bank units with its drain at DREF's level | tt | 12 CPU-s |
-| planted faults | `model` again with `dac_switch_bit7_on_b6` (559), `leak` with `dac_switch_bit8_off_rail` (32), `array_ratio` with `dac_array_bit7_on_bit8` (10), `seq` with `seq_done_early` (1) | as their rows | 602 CPU-s |
-| total of the bench runs | | | 6003 CPU-s (100 CPU-minutes) |
+| `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 93 CPU-s |
+| `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 32 CPU-s |
+| `array_ratio` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bank diode-connected at the full-scale current, each bit's current against 2^k bank units with its drain at DREF's level | tt | 13 CPU-s |
+| planted faults | `model` again with `dac_switch_bit7_on_b6` (597), `leak` with `dac_switch_bit8_off_rail` (32), `array_ratio` with `dac_array_bit7_on_bit8` (14), `seq` with `seq_done_early` (1) | as their rows | 644 CPU-s |
+| total of the bench runs | | | 5863 CPU-s (98 CPU-minutes) |
 
 Three benches have no row and are not run by `signoff run`: `ptat_check`, `ctat_check` and
 `comparator_check` (each block alone on its real next stage: DC figures over temperature,
@@ -265,7 +265,7 @@ divided by 1.2 V. For the activity we take CMP as toggling once in two cycles an
 as held, and OpenSTA carries that through the registers and the logic. The router's count is
 its last iteration's, checked against its DRC report.
 
-The figures come from the `flow` bench of the CI run of 8a65fa9.
+The figures come from the `flow` bench of the CI run of fed752f.
 
 | timing, 5% derate | slow | fast |
 |---|---|---|
@@ -280,7 +280,7 @@ The figures come from the `flow` bench of the CI run of 8a65fa9.
 | core area | 7637 um2 (87.4 x 87.4 um) |
 | die area | 15,246 um2 (123.5 x 123.5 um) |
 | VDDD current at 1 MHz, typical Liberty | 1.95 uA |
-| run time in the CI run | 112 CPU-s, 209 s on a loaded machine |
+| run time in the CI run | 93 CPU-s, 146 s |
 
 The setup slack is large because the one long path starts at CMP, 750 ns into the cycle, and
 reaches the trial register in 1.6 ns at the slow corner, through a hold delay cell, the input
@@ -289,7 +289,7 @@ the die is the margin for the power ring, so the core alone is the figure to com
 analog blocks.
 
 The plot below is drawn by `flow/plot.py` (`$PYTHON_EXE flow/plot.py`) from the final GDS of
-the same CI run (`--gds` names its file).
+the CI run of 8a65fa9 (`--gds` names its file), whose flow figures equal those above.
 
 ![Routed sequencer](doc/seq_layout.png)
 
@@ -330,14 +330,14 @@ the coefficients, the model runs in Icarus with a generated `defparam` file
 (`benches/model_codes.sv`, the first code after each release), and 14 conversion decks give the
 transistors' codes. A block run that fails stops the bench.
 
-At tt the model agrees within +1 LSB (CI run of 8a65fa9, model against the transistors with the
+At tt the model agrees within +1 LSB (CI run of fed752f, model against the transistors with the
 array extracted and merged). The model's code is one above the transistors' at 100 C and equal
 elsewhere (331 to 462).
 
 The planted fault `tests/faults/dac_switch_bit7_on_b6.patch` puts bit 7's input inverter on B6.
 The DC runs tie every bit input together and can't see it, so the model keeps its codes, while
 the converter gives 447 from -20 to 90 C. It is a `[[fault]]` of model_agreement, and in the CI
-run of 8a65fa9 the `model` bench printed -116 LSB with it (559 CPU-s).
+run of fed752f the `model` bench printed -116 LSB with it (597 CPU-s).
 
 `make records` runs `model_blocks` at tt and then the model through long runs at 1 MHz
 (`benches/model_records.sv`): temperature ramps of 1 and 10 C/ms across -20 to 110 C, supply
