@@ -63,6 +63,24 @@ def worst(errors):
     return float(errors[np.argmax(np.abs(errors))])
 
 
+def worst_fit_error(temps, code_sets):
+    """The worst error of largest magnitude over several sets of codes, each with its own two-point fit."""
+    if len(code_sets) == 0:
+        raise ValueError("no sets of codes")
+    return worst([worst(two_point_errors(temps, codes)) for codes in code_sets])
+
+
+def code_changes(first, repeated):
+    """How many repeated codes differ from the first code at their temperature."""
+    first = np.asarray(first, dtype=float)
+    repeated = np.asarray(repeated, dtype=float)
+    if first.ndim != 1 or first.size == 0 or repeated.ndim != 2 or repeated.shape[1] != first.size:
+        raise ValueError("each set of repeated codes must have one code a temperature")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(repeated))):
+        raise ValueError("codes must be finite")
+    return int(np.sum(repeated != first))
+
+
 def code_falls(temps, codes):
     """Steps of rising temperature at which the code falls."""
     temps, codes = _checked(temps, codes)

@@ -1,4 +1,5 @@
-"""Whole converter across temperature: one deck a temperature, four at a time, then the two-point fit."""
+"""Whole converter across temperature: one deck a temperature, four at a time, each converting twice
+after its release, then the two-point fit on the first codes and on the repeated ones."""
 
 import argparse
 import os
@@ -13,6 +14,9 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS_C = list(range(-20, 111, 10))
 WORKERS = 4
+REPEATS = 1
+REPEATS_LINE = "let repeats = 0"
+GEAR_LINE = ".option method=gear"
 
 
 # The CTAT's VBIC bipolar stalls ngspice at some starts ("timestep too small"), and which start
@@ -28,7 +32,9 @@ STARTS = [
 ]
 
 
-def convert_all(body_file, names, run_dir, workers=WORKERS, temps=TEMPS_C):
+def convert_all(body_file, names, run_dir, workers=WORKERS, temps=TEMPS_C, repeats=0, options=""):
+    """Figures of one deck a temperature; repeats conversions follow the first, each printed as
+    code_repeatN, and options are added to the deck's own .option line."""
     library = ROOT / "build" / "seq" / "seq_cosim.so"
     if not library.exists():
         raise FileNotFoundError(f"{library} is missing: run make seq")
@@ -38,6 +44,14 @@ def convert_all(body_file, names, run_dir, workers=WORKERS, temps=TEMPS_C):
 
     if RAMPED_SUPPLY not in body or RAMPED_RELEASE not in body:
         raise ValueError(f"{body_file} no longer has the ramped start that the retries rewrite")
+    if body.count(REPEATS_LINE) != 1:
+        raise ValueError(f"{body_file} must set its repeats once, as '{REPEATS_LINE}'")
+    body = body.replace(REPEATS_LINE, f"let repeats = {repeats}")
+    if options:
+        if body.count(GEAR_LINE) != 1:
+            raise ValueError(f"{body_file} must hold '{GEAR_LINE}' once for the options")
+        body = body.replace(GEAR_LINE, f"{GEAR_LINE} {options}")
+    names = list(names) + [f"code_repeat{n}" for n in range(1, repeats + 1)]
 
     def one(temp_c):
         text = decks.compose(f"phorvo conversion at {temp_c} C", header, netlist, harness + "\n" + body, temp_c,
@@ -79,15 +93,22 @@ def chosen_temps(argv):
 def main(argv=None):
     temps = chosen_temps(argv)
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    results = convert_all("conversion.cir", ["code", "t_done_us"], run_dir, temps=temps)
-    codes = [figures["code"] for figures in results]
-    for temp_c, code in zip(temps, codes):
+    results = convert_all("conversion.cir", ["code", "t_done_us"], run_dir, temps=temps, repeats=REPEATS)
+    first = [figures["code"] for figures in results]
+    repeated = [[figures[f"code_repeat{n}"] for figures in results] for n in range(1, REPEATS + 1)]
+    for index, temp_c in enumerate(temps):
         label = f"m{-temp_c}" if temp_c < 0 else str(temp_c)
-        print(f"code_{label} = {int(code)}")
+        print(f"code_{label} = {int(first[index])}")
+        for n, codes in enumerate(repeated, start=1):
+            print(f"code_{label}_repeat{n} = {int(codes[index])}")
+    print(f"repeat_changes = {measure.code_changes(first, repeated)}")
     if temps == TEMPS_C:
-        errors = measure.two_point_errors(TEMPS_C, codes)
-        print(f"err_c = {measure.worst(errors):.4f}")
-        print(f"code_falls = {measure.code_falls(TEMPS_C, codes)}")
+        first_error = measure.worst(measure.two_point_errors(TEMPS_C, first))
+        repeat_error = measure.worst_fit_error(TEMPS_C, repeated)
+        print(f"err_first_c = {first_error:.4f}")
+        print(f"err_repeat_c = {repeat_error:.4f}")
+        print(f"err_c = {measure.worst([first_error, repeat_error]):.4f}")
+        print(f"code_falls = {max(measure.code_falls(TEMPS_C, codes) for codes in [first] + repeated)}")
     print(f"restarted_decks = {sum(1 for figures in results if figures['retries'] > 0)}")
     decks.print_cpu_time()
 

@@ -3,11 +3,11 @@
 .include $ROOT/benches/converter.inc
 
 * supply up in 1 us from zero with PD high and reset held to 0.2 us, release off a clock
-* edge; then sleeps of one clock, 4 us and 50 us
+* edge, three conversions; then sleeps of one clock, 4 us and 50 us
 .param t_release=2.7u
-.param t_sleep1=26.2u t_wake1=27.2u
-.param t_sleep2=42.2u t_wake2=46.2u
-.param t_sleep3=61.2u t_wake3=111.2u
+.param t_sleep1=35.2u t_wake1=36.2u
+.param t_sleep2=51.2u t_wake2=55.2u
+.param t_sleep3=70.2u t_wake3=120.2u
 VDDA vdda_source 0 pwl(0 0 1u {vdd})
 VPD pd_source 0 pwl(0 {vddd} {t_release} {vddd} {t_release+2n} 0
 + {t_sleep1} 0 {t_sleep1+2n} {vddd} {t_wake1} {vddd} {t_wake1+2n} 0
@@ -36,15 +36,15 @@ XLB ptat_ib ptat_ib vdd_ptat vdd_ptat sg13_lv_pmos w=2.4u l=6u
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(VAP) i(VAC)
 * Steps of at most 20 ns, as in the conversion decks. With 100 ns steps the kit's VBIC card of
 * the CTAT bipolar lost Newton at a clock edge now and then (tt and ss_cold), while awake.
-tran 20n 126u 0 20n uic
+tran 20n 135u 0 20n uic
 rusage all
 
 * DONE rises once after each release: cold, then the three wakes
 let releases = vector(4)
 let releases[0] = 2.7e-6
-let releases[1] = 27.2e-6
-let releases[2] = 46.2e-6
-let releases[3] = 111.2e-6
+let releases[1] = 36.2e-6
+let releases[2] = 55.2e-6
+let releases[3] = 120.2e-6
 let codes = vector(4)
 let times = vector(4)
 foreach n 1 2 3 4
@@ -59,21 +59,33 @@ foreach n 1 2 3 4
   end
   let codes[index] = code
   if $n = 1
-    let t_settled = t_done + 9e-6 + 50e-9
+    let t_first = t_done
   end
 end
 
-* the settled code, from the conversion after the first
-let code_settled = 0
-foreach k 0 1 2 3 4 5 6 7 8
-  meas tran level find v(c$k) at=$&t_settled
-  let code_settled = code_settled + (level gt 0.5) * 2^$k
+* Conversions repeat every nine cycles while PD stays low, each from the code before, where
+* the first starts from idle cycles at code 0. The code of the third after the cold release
+* is the settled one; a code more than 1 LSB off it is no code yet.
+let later = vector(3)
+foreach n 0 1 2
+  let t_look = t_first + $n * 9e-6 + 50e-9
+  let code = 0
+  foreach k 0 1 2 3 4 5 6 7 8
+    meas tran level find v(c$k) at=$&t_look
+    let code = code + (level gt 0.5) * 2^$k
+  end
+  let later[$n] = code
 end
-
-* a code more than 1 LSB off the settled one is no code yet
-let t_code_us = times[0]
-if abs(codes[0] - code_settled) gt 1
-  let t_code_us = 99
+let code_settled = later[2]
+let t_code_us = 99
+let n = 2
+while n >= 0
+  if abs(later[n] - code_settled) le 1
+    let t_code_us = times[0] + n * 9
+  else
+    break
+  end
+  let n = n - 1
 end
 let t_wake_us = 0
 let n = 1
@@ -87,7 +99,8 @@ while n < 4
   end
   let n = n + 1
 end
-let code_first = codes[0]
+let code_first = later[0]
+let code_second = later[1]
 let code_wake1 = codes[1]
 let code_wake4 = codes[2]
 let code_wake50 = codes[3]
@@ -100,9 +113,9 @@ let t_wake50_us = times[3]
 * at that wake (11.3 us after the cold release), and the worst of the four start-ups counts
 let settled_from = vector(4)
 let settled_from[0] = 14e-6
-let settled_from[1] = 25.2e-6
-let settled_from[2] = 41.2e-6
-let settled_from[3] = 60.2e-6
+let settled_from[1] = 34.2e-6
+let settled_from[2] = 50.2e-6
+let settled_from[3] = 69.2e-6
 let t_ptat_us = 0
 let t_ctat_us = 0
 let n = 0
@@ -128,6 +141,7 @@ while n < 4
 end
 
 echo "code_first = $&code_first"
+echo "code_second = $&code_second"
 echo "code_settled = $&code_settled"
 echo "code_wake1 = $&code_wake1"
 echo "code_wake4 = $&code_wake4"

@@ -67,6 +67,50 @@ def test_code_falls_counts_each_fall():
     assert measure.code_falls([0, 10, 20, 30], [300, 300, 300, 300]) == 0
 
 
+def test_worst_fit_error_takes_each_set_with_its_own_fit():
+    # a straight set, and one whose 110 C code is 3 LSB high: at 1.2 LSB/C after its own fit, +2.5 C
+    straight = 300 + 1.2 * (TEMPS + 20)
+    high_end = straight.copy()
+    high_end[TEMPS == 110] += 3
+    assert measure.worst_fit_error(TEMPS, [straight, high_end]) == pytest.approx(2.5)
+    assert measure.worst_fit_error(TEMPS, [high_end, straight]) == pytest.approx(2.5)
+    low_end = straight.copy()
+    low_end[TEMPS == 110] -= 6
+    assert measure.worst_fit_error(TEMPS, [high_end, low_end]) == pytest.approx(-5.0)
+    assert measure.worst_fit_error(TEMPS, [low_end, high_end]) == pytest.approx(-5.0)
+
+
+def test_worst_fit_error_refuses_bad_sets():
+    straight = 300 + 1.2 * (TEMPS + 20)
+    with pytest.raises(ValueError):
+        measure.worst_fit_error(TEMPS, [])
+    with pytest.raises(ValueError):
+        measure.worst_fit_error(TEMPS, [straight, straight[:-1]])
+    garbled = straight.copy()
+    garbled[3] = float("nan")
+    with pytest.raises(ValueError):
+        measure.worst_fit_error(TEMPS, [straight, garbled])
+
+
+def test_code_changes_counts_each_repeated_code_off_the_first():
+    first = [321, 344, 450]
+    assert measure.code_changes(first, [[321, 344, 450], [321, 344, 450]]) == 0
+    assert measure.code_changes(first, [[323, 344, 450], [321, 345, 448]]) == 3
+    assert measure.code_changes([323, 344], [[321, 344]]) == 1
+    assert measure.code_changes([321, 344], [[323, 344]]) == 1
+
+
+@pytest.mark.parametrize("first, repeated", [
+    ([321, 344], [[321]]),                 # a temperature short
+    ([321, 344], [321, 344]),              # not a list of sets
+    ([], [[]]),                            # nothing
+    ([321, float("nan")], [[321, 344]]),   # garbled
+])
+def test_code_changes_refuses_bad_input(first, repeated):
+    with pytest.raises(ValueError):
+        measure.code_changes(first, repeated)
+
+
 def test_sar_code_ideal_dac():
     unit = 28e-9
     bits = [unit * 2**k for k in range(9)]
