@@ -206,7 +206,10 @@ def main():
         decks.print_cpu_time()
         return
 
-    results = sweep.convert_all("conversion.cir", ["code", "t_done_us"], folder, workers=WORKERS)
+    # chgtol at ten times its default gave every first code of the sweeps at the three corners
+    # unchanged (design notes), and takes about a third off these decks' CPU time
+    results = sweep.convert_all("conversion.cir", ["code", "t_done_us"], folder, workers=WORKERS,
+                                options="chgtol=1e-13")
     transistor_codes = np.array([figures["code"] for figures in results])
 
     _, worst = code_errors(model_codes, transistor_codes)

@@ -38,11 +38,16 @@ XMbn_diode2 BN BN VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 XMbn_off BN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch
 
 * inverting gain stage
-* The long, narrow input device runs in strong inversion on a PTAT current, so its
-* V_GS (the rest level of IN) stays between 0.53 and 0.62 V over all corners.
-XMamp GN IN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ strong inversion, flat V_GS near 0.55 V
-XMload1 GN IB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1 $ 2 units, IB/2
+* The input device runs in strong inversion at IB, a PTAT current, so its V_GS (the rest level
+* of IN) rises with temperature: 0.54 V at ss, -20 C and 0.64 V at ss, 110 C. It is wide enough
+* that the numerator's cascode keeps about 80 mV under IN when cold. At ss, 1.08 V and above
+* about 90 C the bit cascodes above IN run with only 30 to 40 mV, so the decision relies on IN
+* being still by then. IB into GN lets GN cross the class-AB dead band early in the preset.
+XMamp GN IN VSS VSS sg13_lv_nmos w=0.4u l=10u ng=1 $ strong inversion
+XMload1 GN IB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1 $ 4 units, IB
 XMload2 GN IB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1
+XMload3 GN IB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1
+XMload4 GN IB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1
 XMgn_off GN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch
 
 * class-AB level shift from GN down to GP
@@ -52,8 +57,8 @@ XMgn_off GN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch
 XMshift_n VDDA GN SHX VSS sg13_lv_nmos w=6u l=0.13u ng=1 $ replica of the NMOS followers
 XMshift_p GP GP SHX SHX sg13_lv_pmos w=12u l=0.3u ng=1 $ replica of the PMOS followers
 XMbypass GP GN GP VSS sg13_lv_nmos w=8u l=8u ng=1 $ about 0.5 pF gate cap, GP follows GN at speed
-XMshift_sink1 GP BN SINKM VSS sg13_lv_nmos w=0.15u l=5u ng=1 $ stacked, about 15 nA, low leakage
-XMshift_sink2 SINKM BN VSS VSS sg13_lv_nmos w=0.15u l=5u ng=1
+XMshift_sink1 GP BN SINKM VSS sg13_lv_nmos w=0.3u l=5u ng=1 $ stacked, about 30 nA, low leakage
+XMshift_sink2 SINKM BN VSS VSS sg13_lv_nmos w=0.3u l=5u ng=1
 XMgp_off GP PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ switch
 
 * source followers on IN, main and sense

@@ -15,10 +15,10 @@ XNBA nb nb nbs VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNBB nbs nb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * cascode bias replica at eight units
-* The weak diode and its reservoir copy the switch's VCP generator, so that DREF moves with
-* the bit drains while VCP recovers from a step.
+* The weak diode and its reservoir copy the switch's VCP generator, reservoir size included,
+* so that DREF moves with the bit drains while VCP recovers from a step or a wake.
 XVD vb vb VDDA VDDA sg13_lv_pmos w=1.6u l=60u ng=1
-XVR VDDA vb VDDA VDDA sg13_lv_pmos w=10u l=20u ng=4
+XVR VDDA vb VDDA VDDA sg13_lv_pmos w=5u l=20u ng=2
 XVBA vb nb vbs VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XVBB vbs nb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 

@@ -26,8 +26,9 @@ XBNS VCP pdn bns VSS sg13_lv_nmos w=0.3u l=0.13u
 XBN2 bns bn1 VSS VSS sg13_lv_nmos w=1u l=8u
 * weak diode, W/L a fortieth of the unit's, sets the unit V_SD near 0.3 V
 XBD VCP VCP VDDA VDDA sg13_lv_pmos w=1.6u l=60u
-* MOS reservoir on VCP takes the cascode-gate charge of each switching bit
-XBR VDDA VCP VDDA VDDA sg13_lv_pmos w=10u l=20u ng=4
+* MOS reservoir on VCP takes the cascode-gate charge of each switching bit. It is 100 um2,
+* because twice that left VCP drifting through the first trials after a wake.
+XBR VDDA VCP VDDA VDDA sg13_lv_pmos w=5u l=20u ng=2
 
 * bit 0, 1 units
 XI0N b0n B0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u

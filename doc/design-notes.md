@@ -1108,3 +1108,73 @@ At typical and 27 C the transistors convert to 380, 378 and 375 on 1.08, 1.2 and
 gives 377, 378 and 379: its supply terms come from the DAC decks at +-10% supply and have the
 wrong sign, so the supply-step records in `doc/records.md` do not describe the transistors.
 With the CTAT's supply rejection in place (-0.63%/V), what moves the code is not yet found.
+
+## Repeated conversions and the comparator's input loop
+
+**Codes that hang on the trial before.** With the sequencer converting back to back, the
+codes after the first came out 1 to 2 LSB off the first code at slow corners: at ss_cold,
+100 C 452 and then 450, 450, 450; at ss, 1.32 V, -20 C 323 and then 321. Fitted on the repeated
+codes the ss_cold sweep read +3.33 C at 110 C, and at ss, 1.32 V the first code within 1 LSB of
+the kept one came 22.8 us after release (`b0_sweep_ss`, `b0_wake_ss132`, on the cells of
+9ee7daf with the benches below). With a 4 us clock every conversion gave the same code, so the
+trials had too little time, but the DAC alone was not what was slow. With the sum node held by
+a source at 0.70 V, the trial 464 after the rejected 480 was within 0.6 LSB of its final value
+500 ns after the step (ss_cold, 100 C), against 12 LSB with the real comparator. The sum node
+swung between 0.56 and 0.76 V over the trials and was still moving when the decision began.
+Two things made the DAC output follow it:
+
+- The comparator's class-AB shift restored GP through 15 nA on the 0.5 pF bypass, a time
+  constant near 1 us, so after each large swing the followers' split drifted back for the
+  rest of the trial and IN drifted with it (60 mV/us at ss, 1.32 V, -20 C).
+- At ss, 1.08 V and above about 90 C the bit cascodes had no headroom under the sum node
+  (bit 8's drain 0.70 V, the sum node 0.65 to 0.71 V), so the bit drains, and through the
+  units' gate-drain capacitance GREF, followed every swing of IN.
+
+**Fix.** The comparator's gain stage now runs at IB into GN (four load units in place of two),
+the shift sink carries about 30 nA, and the input device is 0.4/10 um, so that IN rests lower
+(0.54 V at ss, -20 C and 0.64 V at ss, 110 C during the decisions). The reservoirs on VCP and vb are 100 um2 each in place of 200 um2, so both bias
+nodes settle faster after a wake and recover faster from each bit's kick. The structure is
+unchanged: the same class-AB current comparator, the same switched-current-mirror DAC and no
+switch in a ratio branch. The bit cascodes still run with only 30 to 40 mV at ss, 1.08 V and
+above 90 C, but IN now sits still by the decision, and the conversions there repeat their
+codes.
+
+**Attempts on the way** (single `signoff sim` or scratch runs outside CI, merged extracted
+array, every other block from its schematic):
+
+- A shift sink of eight times the former current (about 120 nA) made every repeated code
+  equal to the first at ss, 1.32 V, but it raised the followers' standing current, and with it
+  the sense mirrors' offset. `cmp_step` then never decided the half-LSB case at ff_hot or
+  ss_cold (497 ns), and four of 30 mismatch samples tripped outside the bench's +-96 nA sweep.
+  Twice the former current decides in 8 to 13 ns at every corner.
+- A bypass of half the size (4x8 um) settled the 480 to 464 trial better at ff_hot (0.21 LSB at
+  500 ns against 0.42) and met dac_settling at tt (0.237 LSB against 0.286 with 8x8 um), but left only 43.7 deg in `cmp_loop` at tt, near balance (code 384),
+  against the 45 deg of comparator_loop_stability. At 6x8 um it was 48.5 deg, and `cmp_loop`'s
+  ss_cold operating point then came only from ngspice's fallback. The bypass stays 8x8 um
+  (51.6 deg at tt, code 384).
+- An input device of 0.6/10 um put IN at 0.42 V at ss, -20 C, below the numerator cascode's
+  drain (0.46 V), so the numerator followed IN and the codes fell by 8. At 0.3/10 um IN sat
+  only about 20 mV above that drain. The numerator's cascode and the bit cascodes leave IN a window
+  of only about 0.55 to 0.68 V at -20 C and 0.50 to 0.56 V at 110 C on 1.08 V, and an input
+  device on a PTAT current moves the other way, so 0.4/10 um sits at the cold end.
+- Pull-ups of the switch's gate drivers delayed by one more inverter, so that they turn on only
+  after the transmission gates are off, changed nothing (0.66 against 0.60 LSB at 500 ns,
+  ff_hot, 480 to 464), so the kick of a bit turning off is not a crowbar current. It was not
+  kept.
+- The reservoirs at a quarter (50 um2) left dac_settling at 0.25 LSB at ff_hot; at half they
+  read 0.13 to 0.22 LSB, both with an earlier comparator variant (0.2/10 um input, 120 nA
+  shift sink).
+
+**Bench time.** Three conversions a deck doubled `sweep`'s CPU time, and a whole `signoff run` of
+the design above took 148 CPU-minutes of bench time, against 120 for all of CI. `.option
+chgtol=1e-13` cut the conversion decks by about 40%, but it is not a free setting: over the
+three sweeps, with and without it, every first code was equal, while one repeated code at
+ff_hot, 60 C, read 408 against 407 (two `signoff` runs of the same design outside CI), and `wake` at tt stopped
+in the CTAT bipolar at 121.5 us with it. The model bench's 14 codes at tt with it (331 to 462) equal the first codes of the tt sweep
+without it. So `sweep` and `wake` run without it, `sweep` converts
+twice after each release (the first code and a repeated one), and only the model bench's
+conversion decks, which read first codes alone, take chgtol. In the runs of the ss_cold sweep
+before the fix, the second and third conversions differed at one temperature of 14 (0 C, 345
+against 344), so a third conversion would catch a little more. From the sweeps without chgtol
+the fit reads -0.95 and +0.95 C (ss_cold, first and repeated codes), -1.00 and +1.19 C (tt) and
+-1.41 C for both at ff_hot.
