@@ -195,13 +195,13 @@ which the benches took 98 CPU-minutes of the run's 99 on 8 cores, 15 minutes of 
 
 | bench | what it runs | corners | CPU time in CI |
 |---|---|---|---|
-| `sweep` | whole converter, one conversion deck at each of 14 temperatures, four at a time, two-point fit at 0 and 100 C (`benches/measure.py`); prints how many decks it had to restart | all three | 1695 CPU-s (about 40 a deck) |
-| `wake` | supply ramp from zero with reset held and PD high, steps of at most 20 ns, release, first code against the next (settled) one, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 727 CPU-s |
+| `sweep` | whole converter, one deck at each of 14 temperatures, four at a time, each converting twice after its release; two-point fit at 0 and 100 C on the first codes and on the repeated ones, and err_c is the worse of the two (`benches/measure.py`); prints how many repeated codes differ from the first and how many decks it had to restart | all three | 1695 CPU-s (about 40 a deck) |
+| `wake` | supply ramp from zero with reset held and PD high, steps of at most 20 ns, release and three conversions, the third code taken as the settled one and the first code within 1 LSB of it and of every code after it timed, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 727 CPU-s |
 | `active` | whole converter, supply current over one whole conversion | tt | 61 CPU-s |
 | `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | 7 CPU-s |
 | `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | 25 CPU-s |
 | `unit` | lone DAC unit, DC sweep of V_SG with its drain 0.4 V below VDDA, gm/Id at 27 nA and 27 pA | all three | 1 CPU-s |
-| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | 94 CPU-s |
+| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 and 464 after a rejected 480 (bit 5 off as bit 4 turns on) with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | 94 CPU-s |
 | `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | 88 CPU-s |
 | `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | 35 CPU-s |
 | `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | 53 CPU-s |
@@ -324,7 +324,7 @@ The `model` bench makes the parameters at its corner. It runs the mismatch bench
 trip deck at each of the 14 temperatures, and reads the trip current and the sum node's level
 at the trip. It then runs the mismatch bench's DAC deck at 1.08, 1.2 and 1.32 V, with the DAC
 output and the numerator held at that level (a quadratic in temperature through a B source on
-`temper`). The comparator holds the sum node at 0.556 V at -20 C and 0.686 V at 110 C (tt), and
+`temper`). The comparator holds the sum node at 0.519 V at -20 C and 0.632 V at 110 C (tt), and
 the DAC deck's own 0.5 V left the model 2 LSB below the transistors. `benches/model_fit.py` fits
 the coefficients, the model runs in Icarus with a generated `defparam` file
 (`benches/model_codes.sv`, the first code after each release), and 14 conversion decks give the
@@ -344,7 +344,7 @@ run of fed752f the `model` bench printed -116 LSB with it (597 CPU-s).
 steps across 1.08 to 1.32 V at -20, 27 and 110 C, and a duty-cycled run with sleeps of 1 to 500
 cycles during a 10 C/ms ramp. `doc/records.md` holds the result. Note that the model's code
 moves by 2 LSB between 1.2 V and either end of the supply at a fixed temperature, the opposite
-way to the transistors, whose code at 27 C reads 380, 378 and 375 on 1.08, 1.2 and 1.32 V
+way to the transistors, whose code at 27 C reads 380, 377 and 375 on 1.08, 1.2 and 1.32 V
 (`doc/crossings.md`). The model's supply terms stand in `signoff/pending`.
 
 ## Files

@@ -56,8 +56,8 @@ Conversions at typical with the supply at each end (`conversion_27`, the sweep d
 
 | supply (V) | code at 20 C | code at 27 C | code at 30 C | model at 27 C | model - transistor |
 |---|---|---|---|---|---|
-| 1.08 | 373 | 380 | 383 | 377 | -3 |
-| 1.2 | 371 | 378 | 381 | 378 | +0 |
-| 1.32 | 369 | 375 | 379 | 379 | +4 |
+| 1.08 | 373 | 380 | 383 | 376 | -4 |
+| 1.2 | 370 | 377 | 380 | 377 | +0 |
+| 1.32 | 368 | 375 | 378 | 379 | +4 |
 
-The 27 C code moves -20.8 LSB/V across the supply. Its furthest end lies -3 LSB from 1.2 V, which is -3.00 C at the code's slope of 1.00 LSB/C. The model's worst difference is +4 LSB.
+The 27 C code moves -20.8 LSB/V across the supply. Its furthest end lies +3 LSB from 1.2 V, which is +3.00 C at the code's slope of 1.00 LSB/C. The model's worst difference is -4 LSB.
