@@ -84,6 +84,10 @@ sequencer rows are model (Icarus) or routed layout (F). A figure marked "not met
 | flow_setup: worst setup slack, slow and fast Liberty, 5% derate | 0 ns | 248.35 ns | | | routed layout (F) | met |
 | flow_hold: worst hold slack, the same | 0 ns | 0.124 ns | | | routed layout (F) | met |
 
+The two-point fit holds at the supply at which it is made. The code moves with the supply
+(380, 377 and 375 at typical and 27 C on 1.08, 1.2 and 1.32 V, `doc/crossings.md`), and a fit
+made at one end of the supply range fails +-2.5 C at the other.
+
 Every planted fault was caught in that run: `dac_switch_bit8_off_rail` by dac_off_leakage at
 ff_hot (5.98 LSB), `dac_switch_bit7_on_b6` by model_agreement (-116 LSB), `seq_done_early` by seq_bench, and in the drawn array `dac_array_bit7_on_bit6` by
 LVS and `dac_array_bit7_on_bit8` by array_bit_ratio (-0.78% on bit 7), which LVS passes.
