@@ -388,7 +388,8 @@ clean-clone CI run, from runs outside CI and from its netlists and decks.
        reset (the old logic gives 83 failures; 0 in the CI run of 8a65fa9), and ``wake`` ramps
        its supply from zero. Closed.
    * - M9
-     - Back-to-back conversions at ss: codes 1 to 2 LSB off the first (+3.3 C after the fit).
-     - Blocks temp_error, wake_time
+     - Back-to-back conversions at ss read 1 to 2 LSB off the first (+3.3 C).
+     - temp_error, wake_time
      - Comparator input loop settles within the preset.
-     - ``sweep`` on repeated codes, ``wake`` at 1.32 V, ``dac_step`` 480 to 464.
+     - ``sweep`` repeated codes, ``wake`` at 1.32 V, ``dac_step`` 480 to 464; CI run of
+       0daa464. Closed.

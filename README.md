@@ -41,12 +41,11 @@ PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit fed752f (`.ci/run` with an empty
-HOME on an 8-core machine: 15 minutes of wall time, 99 CPU-minutes). That run ended SIGNOFF PASS
-for `dac_array.toml` and SIGNOFF OPEN for `phorvo.toml`, where dac_settling, on the pending list,
-was the only item that failed. An earlier run of 8a65fa9, before the model's supply codes moved
-into `benches/model_codes.sv` and two tidy-ups of the mismatch bench, gave the same figure for
-every row. The commits after fed752f change only this README.
+Every figure below comes from the clean-clone CI run of commit 0daa464 (`.ci/run` with an empty
+HOME on an 8-core machine: 18 minutes of wall time, 111.5 CPU-minutes). That run ended SIGNOFF
+PASS for `dac_array.toml` and SIGNOFF OPEN for `phorvo.toml`, where dac_settling at tt, on the
+pending list, was the only item that failed. The commits after 0daa464 change only this README
+and the review table.
 
 The transistor figures simulate the DAC array from its extracted layout, merged (each bit's
 parallel devices as one device with m, see [The drawn array](#the-drawn-array)), and every
@@ -57,27 +56,28 @@ sequencer rows are model (Icarus) or routed layout (F). A figure marked "not met
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
-| conversion_tt: error after the two-point fit | +-2.5 C | +1.00 C | | | extracted array | met |
-| temp_error: the same at every corner | +-2.5 C | +1.00 C | -1.78 C | -1.00 C | extracted array | met |
+| conversion_tt: error after the two-point fit, first and repeated codes | +-2.5 C | +1.19 C | | | extracted array | met |
+| temp_error: the same at every corner | +-2.5 C | +1.19 C | -0.95 C | -1.41 C | extracted array | met |
 | monotonic: 10 C steps where the code falls | 0 | 0 | 0 | 0 | extracted array | met |
-| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | -3.30 to +2.27 C | | | schematic | met |
-| wake_time: release to the first code within 1 LSB | 15 us | 13.80 us | 13.80 us | 13.80 us | extracted array | met |
+| mismatch_error: mean +- 3 sigma of 30 seeded DC samples | +-4 C | -3.46 to +2.75 C | | | schematic | met |
+| wake_time: release to the first code within 1 LSB of the third code and of every code between | 15 us | 13.80 us | 13.80 us | 13.80 us | extracted array | met |
 | wake_from_sleep (own row): worst of sleeps of 1, 4 and 50 us | 15 us | 13.30 us | 13.30 us | 13.30 us | extracted array | met |
-| ptat_startup: to 1% of the final current, worst of four starts | 3 us | 0.61 us | 0.72 us | 0.50 us | extracted array | met |
-| ctat_startup: the same | 3 us | 1.15 us | 1.29 us | 1.76 us | extracted array | met |
+| wake_time_high_supply (own row): wake_time at ss, -20 C and 1.32 V | 15 us | | 13.80 us | | extracted array | met |
+| ptat_startup: to 1% of the final current, worst of four starts | 3 us | 0.60 us | 0.72 us | 0.50 us | extracted array | met |
+| ctat_startup: the same | 3 us | 1.15 us | 1.28 us | 1.76 us | extracted array | met |
 | ptat_stability: return-ratio peak below 0 dB | 6 dB | 10.61 dB | 11.61 dB | 10.55 dB | extracted array | met |
 | ctat_stability: phase margin | 45 deg | 66.0 deg | 80.9 deg | 55.4 deg | extracted array | met |
-| gref_stability: least of bank alone and every unit on | 45 deg | 53.1 deg | 53.6 deg | 51.9 deg | extracted array | met |
-| comparator_loop_stability (own row) | 45 deg | 60.2 deg | 84.0 deg | 82.6 deg | extracted array | met |
-| active_current | 45 uA | 35.02 uA | | | extracted array | met |
-| powerdown_current | 100 nA | | | 83.5 nA | extracted array | met |
-| dac_off_leakage | 0.25 LSB | 0.0014 LSB | 0.0022 LSB | 0.070 LSB | extracted array | met |
-| dac_settling (own row): 600 ns after the worst trials | 0.25 LSB | 0.271 LSB | 0.412 LSB | 0.058 LSB | extracted array | not met (tt, ss_cold) |
-| comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 12.3 ns | 175 ns | 8.2 ns | extracted array | met |
+| gref_stability: least of bank alone and every unit on | 45 deg | 53.0 deg | 53.5 deg | 51.6 deg | extracted array | met |
+| comparator_loop_stability (own row) | 45 deg | 51.6 deg | 74.9 deg | 71.4 deg | extracted array | met |
+| active_current | 45 uA | 35.48 uA | | | extracted array | met |
+| powerdown_current | 100 nA | | | 83.4 nA | extracted array | met |
+| dac_off_leakage | 0.25 LSB | 0.0023 LSB | 0.0005 LSB | 0.071 LSB | extracted array | met |
+| dac_settling (own row): 600 ns after the worst trials, 464 after a rejected 480 among them | 0.25 LSB | 0.286 LSB | 0.131 LSB | 0.072 LSB | extracted array | not met (tt) |
+| comparator_decision (own row): half LSB after a 64 LSB step | 250 ns | 12.3 ns | 11.1 ns | 8.2 ns | extracted array | met |
 | dac_unit_inversion (own row): inversion coefficient of the unit | at least 10 | 15.8 | 18.4 | 10.5 | schematic (one unit) | met |
 | array_off_leakage (`dac_array.toml`, drawn array alone) | 0.25 LSB | 0.0009 LSB | 0.0001 LSB | 0.210 LSB | extracted array, unmerged | met |
 | array_bit_ratio (own row, `dac_array.toml`): worst bit against 2^k bank units | +-0.1% | -1.9e-7% | | | extracted array, unmerged | met |
-| model_agreement: model code minus transistor code, 14 temperatures | +-1 LSB | +1 LSB | | | model against extracted array | met |
+| model_agreement: model code minus transistor code, 14 temperatures | +-1 LSB | -1 LSB | | | model against extracted array | met |
 | seq_bench: failed checks of the sequencer's bench | 0 | 0 | | | model | met |
 | seq_reset: outputs unknown during and after reset | 0 | 0 | | | model | met |
 | flow_route: detailed-routing violations of the sequencer | 0 | 0 | | | routed layout (F) | met |
@@ -89,20 +89,21 @@ The two-point fit holds at the supply at which it is made. The code moves with t
 made at one end of the supply range fails +-2.5 C at the other.
 
 Every planted fault was caught in that run: `dac_switch_bit8_off_rail` by dac_off_leakage at
-ff_hot (5.98 LSB), `dac_switch_bit7_on_b6` by model_agreement (-116 LSB), `seq_done_early` by seq_bench, and in the drawn array `dac_array_bit7_on_bit6` by
+ff_hot (5.99 LSB), `dac_switch_bit7_on_b6` by model_agreement (-116 LSB), `seq_done_early` by seq_bench, and in the drawn array `dac_array_bit7_on_bit6` by
 LVS and `dac_array_bit7_on_bit8` by array_bit_ratio (-0.78% on bit 7), which LVS passes.
 
-The sweep codes run 331 to 462 at tt, 324 to 464 at ss_cold and 329 to 459 at ff_hot; one
-conversion deck at tt had to be restarted from its second start. `wake` now steps at most
-20 ns, like the conversion decks, and runs to its figures at every corner. dac_settling misses
-at tt and ss_cold: the bias nodes vb and VCP still drift after release, and the long
-cascode-bias mirror that mismatch needs costs a further 0.1 LSB at ss_cold (design notes).
-Mismatch: all 30 samples give a figure from Newton operating points, mean -0.52 C and sigma
-0.93 C (-1.46 to +1.25 C), with no trip-deck rerun. The crossings, the model's supply terms
+Each sweep deck converts twice after its release. The first codes run 331 to 462 at tt, 323
+to 459 at ss_cold and 329 to 459 at ff_hot, and the repeated codes differ from them in 2, 4 and
+0 of the 14 decks, by 1 LSB each; the fit on either set meets the row, and no deck was
+restarted. `wake` takes the third code after the cold release as the settled one, and the first
+code was within 1 LSB of it at every corner and at ss, 1.32 V. dac_settling misses at tt only:
+the 256 to 384 trial, which crosses the numerator there, still reads 0.29 LSB at 600 ns while
+the comparator's input recovers (design notes). Mismatch: all 30 samples give a figure, mean
+-0.36 C and sigma 1.03 C (-1.62 to +1.32 C), and one sample's trip deck reran with gmin stepping. The crossings, the model's supply terms
 and the datasheet are listed in `signoff/pending`.
 
-At ss_cold with every bit off, the comparator's input loop has a gain of -12 dB, because the
-NMOS follower can't source the whole numerator there (the input moves about 130 mV). A loop
+At ss_cold with every bit off, the comparator's input loop has a gain of -7.4 dB, because the
+NMOS follower can't source the whole numerator there. A loop
 below 0 dB at every frequency can't ring, and `cmp_loop` counts that state as 180 deg. The
 stretch row (mismatch within +-2 C) is printed with the mismatch row and gates nothing.
 
@@ -194,29 +195,29 @@ because the CTAT's VBIC bipolar stalls the operating point when cold. The AC ben
 last point as a `.nodeset`, so that each operating point converges by Newton; a log showing
 ngspice's transient fallback is refused. Every bench prints its own CPU time as `cpu_s`
 (a deck through `benches/cpu_time.py`, a command from its process's usage), and CI prints
-them by bench (`benches/cpu_table.py`). The CPU times below are from the CI run of fed752f, in
-which the benches took 98 CPU-minutes of the run's 99 on 8 cores, 15 minutes of wall time.
+them by bench (`benches/cpu_table.py`). The CPU times below are from the CI run of 0daa464, in
+which the benches took 110 CPU-minutes of the run's 111.5 on 8 cores, 18 minutes of wall time.
 
 | bench | what it runs | corners | CPU time in CI |
 |---|---|---|---|
-| `sweep` | whole converter, one deck at each of 14 temperatures, four at a time, each converting twice after its release; two-point fit at 0 and 100 C on the first codes and on the repeated ones, and err_c is the worse of the two (`benches/measure.py`); prints how many repeated codes differ from the first and how many decks it had to restart | all three | 1695 CPU-s (about 40 a deck) |
-| `wake` | supply ramp from zero with reset held and PD high, steps of at most 20 ns, release and three conversions, the third code taken as the settled one and the first code within 1 LSB of it and of every code after it timed, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three | 727 CPU-s |
-| `active` | whole converter, supply current over one whole conversion | tt | 61 CPU-s |
-| `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | 7 CPU-s |
-| `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | 25 CPU-s |
+| `sweep` | whole converter, one deck at each of 14 temperatures, four at a time, each converting twice after its release; two-point fit at 0 and 100 C on the first codes and on the repeated ones, and err_c is the worse of the two (`benches/measure.py`); prints how many repeated codes differ from the first and how many decks it had to restart | all three | 2351 CPU-s (about 56 a deck) |
+| `wake` | supply ramp from zero with reset held and PD high, steps of at most 20 ns, release and three conversions, the third code taken as the settled one and the first code within 1 LSB of it and of every code after it timed, then sleeps of one clock, 4 us and 50 us and a code after each; each source alone on its own supply branch and a bank-sized load, after the release and each wake | all three, and ss_cold at 1.32 V | 1199 CPU-s |
+| `active` | whole converter, supply current over one whole conversion | tt | 51 CPU-s |
+| `sleep` | every block on its own supply branch with PD high, every bit high and CLK running | ff_hot | 8 CPU-s |
+| `leak` | DAC with every bit off into a held sum node at 0.4 V, then every bit on for the LSB | all three | 29 CPU-s |
 | `unit` | lone DAC unit, DC sweep of V_SG with its drain 0.4 V below VDDA, gm/Id at 27 nA and 27 pA | all three | 1 CPU-s |
-| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 and 464 after a rejected 480 (bit 5 off as bit 4 turns on) with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | 94 CPU-s |
-| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | 88 CPU-s |
-| `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | 35 CPU-s |
-| `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | 53 CPU-s |
-| `mismatch` | a sample is a DC deck with every bit off (the off leakage) and one with every bit on (each bit's current, the numerator, full scale), each on the schematic array at 27 temperatures from its own settle on the merged netlist, then 14 comparator-trip decks from hot to cold; then the conversion equation (`benches/mismatch_post.py`); prints the array devices it simulated (2048) | tt, 30 samples | 1707 CPU-s (48 to 82 a sample) |
-| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks seven at a time | tt | 588 CPU-s |
+| `dac_step` | trials 256 to 384, 384 to 448, 0 to 256 and 464 after a rejected 480 (bit 5 off as bit 4 turns on) with the real sources and comparator, read at 500 and 600 ns, with DREF's lowest level and the numerator in each trial | all three | 106 CPU-s |
+| `cmp_step` | comparator on the real sum-node load, half-LSB decisions after 64 LSB or full-scale steps of the other sign | all three | 99 CPU-s |
+| `stab` | PTAT (Middlebrook), CTAT (Tian) and dac_ref (Tian, bank alone and every unit on) return ratios on the real DAC | all three | 39 CPU-s |
+| `cmp_loop` | comparator input loop (Tian at the gain stage's gate), every bit off, code 384 and every bit on, in the top | all three | 57 CPU-s |
+| `mismatch` | a sample is a DC deck with every bit off (the off leakage) and one with every bit on (each bit's current, the numerator, full scale), each on the schematic array at 27 temperatures from its own settle on the merged netlist, then 14 comparator-trip decks from hot to cold; then the conversion equation (`benches/mismatch_post.py`); prints the array devices it simulated (2048) | tt, 30 samples | 1737 CPU-s (45 to 94 a sample) |
+| `model` | the model's block runs and fit (below), the model's codes in Icarus, and 14 conversion decks seven at a time, with `chgtol=1e-13` | tt | 406 CPU-s |
 | `seq` | the sequencer in Icarus around the real-number model (`tb/seq_tb.sv`): conversions at six temperatures, PD in every wait and trial cycle, PD pulses of 0.2, 0.5 and 1.5 us, PD within 1 ns of the loading edge, reset in every state, and `sleep` high from power-up in reset and through every reset | none | about 1 CPU-s |
-| `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 93 CPU-s |
-| `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 32 CPU-s |
-| `array_ratio` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bank diode-connected at the full-scale current, each bit's current against 2^k bank units with its drain at DREF's level | tt | 13 CPU-s |
-| planted faults | `model` again with `dac_switch_bit7_on_b6` (597), `leak` with `dac_switch_bit8_off_rail` (32), `array_ratio` with `dac_array_bit7_on_bit8` (14), `seq` with `seq_done_early` (1) | as their rows | 644 CPU-s |
-| total of the bench runs | | | 5863 CPU-s (98 CPU-minutes) |
+| `flow` | the sequencer through the stock ORFS flow to a routed layout, then slack at the slow and fast Liberty corners, area and current (`benches/flow.py`) | once, no corner | 112 CPU-s |
+| `array_leak` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bit gates at GREF, then at VDDA, drains at 0.4 V | all three | 27 CPU-s |
+| `array_ratio` (`signoff/dac_array.toml`) | the drawn array alone, Magic's netlist: bank diode-connected at the full-scale current, each bit's current against 2^k bank units with its drain at DREF's level | tt | 11 CPU-s |
+| planted faults | `model` again with `dac_switch_bit7_on_b6` (332), `leak` with `dac_switch_bit8_off_rail` (25), `array_ratio` with `dac_array_bit7_on_bit8` (10), `seq` with `seq_done_early` (1) | as their rows | 368 CPU-s |
+| total of the bench runs | | | 6602 CPU-s (110 CPU-minutes) |
 
 Three benches have no row and are not run by `signoff run`: `ptat_check`, `ctat_check` and
 `comparator_check` (each block alone on its real next stage: DC figures over temperature,
@@ -269,7 +270,7 @@ divided by 1.2 V. For the activity we take CMP as toggling once in two cycles an
 as held, and OpenSTA carries that through the registers and the logic. The router's count is
 its last iteration's, checked against its DRC report.
 
-The figures come from the `flow` bench of the CI run of fed752f.
+The figures come from the `flow` bench of the CI run of 0daa464.
 
 | timing, 5% derate | slow | fast |
 |---|---|---|
@@ -284,7 +285,7 @@ The figures come from the `flow` bench of the CI run of fed752f.
 | core area | 7637 um2 (87.4 x 87.4 um) |
 | die area | 15,246 um2 (123.5 x 123.5 um) |
 | VDDD current at 1 MHz, typical Liberty | 1.95 uA |
-| run time in the CI run | 93 CPU-s, 146 s |
+| run time in the CI run | 112 CPU-s |
 
 The setup slack is large because the one long path starts at CMP, 750 ns into the cycle, and
 reaches the trial register in 1.6 ns at the slow corner, through a hold delay cell, the input
@@ -334,14 +335,16 @@ the coefficients, the model runs in Icarus with a generated `defparam` file
 (`benches/model_codes.sv`, the first code after each release), and 14 conversion decks give the
 transistors' codes. A block run that fails stops the bench.
 
-At tt the model agrees within +1 LSB (CI run of fed752f, model against the transistors with the
-array extracted and merged). The model's code is one above the transistors' at 100 C and equal
-elsewhere (331 to 462).
+At tt the model agrees within 1 LSB (CI run of 0daa464, model against the transistors with the
+array extracted and merged). The model's code is one below the transistors' at 70 and 110 C and
+equal elsewhere (331 to 462). The 14 conversion decks of this bench run with `chgtol=1e-13`,
+which left every first code of the sweeps at the three corners unchanged (design notes); three
+of them were restarted from their second start in that run.
 
 The planted fault `tests/faults/dac_switch_bit7_on_b6.patch` puts bit 7's input inverter on B6.
 The DC runs tie every bit input together and can't see it, so the model keeps its codes, while
 the converter gives 447 from -20 to 90 C. It is a `[[fault]]` of model_agreement, and in the CI
-run of fed752f the `model` bench printed -116 LSB with it (597 CPU-s).
+run of 0daa464 the `model` bench printed -116 LSB with it (332 CPU-s).
 
 `make records` runs `model_blocks` at tt and then the model through long runs at 1 MHz
 (`benches/model_records.sv`): temperature ramps of 1 and 10 C/ms across -20 to 110 C, supply

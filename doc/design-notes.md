@@ -1177,4 +1177,5 @@ conversion decks, which read first codes alone, take chgtol. In the runs of the 
 before the fix, the second and third conversions differed at one temperature of 14 (0 C, 345
 against 344), so a third conversion would catch a little more. From the sweeps without chgtol
 the fit reads -0.95 and +0.95 C (ss_cold, first and repeated codes), -1.00 and +1.19 C (tt) and
--1.41 C for both at ff_hot.
+-1.41 C for both at ff_hot, and the clean-clone CI run of 0daa464 read the same, with
+2351 CPU-s for `sweep` and 110 CPU-minutes for all the benches.
