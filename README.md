@@ -44,8 +44,8 @@ PD>|  ptat  |   |  ctat  |  I_FS   | dac_array: 512-unit PMOS bank    |
 Every figure below comes from the clean-clone CI run of commit 0daa464 (`.ci/run` with an empty
 HOME on an 8-core machine: 18 minutes of wall time, 111.5 CPU-minutes). That run ended SIGNOFF
 PASS for `dac_array.toml` and SIGNOFF OPEN for `phorvo.toml`, where dac_settling at tt, on the
-pending list, was the only item that failed. The commits after 0daa464 change only this README
-and the review table.
+pending list, was the only item that failed. The commits after 0daa464 change only documents
+(this README, the review table, the design notes and the pending list).
 
 The transistor figures simulate the DAC array from its extracted layout, merged (each bit's
 parallel devices as one device with m, see [The drawn array](#the-drawn-array)), and every
