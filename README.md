@@ -97,8 +97,9 @@ to 459 at ss_cold and 329 to 459 at ff_hot, and the repeated codes differ from t
 0 of the 14 decks, by 1 LSB each; the fit on either set meets the row, and no deck was
 restarted. `wake` takes the third code after the cold release as the settled one, and the first
 code was within 1 LSB of it at every corner and at ss, 1.32 V. dac_settling misses at tt only:
-the 256 to 384 trial, which crosses the numerator there, still reads 0.29 LSB at 600 ns while
-the comparator's input recovers (design notes). Mismatch: all 30 samples give a figure, mean
+the 256 to 384 trial reads -0.02 LSB at 500 ns, then dips to -0.29 LSB at 600 ns and is back
+to -0.02 LSB at 800 ns, with GREF within 0.07 mV of its final level from 400 ns on. The dip starts
+when the comparator's preset ends, and the numerator current moves with it (design notes). Mismatch: all 30 samples give a figure, mean
 -0.36 C and sigma 1.03 C (-1.62 to +1.32 C), and one sample's trip deck reran with gmin stepping. The crossings, the model's supply terms
 and the datasheet are listed in `signoff/pending`.
 

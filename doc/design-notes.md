@@ -1165,6 +1165,18 @@ array, every other block from its schematic):
   read 0.13 to 0.22 LSB, both with an earlier comparator variant (0.2/10 um input, 120 nA
   shift sink).
 
+**What is left of dac_settling at tt.** In the CI run of 0daa464 the 256 to 384 trial reads
+-0.02 LSB at 500 ns, -0.29 LSB at 600 ns and -0.02 LSB again at 800 ns, while GREF stays within
+0.07 mV of its final level from 400 ns on, no more at 600 ns than at 500 ns. The dip starts when the comparator's preset ends at
+500 ns, and the numerator current moves by about 7 nA with it, so the sum node moves at the
+decision. The sum node itself is not saved in `dac_step`, so how far it moves was not read.
+
+**Simulator stops met on the way.** On the variant with the 4x8 um bypass, `cmp_loop`'s settling
+transient at ss_cold stopped with "timestep too small" on node `cmp` at 12.16 us, just after all
+bits turned on. Slowing the bench's bit edges from 2 to 100 ns moved the stop into the CTAT
+bipolar at 8.04 us, so the bench was left as it was. With the 8x8 um bypass it ran in CI. On the
+variant with the 120 nA shift sink, `wake` at ss_cold stopped in the same bipolar at 3.09 us.
+
 **Bench time.** Three conversions a deck doubled `sweep`'s CPU time, and a whole `signoff run` of
 the design above took 148 CPU-minutes of bench time, against 120 for all of CI. `.option
 chgtol=1e-13` cut the conversion decks by about 40%, but it is not a free setting: over the
